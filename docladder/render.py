@@ -4,7 +4,7 @@ from pathlib import Path
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from docladder.errors import DesignError
-from docladder.layout.geometry import diffusion
+from docladder.layout.geometry import diffusion, island_fingers
 
 # instance, drain, gate, source, body, device group
 GM_UNIT_DEVICES = [
@@ -36,7 +36,7 @@ class Device:
             raise DesignError(f"device {group}: kind is nfet or pfet, not {self.kind!r}")
         if self.w <= 0 or self.l < 0.5 or self.nf < 1 or self.w / self.nf < 0.42:
             raise DesignError(f"device {group}: w={self.w} l={self.l} nf={self.nf} is not a legal g5v0d10v5 size")
-        junctions = diffusion(self.w, self.l, self.nf)
+        junctions = diffusion(self.w, self.l, self.nf, island_fingers(group, self.nf))
         self.ad, self.as_, self.pd, self.ps = junctions.ad, junctions.as_, junctions.pd, junctions.ps
         self.group = group
 
@@ -59,7 +59,11 @@ def read_sizes(path):
             raise DesignError(f"{path}: [vtune] needs {key} in volts")
     if not vtune["bottom"] < vtune["nominal"] < vtune["top"]:
         raise DesignError(f"{path}: [vtune] needs bottom < nominal < top")
-    return {group: Device(group, devices[group]) for group in GROUPS}, vtune
+    bias = table.get("bias", {})
+    for key in ("ibias", "gm_target", "cascode_diode_w", "cascode_diode_l"):
+        if not isinstance(bias.get(key), (int, float)) or bias[key] <= 0:
+            raise DesignError(f"{path}: [bias] needs a positive {key}")
+    return {group: Device(group, devices[group]) for group in GROUPS}, vtune, bias
 
 
 def environment():
@@ -68,7 +72,14 @@ def environment():
 
 
 def gm_unit_netlist(sizes_file):
-    devices, _ = read_sizes(sizes_file)
+    devices, _, _ = read_sizes(sizes_file)
     rows = [(name, d, g, s, b, devices[group]) for name, d, g, s, b, group in GM_UNIT_DEVICES]
     template = environment().get_template("gm_unit.spice.j2")
     return template.render(devices=rows, sizes_file=Path(sizes_file).as_posix())
+
+
+def gm_unit_bench(sizes_file):
+    devices, vtune, bias = read_sizes(sizes_file)
+    template = environment().get_template("gm_unit_bench.sp.j2")
+    return template.render(vtune=vtune, bias=bias, gm_target=bias["gm_target"], tail=devices["tail"], source=devices["source"],
+                           sizes_file=Path(sizes_file).as_posix())

@@ -1,0 +1,139 @@
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from docladder.errors import DesignError
+from docladder.figures import read_figures
+from docladder.render import GM_UNIT_DEVICES, environment, read_sizes
+
+BOLTZMANN = 1.380649e-23
+GAMMA = 2 / 3
+GM_TOLERANCE = 0.10
+NOISE_TOLERANCE = 0.20
+QUANTITIES = ("gm", "gmbs", "gds", "id", "vds", "vbs")
+
+CORNERS = {
+    "tt": ("tt", 27.0),
+    "ss_hot": ("ss", 85.0),
+    "ff_cold": ("ff", -40.0),
+}
+
+
+def device_models(sizes):
+    kinds = {group: device.kind for group, device in sizes.items()}
+    return [(name, f"sky130_fd_pr__{kinds[group]}_g5v0d10v5") for name, *_, group in GM_UNIT_DEVICES]
+
+
+def gm_hand(op):
+    """Differential gm of the degenerated pair, outputs held, from the small-signal parameters."""
+    into_source = op["mip_gm"] + op["mip_gmbs"] + op["mip_gds"]
+    to_ground = op["mdp_gds"] + op["mtp_gds"]
+    return 0.5 * op["mip_gm"] * to_ground / (into_source + to_ground)
+
+
+def thermal_hand(op, temp_c):
+    """Input-referred channel thermal noise density (V/rtHz), each device through its path to the output."""
+    four_kt = 4 * BOLTZMANN * (temp_c + 273.15)
+    into_source = op["mip_gm"] + op["mip_gmbs"] + op["mip_gds"]
+    to_ground = op["mdp_gds"] + op["mtp_gds"]
+    split = into_source + to_ground
+    into_cascode = op["mcp_gm"] + op["mcp_gmbs"] + op["mcp_gds"]
+
+    # output current noise (A2/Hz) of the differential half current
+    groups = {
+        "input": 2 * GAMMA * op["mip_gm"] * (0.5 * to_ground / split) ** 2,
+        "degen": 0.5 * op["mdp_gds"] * (into_source / split) ** 2,
+        "tail": 2 * GAMMA * op["mtp_gm"] * (0.5 * into_source / split) ** 2,
+        "source": 2 * GAMMA * op["mpp_gm"] * 0.25,
+        "cascode": 2 * GAMMA * op["mcp_gm"] * (0.5 * op["mpp_gds"] / (into_cascode + op["mpp_gds"])) ** 2,
+    }
+    gm = gm_hand(op)
+    return {group: math.sqrt(four_kt * power) / gm for group, power in groups.items()}
+
+
+def total(groups):
+    return math.sqrt(sum(value**2 for value in groups.values()))
+
+
+def compare(hand_gm, sim_gm, hand_noise, sim_noise):
+    """The figures that miss their tolerance, as lines; empty when all agree."""
+    misses = []
+    if not sim_gm > 0 or not sim_noise > 0:
+        return [f"simulated gm {sim_gm} and noise {sim_noise} must be positive"]
+    gm_error = hand_gm / sim_gm - 1
+    if abs(gm_error) > GM_TOLERANCE:
+        misses.append(f"gm: hand {hand_gm:.4g} S against ngspice {sim_gm:.4g} S ({100 * gm_error:+.1f} %)")
+    noise_error = hand_noise / sim_noise - 1
+    if abs(noise_error) > NOISE_TOLERANCE:
+        misses.append(f"thermal noise: hand {hand_noise:.4g} against ngspice {sim_noise:.4g} V/rtHz "
+                      f"({100 * noise_error:+.1f} %)")
+    return misses
+
+
+def read_noise(path, count):
+    try:
+        words = Path(path).read_text().split()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: ngspice wrote no noise file") from None
+    try:
+        numbers = [float(word) for word in words]
+    except ValueError:
+        raise DesignError(f"{path}: a noise value is not a number") from None
+    values = numbers[1::2]
+    if len(values) != count:
+        raise DesignError(f"{path}: {len(values)} noise values for {count} devices")
+    if any(not math.isfinite(value) or value < 0 for value in values):
+        raise DesignError(f"{path}: a device's thermal noise is negative or not finite")
+    return values
+
+
+def simulate(corner, sizes_file, netlist, folder, vtune=None):
+    if corner not in CORNERS:
+        raise DesignError(f"unknown corner {corner}; one of {', '.join(CORNERS)}")
+    if shutil.which("ngspice") is None:
+        raise DesignError("ngspice is not on PATH")
+    models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not models.is_file():
+        raise DesignError(f"no model library at {models}; set PDK_ROOT")
+    process, temp = CORNERS[corner]
+    sizes, tuning, bias = read_sizes(sizes_file)
+    devices = device_models(sizes)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
+    deck = environment().get_template("gm_unit_op.sp.j2").render(
+        sizes_file=Path(sizes_file).as_posix(), models=models, process=process, temp=temp,
+        netlist=Path(netlist).resolve(), bias=bias, tail=sizes["tail"], source=sizes["source"],
+        vtune=tuning["nominal"] if vtune is None else vtune, devices=devices, noise_file="noise.txt")
+    (folder / "op.sp").write_text(deck)
+    noise = folder / "noise.txt"
+    noise.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1"))
+    (folder / "op.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise DesignError(f"ngspice failed on {folder / 'op.sp'}; see {folder / 'op.out'}")
+    names = [f"{name.lower()}_{quantity}" for name, _ in devices for quantity in QUANTITIES] + ["gm_sim"]
+    op = read_figures(result.stdout, names, source=str(folder / "op.out"))
+    thermal = read_noise(noise, len(devices))
+    return op, thermal, temp
+
+
+def check(corner="tt", sizes_file="design/gm_unit/sizes.toml", netlist="cells/gm_unit.spice",
+          folder="build/handcalc"):
+    op, thermal, temp = simulate(corner, sizes_file, netlist, Path(folder) / corner)
+    sim_gm = op["gm_sim"]
+    sim_noise = math.sqrt(sum(value**2 for value in thermal)) / sim_gm
+    groups = thermal_hand(op, temp)
+    hand_noise = total(groups)
+    lines = [
+        f"gm_hand_us = {1e6 * gm_hand(op):.4f}",
+        f"gm_sim_us = {1e6 * sim_gm:.4f}",
+        f"vn_thermal_hand_nv = {1e9 * hand_noise:.2f}",
+        f"vn_thermal_sim_nv = {1e9 * sim_noise:.2f}",
+    ]
+    lines += [f"vn_thermal_hand_{group}_nv = {1e9 * value:.2f}" for group, value in groups.items()]
+    lines += [f"degen_vbs = {op['mdp_vbs']:.4f}", f"degen_gds_us = {1e6 * op['mdp_gds']:.4f}"]
+    return lines, compare(gm_hand(op), sim_gm, hand_noise, sim_noise)

@@ -1,0 +1,102 @@
+import math
+
+import pytest
+
+from docladder import handcalc
+from docladder.errors import DesignError
+from docladder.figures import read_figures
+from docladder.handcalc import GM_TOLERANCE, NOISE_TOLERANCE, compare, gm_hand, thermal_hand
+
+
+def operating_point(cases):
+    names = [f"{name.lower()}_{quantity}" for name in ("MIP", "MDP", "MTP", "MPP", "MCP")
+             for quantity in handcalc.QUANTITIES] + ["gm_sim"]
+    return read_figures((cases / "gm_unit_op_tt.txt").read_text(), names)
+
+
+def test_gm_of_a_plain_degenerated_pair():
+    # gm 20 uS, no body effect, 1 uS to the virtual ground: Gm = 0.5 * 20 * 1 / 21 uS
+    op = {"mip_gm": 20e-6, "mip_gmbs": 0.0, "mip_gds": 0.0, "mdp_gds": 1e-6, "mtp_gds": 0.0}
+    assert gm_hand(op) == pytest.approx(0.5 * 20e-6 / 21)
+
+
+def test_hand_gm_matches_printed_ngspice_gm_at_tt(cases):
+    op = operating_point(cases)
+    assert gm_hand(op) == pytest.approx(op["gm_sim"], rel=0.02)
+
+
+def test_thermal_noise_of_a_source_alone():
+    # only the pmos sources: two of 4kT (2/3) gm, each halved at the output, referred by Gm
+    op = {"mip_gm": 1.0, "mip_gmbs": 0.0, "mip_gds": 0.0, "mdp_gds": 1e-30, "mtp_gds": 0.0, "mtp_gm": 0.0,
+          "mpp_gm": 3e-6, "mpp_gds": 0.0, "mcp_gm": 1e-5, "mcp_gmbs": 0.0, "mcp_gds": 0.0}
+    four_kt = 4 * handcalc.BOLTZMANN * 300.15
+    groups = thermal_hand(op, 27.0)
+    expected = math.sqrt(four_kt * 2 * (2 / 3) * 3e-6 * 0.25) / gm_hand(op)
+    assert groups["source"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("group", ["input", "degen", "tail", "source"])
+def test_doubling_one_device_group_moves_the_total(cases, group):
+    op = operating_point(cases)
+    base = thermal_hand(op, 27.0)
+    key = {"input": "mip_gm", "degen": "mdp_gds", "tail": "mtp_gm", "source": "mpp_gm"}[group]
+    doubled = thermal_hand(dict(op, **{key: 2 * op[key]}), 27.0)
+    assert doubled[group] != pytest.approx(base[group], rel=0.05)
+
+
+def test_agreement_gives_no_miss():
+    assert compare(1.0e-6, 1.0e-6, 200e-9, 200e-9) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gm_just_past_tolerance_misses_in_both_directions(sign):
+    hand = 1e-6 * (1 + sign * (GM_TOLERANCE + 0.002))
+    assert len(compare(hand, 1e-6, 200e-9, 200e-9)) == 1
+    inside = 1e-6 * (1 + sign * (GM_TOLERANCE - 0.002))
+    assert compare(inside, 1e-6, 200e-9, 200e-9) == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_noise_just_past_tolerance_misses_in_both_directions(sign):
+    hand = 200e-9 * (1 + sign * (NOISE_TOLERANCE + 0.002))
+    assert len(compare(1e-6, 1e-6, hand, 200e-9)) == 1
+    inside = 200e-9 * (1 + sign * (NOISE_TOLERANCE - 0.002))
+    assert compare(1e-6, 1e-6, inside, 200e-9) == []
+
+
+def test_factor_of_two_in_noise_power_is_caught():
+    assert compare(1e-6, 1e-6, 200e-9 * math.sqrt(2), 200e-9)
+    assert compare(1e-6, 1e-6, 200e-9 / math.sqrt(2), 200e-9)
+
+
+def test_non_positive_simulation_is_a_miss():
+    assert compare(1e-6, 0.0, 200e-9, 200e-9)
+    assert compare(1e-6, 1e-6, 200e-9, -1.0)
+
+
+def test_noise_file_missing_garbled_or_negative(tmp_path):
+    with pytest.raises(DesignError, match="no noise file"):
+        handcalc.read_noise(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1000 1e-14 1000 x\n")
+    with pytest.raises(DesignError, match="not a number"):
+        handcalc.read_noise(garbled, 2)
+    negative = tmp_path / "negative.txt"
+    negative.write_text("1000 1e-14 1000 -1e-14\n")
+    with pytest.raises(DesignError, match="negative"):
+        handcalc.read_noise(negative, 2)
+    short = tmp_path / "short.txt"
+    short.write_text("1000 1e-14\n")
+    with pytest.raises(DesignError, match="1 noise values for 2"):
+        handcalc.read_noise(short, 2)
+
+
+def test_unknown_corner_fails(tmp_path, root):
+    with pytest.raises(DesignError, match="unknown corner nokit"):
+        handcalc.simulate("nokit", root / "design/gm_unit/sizes.toml", root / "cells/gm_unit.spice", tmp_path)
+
+
+def test_hand_calculation_agrees_with_ngspice_at_tt(tmp_path, root):
+    lines, misses = handcalc.check("tt", root / "design/gm_unit/sizes.toml", root / "cells/gm_unit.spice", tmp_path)
+    assert misses == []
+    assert any(line.startswith("gm_sim_us = ") for line in lines)

@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan of lpf5_8k was reviewed once before design work started, and a
+second set of cases was read from the plan and the specification later. Each
+row gives the failing case, its severity, the fix that the plan adopted and
+the test or run that now covers it. A row whose part is not built yet names
+the issue that will cover it and stays on signoff/pending under that part's
+row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - critical
+     - With the cutoff taken at the last 0.1 dB crossing, C2 x 1.3 places
+       that crossing in a passband dip, tuning raises Gm 1.78 times and the
+       ripple reads 0.094 dB, so the fault passes.
+     - Tune on the -3 dB crossing (cutoff = f_3dB / 1.134718) and measure
+       the ripple over the fixed band 10 Hz to 8 kHz.
+     - Not yet covered. The ladder tests of issue 3 (docladder proto) and
+       the c2_scaled fault in signoff will cover it.
+   * - R2
+     - high
+     - The gm/ID tables had no source-to-body bias, so the degeneration
+       conductance, C_k, the ICTRL mapping and the degeneration noise came
+       out twice too large.
+     - NMOS tables gain a VSB axis, the triode table is indexed by VG minus
+       VS, and every corner is swept at its own temperature.
+     - Not yet covered by the tables (issue 4). The gm_unit hand
+       calculation already takes the degeneration conductance at its
+       simulated source-to-body bias (see R2 note below).
+   * - R3
+     - high
+     - The element values were computed with the rounded constant 17.37 and
+       the test was loosened to hide the error.
+     - Closed form from epsilon^2 = 10^(Ap/10) - 1 and an exact comparison
+       with the published f_k at four decimals.
+     - Not yet covered (issue 3).
+   * - R4
+     - medium
+     - Extraction was capacitance only.
+     - parasitics = "rc" for lpf5_8k and gm_unit.
+     - gm_unit is extracted with parasitics = "rc" in `signoff run`; see the
+       R4 note below for the time it took.
+   * - R5
+     - high
+     - The run budget allowed 120 minutes on two cores.
+     - 60 minutes on any machine, 45 as the target with two cores.
+     - .ci/run timed with the whole run confined to two cores; see the R5
+       note below.
+   * - R6
+     - high
+     - A factor of 2 dropped from one noise term moves the total by only
+       -13.8 % at tt.
+     - Compare each device group and the density at 100 Hz and 5 kHz within
+       25 % in power, and the total within 15 % in rms.
+     - Not yet covered (issue 5, check-predictions and the noise_factor
+       fault). The gm_unit hand calculation tests already double each device
+       group in turn.
+   * - R7
+     - medium
+     - An unmet stretch row on the pending list would block a release.
+     - Not adopted. Unmet stretch rows stay on the list.
+     - The docladder:stretch rows of signoff/pending.
+   * - R8
+     - medium
+     - i(ibias) is not a vector, i(vdd) is negative for a supply that
+       delivers current, and db() of an exact 0 voids an ac run.
+     - Supplies through 0 V ammeters with the sum printed positive, and a
+       floor of 1e-15 on the rejection denominators.
+     - The gm_unit bench reads idd_ua through the 0 V ammeter vidd and
+       prints it positive. The rejection ratios come with the ac bench.
+   * - R9
+     - low
+     - A resumed size study does not repeat an uninterrupted one.
+     - Derive each batch's sampler seed from the seed and the finished-trial
+       count.
+     - Not yet covered (issue 5).
+   * - R10
+     - high
+     - Plain PMOS sources give an integrator DC gain of 110 to 600 and a
+       ripple of 0.26 to 0.39 dB before mismatch.
+     - Cascode the PMOS sources and check the gain at nodes 1 and 5.
+     - The gm_unit bench's a_dc at three corners; see the R10 note below.
+   * - R11
+     - high
+     - Tuning holds Gm/C, so the low MIM corner lowers Gm and raises the
+       noise at ff_cold.
+     - Budget and optimise the noise at ff_cold.
+     - Not yet covered (ac bench of issue 5 and after).
+   * - R12
+     - high
+     - The degeneration node's phase lead doubles with the layout's junction
+       areas and is worth 0.157 dB of ripple.
+     - Write ad, as, pd and ps from the layout generator's geometry, hold
+       the lead time constant to 10 ns and check the phase at 6.98 kHz on
+       the extracted cell.
+     - The gm_unit bench's phase_deg_7k on the extracted netlist at three
+       corners; see the R12 note below.
+
+Second review
+-------------
+
+These cases were found by reading the plan. They are numbered as in the
+issue that raised them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - The integrating capacitors float between the two sides of a node, so
+       the common mode sees only parasitics and the CMFB loop of node 1 can
+       cross unity near 6 Mrad/s with little phase margin. No figure needs
+       the common mode to settle.
+     - A supply-ramp and common-mode-step transient on the extracted filter
+       at every corner, with a step that resolves the CMFB loop, which fails
+       unless all five nodes settle to VCM.
+     - Not built yet. The rule is the pending row docladder:cell:cmfb:settle.
+   * - C2
+     - high
+     - Nothing measures the stopband. A 20 fF differential feedthrough from
+       input to output holds the response near -61 dB at 80 kHz and above
+       while every passband row passes.
+     - The ac deck sweeps the extracted filter to at least 10 MHz, prints the
+       worst stopband gain and a project row bounds it.
+     - Not built yet. The rule is the pending row
+       docladder:command:verify:stopband.
+   * - C3
+     - medium
+     - With equal terminations an even-order Chebyshev ladder is lossless at
+       DC. For order 2 and 0.1 dB (g1 = 0.8430, g2 = 0.6220) the gm-C model
+       gives H = 2 / (2 + 1.465 s + 0.5244 s^2), 0 dB at DC and -0.338 dB at
+       the band edge, where -0.1 dB is specified. The figures were computed
+       with numpy from that transfer function.
+     - Synthesise the modified Chebyshev response with a reflection zero at
+       DC for even orders, with its own f_3dB ratio, and test order 4 against
+       a passive ladder.
+     - Not built yet. The rule is the pending row
+       docladder:command:proto:even_order.
+   * - C4
+     - high
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and a
+       negative device contribution can hide inside a positive total and
+       pass the noise row, while an optimiser is drawn towards it.
+     - Read every device's contribution at each corner's tuned point and
+       fail on a negative one, compare the degeneration group with 4kTg
+       there, and apply both checks to sizing trials.
+     - For gm_unit, `docladder handcalc` fails on a negative or non-finite
+       device contribution (tests/test_handcalc.py). The filter-level check
+       is not built yet and is the pending row
+       docladder:command:verify:device_noise. See the C4 note below.
+
+Notes from the runs
+-------------------
+
+The figures below name the command that produced them.

@@ -1,0 +1,76 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from docladder.layout.geometry import END_STRIP, SHARED_STRIP, diffusion, island_fingers
+
+
+def test_single_finger_has_one_end_strip_each_side():
+    # 3 um x 0.29 um strips, perimeter 2 * (3 + 0.29)
+    junctions = diffusion(3, 20, 1)
+    assert junctions.ad == junctions.as_ == pytest.approx(0.87)
+    assert junctions.pd == junctions.ps == pytest.approx(6.58)
+
+
+def test_even_fingers_put_sources_at_both_ends():
+    # 2 fingers of 8 um: drain is the middle strip, sources the two ends
+    junctions = diffusion(16, 4, 2)
+    assert junctions.ad == pytest.approx(2.32)
+    assert junctions.as_ == pytest.approx(4.64)
+    assert junctions.pd == pytest.approx(16.58)
+    assert junctions.ps == pytest.approx(33.16)
+
+
+def test_odd_fingers_split_the_strips_evenly():
+    junctions = diffusion(9, 1, 3)
+    assert junctions.ad == junctions.as_ == pytest.approx(2 * 3 * 0.29)
+
+
+def test_input_pair_islands_of_two_fingers():
+    # 4 fingers of 6 um in two islands: 4 source strips, 2 drain strips
+    assert island_fingers("input", 4) == 2
+    junctions = diffusion(24, 12, 4, island_fingers("input", 4))
+    assert junctions.ad == pytest.approx(3.48)
+    assert junctions.as_ == pytest.approx(6.96)
+    assert junctions.pd == pytest.approx(25.16)
+    assert junctions.ps == pytest.approx(50.32)
+
+
+def test_island_fingers():
+    assert island_fingers("input", 3) == 1
+    assert island_fingers("tail", 3) == 3
+    with pytest.raises(ValueError):
+        diffusion(6, 1, 3, 2)
+
+
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+@pytest.mark.skipif(shutil.which("magic") is None or not MAGICRC.is_file(), reason="needs Magic and the sky130A kit")
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_strips_match_the_kit_generator(tmp_path, kind):
+    script = tmp_path / "device.tcl"
+    script.write_text(f"""load device
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__{kind}_g5v0d10v5 m0 w 2.5 l 1 nf 3 guard 0
+extract all
+ext2spice lvs
+ext2spice -o device.spice
+quit -noprompt
+""")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=tmp_path,
+                   stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
+    areas, perimeters = [], []
+    for line in (tmp_path / "device.spice").read_text().splitlines():
+        if line.startswith("X") and "_g5v0d10v5 " in line:
+            fields = dict(item.split("=") for item in line.split() if "=" in item)
+            areas.append(float(fields["ad"]) + float(fields["as"]))
+            perimeters.append(float(fields["pd"]) + float(fields["ps"]))
+    assert len(areas) == 3
+    assert END_STRIP == SHARED_STRIP
+    expected = diffusion(7.5, 1, 3)
+    assert sum(areas) == pytest.approx(expected.ad + expected.as_, rel=1e-3)
+    assert sum(perimeters) == pytest.approx(expected.pd + expected.ps, rel=1e-3)

@@ -171,3 +171,48 @@ Notes from the runs
 -------------------
 
 The figures below name the command that produced them.
+
+R2
+  `docladder handcalc --corner tt ss_hot ff_cold` takes each degeneration
+  device's gds from the operating point at its real source-to-body bias. At
+  V_TUNE = 2.0 V it reads 4.51 uS at VSB = 0.54 V (tt), 3.28 uS at 0.57 V
+  (ss_hot) and 6.89 uS at 0.50 V (ff_cold), and the hand Gm built on it lies
+  within 0.4 % of the bench's gm_us on the extracted netlist.
+
+R4
+  gm_unit is extracted with parasitics = "rc". In `make signoff` the pex
+  check took 4 s and found 307.9 fF and 636 resistors of wiring.
+
+R5
+  .ci/run on a clean clone, with an empty HOME and the whole run confined to
+  two cores by taskset, took 38 s. It contains the tests, the layout build and
+  the whole `signoff run`.
+
+R8
+  The gm_unit bench reads the cell's supply through the 0 V ammeter vidd and
+  prints idd_ua positive: 2.476 uA at tt on the extracted netlist.
+
+R10
+  With cascoded sources the extracted cell's a_dc is 2330 (tt), 2067
+  (ss_hot) and 2612 (ff_cold) in `make signoff`. Schematic sweeps showed that
+  2 um cascodes held ss_hot near 500, because of their low intrinsic gain
+  there, and 4 um cascodes fixed it. The remaining limit is the input pair's
+  drain resistance, raised by the degeneration, and a longer pair costs
+  phase (see R12).
+
+R12
+  The template writes ad, as, pd and ps from the layout generator's strips,
+  and Magic extracts the same values (tests/test_geometry.py). On the
+  extracted cell the integrator's excess phase at 6.98 kHz is -0.023 (tt),
+  -0.029 (ss_hot) and -0.014 (ff_cold) degrees, within the cell's row of
+  0.05 degrees. Gm itself shows no lead. It lags by 23.2, 27.3 and 18.0 ns,
+  because the input pair's gate-drain transcapacitance passes the input to
+  the outputs around the degeneration, and the finite DC gain's lead of about
+  0.035 degrees partly cancels it. The lag is the stretch row gm_unit_lead and
+  the pending row docladder:command:size:neutralize.
+
+C4
+  For gm_unit the case does not arise. The degeneration devices' channel
+  noise is 0.80 to 0.83 of 4kT gds at V_TUNE of 2.0, 2.95 and 3.3 V at all
+  three corners (`docladder handcalc --corner tt ss_hot ff_cold --vtune V`).
+  The filter's own check waits for the ac bench.

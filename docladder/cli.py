@@ -26,7 +26,7 @@ def handcalc(args):
     from docladder import handcalc as hand
     failed = False
     for corner in args.corner:
-        lines, misses = hand.check(corner, args.sizes, args.netlist)
+        lines, misses = hand.check(corner, args.sizes, args.netlist, vtune=args.vtune)
         print(f"corner {corner}")
         for line in lines:
             print(f"  {line}")
@@ -61,6 +61,7 @@ def main(argv=None):
     hand.add_argument("--corner", nargs="+", default=["tt"])
     hand.add_argument("--sizes", default="design/gm_unit/sizes.toml")
     hand.add_argument("--netlist", default="cells/gm_unit.spice")
+    hand.add_argument("--vtune", type=float, help="V_TUNE in volts (default: the nominal of the sizes file)")
     hand.set_defaults(run=handcalc)
 
     cell_layout = commands.add_parser("layout", help="draw the gm_unit layout with Magic")

@@ -57,6 +57,14 @@ def total(groups):
     return math.sqrt(sum(value**2 for value in groups.values()))
 
 
+def simulated_groups(thermal, gm):
+    """ngspice's channel thermal noise of each device group, referred to the input."""
+    power = {}
+    for (name, *_, group), value in zip(GM_UNIT_DEVICES, thermal):
+        power[group] = power.get(group, 0.0) + value**2
+    return {group: math.sqrt(value) / gm for group, value in power.items()}
+
+
 def compare(hand_gm, sim_gm, hand_noise, sim_noise):
     """The figures that miss their tolerance, as lines; empty when all agree."""
     misses = []
@@ -121,9 +129,18 @@ def simulate(corner, sizes_file, netlist, folder, vtune=None):
     return op, thermal, temp
 
 
+def degen_noise_ratio(op, thermal, temp_c):
+    """ngspice's channel noise power of one degeneration device over 4kT gds, at the output."""
+    into_source = op["mip_gm"] + op["mip_gmbs"] + op["mip_gds"]
+    to_ground = op["mdp_gds"] + op["mtp_gds"]
+    expected = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * op["mdp_gds"]) * 0.5 * into_source / (into_source + to_ground)
+    device = [name for name, *_ in GM_UNIT_DEVICES].index("MDP")
+    return (thermal[device] / expected) ** 2
+
+
 def check(corner="tt", sizes_file="design/gm_unit/sizes.toml", netlist="cells/gm_unit.spice",
-          folder="build/handcalc"):
-    op, thermal, temp = simulate(corner, sizes_file, netlist, Path(folder) / corner)
+          folder="build/handcalc", vtune=None):
+    op, thermal, temp = simulate(corner, sizes_file, netlist, Path(folder) / corner, vtune)
     sim_gm = op["gm_sim"]
     sim_noise = math.sqrt(sum(value**2 for value in thermal)) / sim_gm
     groups = thermal_hand(op, temp)
@@ -134,6 +151,10 @@ def check(corner="tt", sizes_file="design/gm_unit/sizes.toml", netlist="cells/gm
         f"vn_thermal_hand_nv = {1e9 * hand_noise:.2f}",
         f"vn_thermal_sim_nv = {1e9 * sim_noise:.2f}",
     ]
-    lines += [f"vn_thermal_hand_{group}_nv = {1e9 * value:.2f}" for group, value in groups.items()]
-    lines += [f"degen_vbs = {op['mdp_vbs']:.4f}", f"degen_gds_us = {1e6 * op['mdp_gds']:.4f}"]
+    simulated = simulated_groups(thermal, sim_gm)
+    for group, value in groups.items():
+        lines += [f"vn_thermal_hand_{group}_nv = {1e9 * value:.2f}",
+                  f"vn_thermal_sim_{group}_nv = {1e9 * simulated[group]:.2f}"]
+    lines += [f"degen_vbs = {op['mdp_vbs']:.4f}", f"degen_gds_us = {1e6 * op['mdp_gds']:.4f}",
+              f"degen_noise_ratio = {degen_noise_ratio(op, thermal, temp):.3f}"]
     return lines, compare(gm_hand(op), sim_gm, hand_noise, sim_noise)

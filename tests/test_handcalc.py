@@ -100,3 +100,21 @@ def test_hand_calculation_agrees_with_ngspice_at_tt(tmp_path, root):
     lines, misses = handcalc.check("tt", root / "design/gm_unit/sizes.toml", root / "cells/gm_unit.spice", tmp_path)
     assert misses == []
     assert any(line.startswith("gm_sim_us = ") for line in lines)
+
+
+def test_degeneration_noise_ratio_is_one_for_exactly_4kt_gds():
+    op = {"mip_gm": 20e-6, "mip_gmbs": 4e-6, "mip_gds": 1e-8, "mdp_gds": 4e-6, "mtp_gds": 3e-8}
+    into_source, to_ground = 24.01e-6, 4.03e-6
+    single = math.sqrt(4 * handcalc.BOLTZMANN * 300.15 * 4e-6) * 0.5 * into_source / (into_source + to_ground)
+    thermal = [0.0] * 10
+    thermal[2] = single
+    assert handcalc.degen_noise_ratio(op, thermal, 27.0) == pytest.approx(1.0)
+    thermal[2] = single * math.sqrt(0.8)
+    assert handcalc.degen_noise_ratio(op, thermal, 27.0) == pytest.approx(0.8)
+
+
+def test_simulated_groups_add_the_two_devices_of_a_group_in_power():
+    thermal = [3e-14, 4e-14, 0, 0, 0, 0, 0, 0, 0, 0]
+    groups = handcalc.simulated_groups(thermal, 1e-6)
+    assert groups["input"] == pytest.approx(5e-8)
+    assert groups["tail"] == 0.0

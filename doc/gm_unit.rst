@@ -1,0 +1,175 @@
+gm_unit
+=======
+
+gm_unit is the unit transconductor of the leapfrog ladder. Twelve identical
+cells realise the five integrators of lpf5_8k. An nfet_g5v0d10v5 pair with
+split tails drives the two outputs, and two triode degeneration devices in
+series between the pair's sources set Gm. Their gates take V_TUNE, so Gm rises
+with V_TUNE. Cascoded pfet_g5v0d10v5 sources load the outputs, and their gates
+are the CMFB input. The cell holds no bias generator. VBN, VCP and CMFB come
+from tune_bias and the cmfb cell of the filter, and from ideal currents
+through diode-connected replicas in the testbench.
+
+The netlist cells/gm_unit.spice is rendered by `docladder netlist` from
+design/gm_unit/sizes.toml. Its junction areas and perimeters follow the
+layout generator's diffusion geometry (doc/layout.rst), so the schematic and
+the extracted netlist see the same source and drain junctions.
+
+Ports
+-----
+
+=======  =========  ==================================================
+port     direction  use
+=======  =========  ==================================================
+INP INN  input      differential input, common mode at VCM (1.65 V)
+OUTP     output     sources current for a positive INP minus INN
+OUTN     output     complement of OUTP
+VTUNE    input      gate of the degeneration devices
+VBN      input      gate of the tails, from an NMOS replica at 1.25 uA
+VCP      input      gate of the PMOS cascodes
+CMFB     input      gate of the PMOS sources
+VDD VSS  supply     3.3 V and the substrate ground
+=======  =========  ==================================================
+
+Devices
+-------
+
+The sizes are hand choices from first-order equations and schematic sweeps
+at three corners. `docladder size` will revisit them.
+
+===========  ==========  ===========  ======  =============================
+group        instances   W / L (um)   nf      bias at tt
+===========  ==========  ===========  ======  =============================
+input pair   MIP MIN     20 / 14      4       1.24 uA, gm/ID about 14
+degeneration MDP MDN     1 / 10       1       VDS = 0, VSB about 0.54 V
+tails        MTP MTN     3 / 20       1       1.24 uA
+sources      MPP MPN     4 / 20       1       1.24 uA, gm/ID about 2.5
+cascodes     MCP MCN     16 / 4       2       1.24 uA
+===========  ==========  ===========  ======  =============================
+
+Every channel is long. The tails and sources are kept at low gm/ID because
+each adds 4kT gamma gm to the output current, which is referred to the input
+by Gm squared. The tails' drain sits only 0.55 V above VSS at rest and about
+0.3 V at the peak of a 1.0 Vpp differential input, which fixes their gm/ID
+near 8. The input pair is long for its flicker noise and for the drain
+resistance that sets the DC gain. It cannot be made much longer, because its
+gate-drain transcapacitance gives Gm a phase lag that grows with W times L.
+The cascodes are 4 um long because at L = 2 um their intrinsic gain at ss_hot
+limited the DC gain to about 500. The kit's g5v0d10v5 models stop at
+L = 20 um.
+
+The degeneration devices carry no DC current. At V_TUNE = 2.0 V each one
+conducts about 4.5 uS at tt with its source-to-body bias of 0.54 V. Their
+simulated channel noise is 0.80 to 0.83 of 4kT gds from V_TUNE = 2.0 V to
+3.3 V at all three corners, with no negative density (second review, C4), as
+printed by `docladder handcalc --corner tt ss_hot ff_cold --vtune V` for V of
+2.0, 2.95 and 3.3.
+
+Cell bench
+----------
+
+benches/gm_unit.sp is rendered by `docladder bench`. It instantiates two
+cells. The first has its outputs held at VCM through 0 V ammeters, and its
+differential output current is the Gm, noise and THD output. The second
+drives 40 pF on each output with an ideal common-mode loop and is measured as
+an integrator. V_TUNE is first bisected, in 16 AC steps, to the design Gm of
+1.25 uS, and every figure but gm_us and gm_tune_ratio is taken there.
+
+==============  ==============================================================
+figure          definition
+==============  ==============================================================
+gm_us           Gm at 1 kHz at the nominal V_TUNE of 2.0 V
+gm_tune_ratio   Gm at V_TUNE = 2.95 V over Gm at 1.7 V
+vtune_v         V_TUNE that gives the design Gm; tune_ok is 0 when it is not
+                bracketed by 1.7 V and 2.95 V
+thd_pct         harmonics 2 to 9 of the output current over four periods of a
+                1 kHz, 1.0 Vpp differential input, after 1 ms
+vn_in_nv        input-referred noise density at 1 kHz
+vn_in_uvrms     input-referred noise integrated from 100 Hz to 10 kHz
+idd_ua          current through the 0 V ammeter in the cell's VDD, positive
+a_dc            differential gain of the loaded cell at 1 mHz
+phase_deg_7k    phase of the loaded cell at 6.98 kHz plus 90 degrees; positive
+                is lead
+lead_ns         phase of Gm at 6.98 kHz as a time constant; positive is lead
+==============  ==============================================================
+
+Results
+-------
+
+The table gives the extracted netlist (parasitics "rc") at each corner from
+`make signoff`, which runs `signoff run signoff/lpf5_8k.toml`. The cell is
+93.45 um by 36.67 um (3469 um2) and carries 307.9 fF of extracted wiring.
+
+=============  =============  ======  ======  =======
+figure         row            tt      ss_hot  ff_cold
+=============  =============  ======  ======  =======
+gm_us          1 to 2 at tt   1.420   1.074   2.070
+vtune_v        1.7 to 2.95    1.937   2.093   1.808
+gm_tune_ratio  at least 2     5.90    5.61    6.17
+thd_pct        at most 0.5    0.314   0.430   0.230
+vn_in_nv       at most 450    386.3   369.8   413.2
+vn_in_uvrms    at most 40     31.10   30.37   32.41
+idd_ua         at most 2.6    2.476   2.482   2.467
+a_dc           at least 2000  2330    2067    2612
+phase_deg_7k   -0.05 to 0.05  -0.023  -0.029  -0.014
+lead_ns        stretch, 10    -23.2   -27.3   -18.0
+=============  =============  ======  ======  =======
+
+The limits are the cell's share of the filter's budgets. The 2.6 uA, 2000
+and 1.0 Vpp come from the filter's current budget and its DC-gain study. The
+noise limits assume that about eight cells' worth of input noise reaches the
+output, which keeps the filter under 120 uVrms. The THD limit is the filter's
+target.
+
+Gm lags by 18 to 27 ns because the input pair's gate-drain transcapacitance
+feeds the input straight to the outputs, past the degeneration. The finite DC
+gain adds a lead of about 0.035 degrees, so the integrator's excess phase is
+a lag of only 0.014 to 0.029 degrees. A schematic run with ideal
+cross-coupled capacitors (INP to OUTP and INN to OUTN) moved the lag by 4 ns
+for every 10 fF, so about 55 fF would bring lead_ns inside 10 ns at every
+corner. Whether to neutralise, or to shorten the pair at the cost of DC gain
+and flicker noise, is left to the sizing step. It is listed on
+signoff/pending.
+
+Hand calculation
+----------------
+
+`docladder handcalc --corner tt ss_hot ff_cold` simulates the schematic at
+V_TUNE = 2.0 V and prints each device's gm, gmbs, gds, ID, VDS and VBS. From
+these it computes Gm of the degenerated half circuit,
+
+    Gm = 0.5 gm1 Ys / (gm1 + gmb1 + gds1 + Ys),   Ys = gds_degen + gds_tail
+
+with gds_degen taken at the device's real source-to-body bias. The
+input-referred channel thermal noise adds each group's 4kT gamma gm
+(gamma = 2/3, and 4kT gds for the two degeneration devices in series)
+through its current division to the output. ngspice's figure is the sum of
+the devices' channel thermal contributions of the same run, divided by its
+Gm. The check fails when Gm differs by more than 10 % or the total noise by
+more than 20 % in rms, which catches a factor of 2 in either.
+
+=======  ===========  ==============  ===============  ==================
+corner   Gm by hand   Gm by ngspice   thermal by hand  thermal by ngspice
+=======  ===========  ==============  ===============  ==================
+tt       1.4223 uS    1.4215 uS       183.9 nV/rtHz    202.3 nV/rtHz
+ss_hot   1.0733 uS    1.0729 uS       242.9 nV/rtHz    269.1 nV/rtHz
+ff_cold  2.0779 uS    2.0762 uS       126.0 nV/rtHz    137.4 nV/rtHz
+=======  ===========  ==============  ===============  ==================
+
+Gm on the extracted netlist (the table above) is within 0.4 % of the hand
+figure at each corner.
+
+The total thermal noise agrees within 10 %, but the device groups do not.
+`docladder handcalc` prints both per group, and at tt they read (hand against
+ngspice, nV/rtHz) 37.0 against 54.1 for the input pair, 100.4 against 142.4
+for the tails, 111.9 against 100.2 for the degeneration and 99.2 against 87.6
+for the sources. The kit's saturated NMOS devices give about twice
+4kT (2/3) gm, its PMOS sources about 0.8 of it, and its degeneration devices
+0.8 of 4kT gds, so the errors partly cancel in the total. A single gamma of
+2/3 is therefore not a good enough hand model for the per-group comparison
+that the sizing step needs. The gamma of each group must come from the noise
+tables of `docladder gmid sweep`, and this is listed on signoff/pending.
+
+At 1 kHz the thermal part is about a quarter of the bench's vn_in_nv in power
+terms, and the rest is flicker noise of the tails, the input pair and the
+sources.

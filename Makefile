@@ -2,9 +2,15 @@ PYTHON ?= python3
 CONFIG = signoff/lpf5_8k.toml
 SIZES = design/gm_unit/sizes.toml
 
-.PHONY: all netlist bench views layout extract handcalc signoff test clean
+.PHONY: all proto study netlist bench views layout extract handcalc signoff test clean
 
 all: signoff
+
+proto:
+	docladder proto --family cheby --order 5 --ripple 0.1 --fc 8k
+
+study:
+	docladder proto --family cheby --order 5 --ripple 0.1 --fc 8k --study
 
 netlist:
 	docladder netlist --sizes $(SIZES) --out cells/gm_unit.spice

@@ -27,8 +27,10 @@ First review
        ripple reads 0.094 dB, so the fault passes.
      - Tune on the -3 dB crossing (cutoff = f_3dB / 1.134718) and measure
        the ripple over the fixed band 10 Hz to 8 kHz.
-     - Not yet covered. The ladder tests of issue 3 (docladder proto) and
-       the c2_scaled fault in signoff will cover it.
+     - tests/test_ladder.py: C2 x 1.3 reads 0.540 dB, a cell DC gain of 150
+       0.277 dB and the nominal 0.100 dB after tuning. C2 x 1.15 reads
+       0.236 dB, not the review's 0.205 dB, and stays a listed miss. The
+       c2_scaled fault in signoff comes with the filter.
    * - R2
      - high
      - The gm/ID tables had no source-to-body bias, so the degeneration
@@ -45,7 +47,9 @@ First review
        the test was loosened to hide the error.
      - Closed form from epsilon^2 = 10^(Ap/10) - 1 and an exact comparison
        with the published f_k at four decimals.
-     - Not yet covered (issue 3).
+     - tests/test_proto.py compares round(f_k, 4) exactly with Table I as
+       copied into tests/fixtures, and g1 = 1.14685 and the constant 17.37
+       both miss it.
    * - R4
      - medium
      - Extraction was capacitance only.
@@ -91,7 +95,8 @@ First review
      - Plain PMOS sources give an integrator DC gain of 110 to 600 and a
        ripple of 0.26 to 0.39 dB before mismatch.
      - Cascode the PMOS sources and check the gain at nodes 1 and 5.
-     - The gm_unit bench's a_dc at three corners; see the R10 note below.
+     - The sensitivity study of `docladder proto --study` and the gm_unit
+       bench's a_dc at three corners; see the R10 note below.
    * - R11
      - high
      - Tuning holds Gm/C, so the low MIM corner lowers Gm and raises the
@@ -193,7 +198,11 @@ R8
   prints idd_ua positive: 2.476 uA at tt on the extracted netlist.
 
 R10
-  With cascoded sources the extracted cell's a_dc is 2330 (tt), 2067
+  The sensitivity study (`docladder proto --family cheby --order 5 --ripple
+  0.1 --fc 8k --study`) puts the cell DC gain at 474 for the whole 0.06 dB
+  systematic budget and at 962 for half of it, with f1/f0 of 1698 for the
+  other half. This model gives a smaller rise than the review did, 0.0145 dB
+  at a DC gain of 2000 against its 0.04 dB. With cascoded sources the extracted cell's a_dc is 2330 (tt), 2067
   (ss_hot) and 2612 (ff_cold) in `make signoff`. Schematic sweeps showed that
   2 um cascodes held ss_hot near 500, because of their low intrinsic gain
   there, and 4 um cascodes fixed it. The remaining limit is the input pair's

@@ -6,8 +6,9 @@ pfet_g5v0d10v5 at 3.3 V, and the integrating capacitors are cap_mim_m3_1. The
 first block, lpf5_8k, is a fifth-order 0.1 dB Chebyshev lowpass with an 8 kHz
 ripple bandwidth for sensor read-out chips.
 
-Today the tool renders and lays out the unit transconductor gm_unit, runs its
-cell bench at three corners under the sign-off, and checks its Gm and thermal
+Today the tool synthesises the ladder prototype and runs its sensitivity
+study, renders and lays out the unit transconductor gm_unit, runs its cell
+bench at three corners under the sign-off, and checks its Gm and thermal
 noise against a hand calculation. The filter itself, the CMFB, the bias and
 the capacitor arrays are not built yet; signoff/pending lists every part that
 is still open.
@@ -44,6 +45,7 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 
 | command | does |
 |---|---|
+| `docladder proto --family cheby --order 5 --ripple 0.1 --fc 8k` | element values, integrator frequencies and f_3dB; `--study` adds the sensitivity study |
 | `docladder netlist` | renders cells/gm_unit.spice from design/gm_unit/sizes.toml |
 | `docladder bench` | renders the cell bench benches/gm_unit.sp |
 | `docladder layout` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
@@ -53,5 +55,6 @@ A bad input gives one line starting `docladder:` and exit status 2.
 
 ## Documents
 
-doc/gm_unit.rst describes the cell and its figures, doc/layout.rst its layout,
+doc/proto.rst describes the prototype, the ladder model and the study,
+doc/gm_unit.rst the cell and its figures, doc/layout.rst its layout,
 and doc/design_review.rst the review table of the plan.

@@ -1,36 +1,56 @@
 PYTHON ?= python3
+# the package of this tree, so that a patched copy runs its own code
+DOCLADDER = $(PYTHON) -m docladder.cli
 CONFIG = signoff/lpf5_8k.toml
 SIZES = design/gm_unit/sizes.toml
 
-.PHONY: all proto study netlist bench views layout extract handcalc signoff test clean
+.PHONY: all proto study gmid gmid-reduced size adopt check-predictions netlist bench views layout extract handcalc signoff test clean
 
 all: signoff
 
 proto:
-	docladder proto --family cheby --order 5 --ripple 0.1 --fc 8k
+	$(DOCLADDER) proto --family cheby --order 5 --ripple 0.1 --fc 8k
 
 study:
-	docladder proto --family cheby --order 5 --ripple 0.1 --fc 8k --study
+	$(DOCLADDER) proto --family cheby --order 5 --ripple 0.1 --fc 8k --study
+
+gmid:
+	$(DOCLADDER) gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff,sf,fs
+
+# the sweep that CI runs: tt, with the widths and lengths that gm_unit's check-predictions reads
+gmid-reduced:
+	$(DOCLADDER) gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt --widths 1,2,5,10 --lengths 4,10,14,20
+
+size:
+	$(DOCLADDER) size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7
+
+# the study's record; the signed-off gm_unit stays on $(SIZES) until a sized design is chosen over it
+adopt:
+	mkdir -p design/lpf5_8k
+	cp build/lpf5_8k/sizing.json build/lpf5_8k/report.md build/lpf5_8k/gm_unit_sizes.toml design/lpf5_8k/
+
+check-predictions:
+	$(DOCLADDER) check-predictions --spec spec/lpf5_8k.toml --sizes $(SIZES) --netlist cells/gm_unit.spice
 
 netlist:
-	docladder netlist --sizes $(SIZES) --out cells/gm_unit.spice
+	$(DOCLADDER) netlist --sizes $(SIZES) --out cells/gm_unit.spice
 
 bench:
-	docladder bench --sizes $(SIZES) --out benches/gm_unit.sp
+	$(DOCLADDER) bench --sizes $(SIZES) --out benches/gm_unit.sp
 
 # fresh renderings that the sign-off compares with the committed views
 views:
-	docladder netlist --sizes $(SIZES) --out build/views/gm_unit.spice
-	docladder bench --sizes $(SIZES) --out build/views/gm_unit.sp
+	$(DOCLADDER) netlist --sizes $(SIZES) --out build/views/gm_unit.spice
+	$(DOCLADDER) bench --sizes $(SIZES) --out build/views/gm_unit.sp
 
 layout:
-	docladder layout --sizes $(SIZES)
+	$(DOCLADDER) layout --sizes $(SIZES)
 
 extract: layout
 	signoff extract $(CONFIG) gm_unit
 
 handcalc:
-	docladder handcalc --corner tt ss_hot ff_cold
+	$(DOCLADDER) handcalc --corner tt ss_hot ff_cold
 
 signoff: views layout
 	signoff run $(CONFIG)

@@ -38,9 +38,11 @@ First review
        out twice too large.
      - NMOS tables gain a VSB axis, the triode table is indexed by VG minus
        VS, and every corner is swept at its own temperature.
-     - Not yet covered by the tables (issue 4). The gm_unit hand
-       calculation already takes the degeneration conductance at its
-       simulated source-to-body bias (see R2 note below).
+     - The tables of `docladder gmid sweep` carry VSB from 0 to 1.0 V and a
+       triode table by VG minus VS, at each corner's temperature.
+       tests/test_gmid.py reproduces the probe, 1.206 uS against 1.2 uS. The
+       gm_unit hand calculation takes the degeneration conductance at its
+       simulated bias (see the R2 note below).
    * - R3
      - high
      - The element values were computed with the rounded constant 17.37 and
@@ -68,9 +70,10 @@ First review
        -13.8 % at tt.
      - Compare each device group and the density at 100 Hz and 5 kHz within
        25 % in power, and the total within 15 % in rms.
-     - Not yet covered (issue 5, check-predictions and the noise_factor
-       fault). The gm_unit hand calculation tests already double each device
-       group in turn.
+     - `make check-predictions` compares each group at 100 Hz and 5 kHz in
+       power and the total in rms. The noise_factor fault drops the tail
+       group's factor of 2 and must fail it in signoff, and
+       tests/test_predictions.py doubles and halves each group in turn.
    * - R7
      - medium
      - An unmet stretch row on the pending list would block a release.
@@ -89,7 +92,9 @@ First review
      - A resumed size study does not repeat an uninterrupted one.
      - Derive each batch's sampler seed from the seed and the finished-trial
        count.
-     - Not yet covered (issue 5).
+     - tests/test_optimize.py (test_resume_repeats) resumes after 16 trials,
+       after a short batch and after an exception, for every method, and
+       compares with an uninterrupted study.
    * - R10
      - high
      - Plain PMOS sources give an integrator DC gain of 110 to 600 and a
@@ -102,7 +107,9 @@ First review
      - Tuning holds Gm/C, so the low MIM corner lowers Gm and raises the
        noise at ff_cold.
      - Budget and optimise the noise at ff_cold.
-     - Not yet covered (ac bench of issue 5 and after).
+     - `docladder size` minimises the filter noise at ff_cold and scores
+       every trial at all three corners. The ac bench's noise at three
+       corners comes with the filter.
    * - R12
      - high
      - The degeneration node's phase lead doubles with the layout's junction

@@ -83,6 +83,55 @@ def joined(argv):
     return words
 
 
+def numbers(text):
+    try:
+        values = tuple(float(word) for word in text.split(",") if word.strip())
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers separated by commas") from None
+    if not values:
+        raise argparse.ArgumentTypeError("an empty list")
+    return values
+
+
+def gmid_sweep(args):
+    from docladder import gmid
+    devices = gmid.parse_list(args.device, gmid.DEVICES, "device")
+    corners = gmid.parse_list(args.corners, gmid.CORNERS, "corner")
+    lengths = gmid.parse_lengths(",".join(f"{value:g}" for value in args.lengths)) if args.lengths else gmid.LENGTHS
+    widths = args.widths or gmid.WIDTHS
+    if min(widths) < 0.42:
+        raise DesignError(f"widths {widths} must be at least 0.42 um")
+    vsb = args.vsb or gmid.VSB
+    vgs_step = args.vgs_step or gmid.VGS_STEP
+    if not 0.005 <= vgs_step <= 0.5:
+        raise DesignError(f"vgs step {vgs_step} V must lie between 0.005 and 0.5 V")
+    for path in gmid.sweep(devices, corners, args.out, widths, lengths, vgs_step, vsb, args.jobs):
+        print(f"wrote {path}")
+
+
+def size(args):
+    from docladder import size as sizer
+    methods = {"optuna": "tpe", "tpe": "tpe", "random": "random", "pymoo": "pymoo"}
+    if args.opt not in methods:
+        raise DesignError(f"unknown optimiser {args.opt}; one of optuna, random, pymoo")
+    summary = sizer.run(args.spec, methods[args.opt], args.trials, args.seed, args.jobs, args.out, args.tables)
+    print(f"{summary['feasible']} of {summary['trials']} trials feasible in {summary['seconds']} s")
+    if "trial" in summary:
+        print(f"chosen trial {summary['trial']}: {summary['objective_uvrms']:.2f} uVrms at ff_cold")
+
+
+def check_predictions(args):
+    from docladder import predictions
+    lines, misses = predictions.check(args.spec, args.sizes, args.netlist, args.tables)
+    for line in lines:
+        print(line)
+    for miss in misses:
+        print(f"miss: {miss}")
+    if misses:
+        raise DesignError(f"{len(misses)} predictions lie outside their tolerance")
+    print("predictions agree with ngspice")
+
+
 def main(argv=None):
     parser = Parser(prog="docladder")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -118,6 +167,36 @@ def main(argv=None):
     prototype.add_argument("--samples", type=count, default=1000, help="mismatch samples of the study")
     prototype.add_argument("--seed", type=count, default=1, help="seed of the mismatch samples")
     prototype.set_defaults(run=proto)
+
+    tables = commands.add_parser("gmid", help="gm/id, gm/gds and noise tables")
+    table_commands = tables.add_subparsers(dest="action", required=True, parser_class=Parser)
+    table_sweep = table_commands.add_parser("sweep", help="sweep devices at corners, one ngspice process each")
+    table_sweep.add_argument("--device", required=True, help="nfet_g5v0d10v5, pfet_g5v0d10v5 or both, comma separated")
+    table_sweep.add_argument("--corners", default="tt,ss,ff,sf,fs")
+    table_sweep.add_argument("--widths", type=numbers, default=None, help="um, comma separated (default 1,2,5,10)")
+    table_sweep.add_argument("--lengths", type=numbers, default=None, help="um, comma separated (default 0.5 to 40)")
+    table_sweep.add_argument("--vgs-step", type=float, default=None, help="V (default 0.05)")
+    table_sweep.add_argument("--vsb", type=numbers, default=None, help="V, comma separated (default 0 to 1 by 0.2)")
+    table_sweep.add_argument("--jobs", type=count, default=None, help="parallel ngspice processes (default: the cores)")
+    table_sweep.add_argument("--out", default="build/gmid")
+    table_sweep.set_defaults(run=gmid_sweep)
+
+    sizer = commands.add_parser("size", help="size gm_unit for the least filter noise at ff_cold")
+    sizer.add_argument("spec")
+    sizer.add_argument("--opt", default="optuna", help="optuna (TPE), random or pymoo")
+    sizer.add_argument("--trials", type=count, default=60)
+    sizer.add_argument("--seed", type=count, default=7)
+    sizer.add_argument("--jobs", type=count, default=None)
+    sizer.add_argument("--out", default=None, help="default build/NAME")
+    sizer.add_argument("--tables", default="build/gmid")
+    sizer.set_defaults(run=size)
+
+    predicted = commands.add_parser("check-predictions", help="predicted figures against ngspice at tt")
+    predicted.add_argument("--spec", default="spec/lpf5_8k.toml")
+    predicted.add_argument("--sizes", default="design/gm_unit/sizes.toml")
+    predicted.add_argument("--netlist", default="cells/gm_unit.spice")
+    predicted.add_argument("--tables", default="build/gmid")
+    predicted.set_defaults(run=check_predictions)
 
     args = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
     try:

@@ -80,24 +80,25 @@ def compare(hand_gm, sim_gm, hand_noise, sim_noise):
     return misses
 
 
-def read_noise(path, count):
+def read_noise(path, count, rows=1):
+    """Noise densities written by wrdata, one row a frequency; a single row is returned flat."""
     try:
-        words = Path(path).read_text().split()
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except FileNotFoundError:
         raise DesignError(f"{path}: ngspice wrote no noise file") from None
     try:
-        numbers = [float(word) for word in words]
+        table = [[float(word) for word in line][1::2] for line in lines]
     except ValueError:
         raise DesignError(f"{path}: a noise value is not a number") from None
-    values = numbers[1::2]
-    if len(values) != count:
+    values = [value for row in table for value in row]
+    if len(table) != rows or len(values) != count * rows:
         raise DesignError(f"{path}: {len(values)} noise values for {count} devices")
     if any(not math.isfinite(value) or value < 0 for value in values):
-        raise DesignError(f"{path}: a device's thermal noise is negative or not finite")
-    return values
+        raise DesignError(f"{path}: a device's noise is negative or not finite")
+    return table[0] if rows == 1 else table
 
 
-def simulate(corner, sizes_file, netlist, folder, vtune=None):
+def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.0,), parts=(".id",)):
     if corner not in CORNERS:
         raise DesignError(f"unknown corner {corner}; one of {', '.join(CORNERS)}")
     if shutil.which("ngspice") is None:
@@ -114,7 +115,8 @@ def simulate(corner, sizes_file, netlist, folder, vtune=None):
     deck = environment().get_template("gm_unit_op.sp.j2").render(
         sizes_file=Path(sizes_file).as_posix(), models=models, process=process, temp=temp,
         netlist=Path(netlist).resolve(), bias=bias, tail=sizes["tail"], source=sizes["source"],
-        vtune=tuning["nominal"] if vtune is None else vtune, devices=devices, noise_file="noise.txt")
+        vtune=tuning["nominal"] if vtune is None else vtune, devices=devices, noise_file="noise.txt",
+        frequencies=[f"{frequency:g}" for frequency in frequencies], parts=parts)
     (folder / "op.sp").write_text(deck)
     noise = folder / "noise.txt"
     noise.unlink(missing_ok=True)
@@ -125,7 +127,7 @@ def simulate(corner, sizes_file, netlist, folder, vtune=None):
         raise DesignError(f"ngspice failed on {folder / 'op.sp'}; see {folder / 'op.out'}")
     names = [f"{name.lower()}_{quantity}" for name, _ in devices for quantity in QUANTITIES] + ["gm_sim"]
     op = read_figures(result.stdout, names, source=str(folder / "op.out"))
-    thermal = read_noise(noise, len(devices))
+    thermal = read_noise(noise, len(devices) * len(parts), len(frequencies))
     return op, thermal, temp
 
 

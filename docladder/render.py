@@ -78,8 +78,8 @@ def gm_unit_netlist(sizes_file):
     return template.render(devices=rows, sizes_file=Path(sizes_file).as_posix())
 
 
-def gm_unit_bench(sizes_file):
+def gm_unit_bench(sizes_file, spectrum=None):
     devices, vtune, bias = read_sizes(sizes_file)
     template = environment().get_template("gm_unit_bench.sp.j2")
     return template.render(vtune=vtune, bias=bias, gm_target=bias["gm_target"], tail=devices["tail"], source=devices["source"],
-                           sizes_file=Path(sizes_file).as_posix())
+                           sizes_file=Path(sizes_file).as_posix(), spectrum=spectrum)

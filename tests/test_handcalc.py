@@ -85,6 +85,11 @@ def test_noise_file_missing_garbled_or_negative(tmp_path):
     negative.write_text("1000 1e-14 1000 -1e-14\n")
     with pytest.raises(DesignError, match="negative"):
         handcalc.read_noise(negative, 2)
+    two_rows = tmp_path / "rows.txt"
+    two_rows.write_text("100 1e-14 100 2e-14\n5000 3e-14 5000 4e-14\n")
+    assert handcalc.read_noise(two_rows, 2, 2) == [[1e-14, 2e-14], [3e-14, 4e-14]]
+    with pytest.raises(DesignError, match="noise values"):
+        handcalc.read_noise(two_rows, 2, 1)
     short = tmp_path / "short.txt"
     short.write_text("1000 1e-14\n")
     with pytest.raises(DesignError, match="1 noise values for 2"):

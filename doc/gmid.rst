@@ -1,0 +1,113 @@
+gm/ID tables
+============
+
+`docladder gmid sweep` characterises nfet_g5v0d10v5 and pfet_g5v0d10v5 for
+the sizing equations. Each device and corner is one ngspice process, which
+loads the kit's models once. The deck holds one instance for every width and
+channel length in parallel branches, each with its own 0 V ammeter, and
+steps VGS, VDS and VSB in `.control` loops at the corner's temperature. The
+tables are written to build/gmid/DEVICE_CORNER.npz.
+
+Sweep
+-----
+
+=========  ==========================================================
+axis       values
+=========  ==========================================================
+width      1, 2, 5 and 10 um
+length     0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 8, 10, 14, 20, 28 and 40 um
+VGS        0 to 3.3 V in 50 mV steps
+VDS        0.1 to 3.3 V in 0.2 V steps, and 0 V for the triode table
+VSB        0 to 1.0 V in 0.2 V steps, for both devices
+VDS noise  0.4, 0.7, 1.0 and 1.3 V, and 0 V, for the noise tables
+frequency  10 Hz, 100 Hz, 1 kHz and 10 kHz, for the noise tables
+=========  ==========================================================
+
+The kit's g5v0d10v5 models stop at L = 20.2 um. A length of 28 or 40 um is
+therefore two equal devices in series with their gates joined, as a layout
+would draw it. Its gm, gds and gmbs are combined from the two segments'
+operating points by solving their middle node, and its capacitance and noise
+are the sum of the segments'. The PMOS is biased with its source at 0 V and
+negative gate and drain voltages, so its tables use the same magnitudes as
+the NMOS tables.
+
+Corners and temperatures: tt at 27 C, ss at 85 C, ff at -40 C, sf and fs at
+27 C.
+
+Tables
+------
+
+==============  ====================================  ==========================
+name            content                               axes
+==============  ====================================  ==========================
+id gm gds gmbs  drain current, small-signal           width, length, VGS, VDS,
+cgg cdg cds     parameters and the charge derivatives VSB
+csg css         that the phase estimate needs,
+                magnitudes
+gm_id gm_gds    gm/ID, gm/gds, ID/W (A/um) and gate   width, length, VGS, VDS,
+id_w cgg_area   capacitance per area (F/um2)          VSB
+gds0            channel conductance at VDS = 0, the   width, length, VG minus
+                triode table of the degeneration      VS, VSB
+                devices
+sid             drain current noise (A2/Hz), all of   width, length, VGS, VDS
+sid_thermal     it and the channel thermal part       noise, VSB, frequency
+sid0            the same at VDS = 0                   width, length, VGS, VSB,
+                                                      frequency
+==============  ====================================  ==========================
+
+Each file also names the device, the corner and its process and temperature,
+the model library that was loaded, the units, the generator and the count of
+model loads (one).
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
+ngspice prints as nan. Such an entry is stored as nan and never as a
+density. In the full sweep it occurs only in sid0 of the NMOS, at L = 1.5 um
+and shorter and at high VGS: from VGS = 2.25 V at L = 0.5 um and tt, from
+1.8 V at ff_cold and never for L = 2 um or longer. The degeneration devices
+of gm_unit are 10 um long.
+
+Lookup
+------
+
+`docladder.gmid.Table` reads one file. `lookup` interpolates the logarithm
+of a quantity, linearly in width, VDS and VSB, in log(L), and with a
+Catmull-Rom cubic along VGS, because the currents and conductances change
+exponentially below threshold and a straight line between 50 mV steps bends
+their slope. `triode` reads gds0 by VG minus VS, and `noise` reads a density
+at a tabled frequency and, for sid, at the device's own VDS, because the
+tails' noise at the same current is 24 % lower in power at 0.54 V than at
+1.0 V (100 Hz, W = 3 um, L = 20 um, tt).
+`vgs_for_gm_id` finds the VGS of a given gm/ID on the falling side of the
+curve. A point outside an axis, a gm/ID above the curve's peak, a frequency
+that is not tabled and a nan anywhere among the neighbours of a point are
+each refused with one line.
+
+Checks
+------
+
+tests/test_gmid.py runs ngspice on a single device and compares it with the
+committed case table tests/cases/gmid_nfet_g5v0d10v5_tt.npz. At W = 1 um
+and (L, VGS, VSB) of (1 um, 1.0 V, 0 V), (20 um, 1.5 V, 0.6 V) and
+(20 um, 2.5 V, 0 V), gm and gds at VDS = 1.1 V and the noise at 10 kHz and
+VDS = 1.0 V agree within 2 %, which catches a factor of 2.
+
+The design review's probe of a degeneration device (W = 1 um, L = 20 um,
+VSB = 0.6 V at tt, 1.2 uS near VGS = 1.277 V) reads 1.206 uS from the
+triode table, 0.5 % away.
+
+Run time
+--------
+
+The full sweep of both devices at five corners is ten ngspice processes and
+ten model loads.
+
+=================================================  =========
+command                                            wall time
+=================================================  =========
+`make gmid` on 8 cores                             243 s
+`make gmid-reduced` on 4 cores                     16 s
+=================================================  =========
+
+CI runs `make gmid-reduced`: both devices at tt, widths of 1, 2, 5 and 10 um
+and lengths of 4, 10, 14 and 20 um, which are the points that
+`make check-predictions` reads for gm_unit.

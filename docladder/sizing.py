@@ -1,0 +1,297 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from docladder.errors import DesignError
+from docladder.gmid import Table
+from docladder.ladder import Ladder
+from docladder.render import GROUPS, Device
+
+VDD = 3.3
+VCM = 1.65
+SOURCE_VSD = 0.9
+LOAD_F = 40e-12
+PHASE_HZ = 6.98e3
+SWING_V = 0.5
+NOISE_BAND = (100.0, 1e4)
+CORNER_TABLES = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
+CORNER_TEMPS = {"tt": 27.0, "ss_hot": 85.0, "ff_cold": -40.0}
+TABLE_WIDTHS = (1.0, 10.0)
+BOLTZMANN = 1.380649e-23
+
+
+class Tables:
+    """The gm/ID tables of both devices at the three corners of the specification."""
+
+    def __init__(self, folder="build/gmid"):
+        self.folder = Path(folder)
+        self.tables = {}
+
+    def get(self, kind, corner):
+        key = (kind, corner)
+        if key not in self.tables:
+            if corner not in CORNER_TABLES:
+                raise DesignError(f"unknown corner {corner}; one of {', '.join(CORNER_TABLES)}")
+            name = f"{kind}_g5v0d10v5_{CORNER_TABLES[corner]}.npz"
+            self.tables[key] = Table(self.folder / name)
+        return self.tables[key]
+
+
+@dataclass
+class Operated:
+    """A device's bias and small-signal parameters, scaled to its whole width."""
+    device: Device
+    vgs: float
+    vds: float
+    vsb: float
+    values: dict = field(default_factory=dict)
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+
+def finger_width(device):
+    """The table width a device is read at, and the factor that scales it to the whole device."""
+    width = min(max(device.w / device.nf, TABLE_WIDTHS[0]), TABLE_WIDTHS[1])
+    return width, device.w / width
+
+
+def current(table, device, vgs, vds, vsb):
+    width, scale = finger_width(device)
+    return table.lookup("id", width, device.l, vgs, vds, vsb) * scale
+
+
+def gate_voltage(table, device, target, vds, vsb):
+    """VGS that carries the target current, by bisection on the monotone ID(VGS)."""
+    low, high = 0.2, 3.3
+    if current(table, device, high, vds, vsb) < target:
+        raise DesignError(f"{device.group}: W = {device.w:g} L = {device.l:g} cannot carry {target:.3g} A")
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if current(table, device, middle, vds, vsb) > target:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def bias(table, device, target, vds, vsb):
+    vgs = gate_voltage(table, device, target, vds, vsb)
+    width, scale = finger_width(device)
+    values = {name: table.lookup(name, width, device.l, vgs, vds, vsb) * scale
+              for name in ("id", "gm", "gds", "gmbs", "cgg", "cdg", "cds", "csg", "css")}
+
+    values["sid"] = [table.noise("sid", width, device.l, vgs, vsb, frequency, vds) * scale
+                     for frequency in table.data["frequency"]]
+    return Operated(device, vgs, vds, vsb, values)
+
+
+def loglog(frequencies, tabled, densities):
+    """A density between tabled frequencies, interpolated in log-log."""
+    return np.exp(np.interp(np.log(frequencies), np.log(tabled), np.log(densities)))
+
+
+@dataclass
+class CellPoint:
+    corner: str
+    ibias: float
+    devices: dict
+    source_v: float
+    table_n: Table
+
+    def degeneration(self, vtune):
+        device = self.devices["degen"]
+        width, scale = finger_width(device)
+        vgs = vtune - self.source_v
+        conductance = self.table_n.triode(width, device.l, vgs, self.source_v) * scale
+        noise = [self.table_n.noise("sid0", width, device.l, vgs, self.source_v, frequency) * scale
+                 for frequency in self.table_n.data["frequency"]]
+        return conductance, noise
+
+    def gm(self, vtune):
+        pair, tail = self.devices["input_op"], self.devices["tail_op"]
+        into_source = pair["gm"] + pair["gmbs"] + pair["gds"]
+        to_ground = self.degeneration(vtune)[0] + tail["gds"]
+        return 0.5 * pair["gm"] * to_ground / (into_source + to_ground)
+
+
+def operating_point(tables, corner, devices, ibias):
+    table_n, table_p = tables.get("nfet", corner), tables.get("pfet", corner)
+    source_v = 0.6
+    for _ in range(6):
+        pair = bias(table_n, devices["input"], ibias, VCM - source_v, source_v)
+        source_v = VCM - pair.vgs
+    ops = {
+        "input_op": pair,
+        "tail_op": bias(table_n, devices["tail"], ibias, source_v, 0.0),
+        "source_op": bias(table_p, devices["source"], ibias, SOURCE_VSD, 0.0),
+        "cascode_op": bias(table_p, devices["cascode"], ibias, VDD - SOURCE_VSD - VCM, SOURCE_VSD),
+    }
+    return CellPoint(corner, ibias, {**devices, **ops}, source_v, table_n)
+
+
+def tune(point, target, bottom, top):
+    """V_TUNE for the target Gm by bisection; returns (vtune, bracketed)."""
+    if point.gm(top) < target:
+        return top, False
+    if point.gm(bottom) > target:
+        return bottom, False
+    low, high = bottom, top
+    for _ in range(30):
+        middle = 0.5 * (low + high)
+        if point.gm(middle) > target:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high), True
+
+
+def noise_groups(point, vtune, frequencies):
+    """Input-referred noise density (V2/Hz) of each device group at the given frequencies."""
+    ops = point.devices
+    pair, tail, source, cascode = ops["input_op"], ops["tail_op"], ops["source_op"], ops["cascode_op"]
+    conductance, degen_noise = point.degeneration(vtune)
+    into_source = pair["gm"] + pair["gmbs"] + pair["gds"]
+    to_ground = conductance + tail["gds"]
+    split = into_source + to_ground
+    into_cascode = cascode["gm"] + cascode["gmbs"] + cascode["gds"]
+    tabled = point.table_n.data["frequency"]
+
+    # output current noise of the half differential current, two devices a group
+    transfers = {
+        "input": (pair, 2 * (0.5 * to_ground / split) ** 2),
+        "tail": (tail, 2 * (0.5 * into_source / split) ** 2),
+        "source": (source, 2 * 0.25),
+        "cascode": (cascode, 2 * (0.5 * source["gds"] / (into_cascode + source["gds"])) ** 2),
+    }
+    gm = point.gm(vtune)
+    groups = {group: transfer * loglog(frequencies, tabled, op["sid"]) / gm**2
+              for group, (op, transfer) in transfers.items()}
+    groups["degen"] = 0.5 * (into_source / split) ** 2 * loglog(frequencies, tabled, degen_noise) / gm**2
+    return groups
+
+
+def band_rms(frequencies, density):
+    return math.sqrt(np.trapezoid(density, frequencies))
+
+
+def gain_and_phase(point, vtune):
+    ops = point.devices
+    pair, tail, source, cascode = ops["input_op"], ops["tail_op"], ops["source_op"], ops["cascode_op"]
+    conductance, _ = point.degeneration(vtune)
+    to_ground = conductance + tail["gds"]
+    pull_down = (1 + (pair["gm"] + pair["gmbs"]) / to_ground) / pair["gds"] + 1 / to_ground
+    pull_up = (1 + (cascode["gm"] + cascode["gmbs"]) / source["gds"]) / cascode["gds"] + 1 / source["gds"]
+    gm = point.gm(vtune)
+    a_dc = 2 * gm * pull_down * pull_up / (pull_down + pull_up)
+
+    # gm with the pair's charge: the gate reaches the drain directly (cdg) and through the
+    # source node, whose own capacitance (css) lags it; the tables give the magnitudes
+    omega = 2 * math.pi * PHASE_HZ
+    into_source = pair["gm"] + pair["gmbs"] + pair["gds"]
+    source = (pair["gm"] + 1j * omega * pair["csg"]) / (into_source + to_ground + 1j * omega * pair["css"])
+    drain = pair["gm"] - into_source * source + 1j * omega * (-pair["cdg"] + pair["cds"] * source)
+    lead_s = math.atan2(drain.imag, drain.real) / omega
+
+    # finite gain leads as well
+    unity = 2 * gm / (2 * math.pi * LOAD_F)
+    phase = math.atan(unity / a_dc / PHASE_HZ) + omega * lead_s
+    return a_dc, math.degrees(phase), lead_s
+
+
+GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(8)
+
+
+def degeneration_current(point, vtune, high_v, low_v):
+    """Current through the two series degeneration devices from high_v to low_v.
+
+    The channel is integrated from one end to the other with the VDS = 0 conductance
+    at each point's own gate and body bias, which is the gradual-channel picture.
+    """
+    device = point.devices["degen"]
+    width, scale = finger_width(device)
+    middle, half = 0.5 * (high_v + low_v), 0.5 * (high_v - low_v)
+    total = 0.0
+    for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS):
+        voltage = middle + half * node
+        total += weight * point.table_n.triode(width, 2 * device.l, vtune - voltage, voltage)
+    return total * half * scale
+
+
+def pair_currents(point, vtune, vin, guess):
+    """Drain currents of the pair for a differential input, outputs held at VCM, by Newton on the sources."""
+    ops = point.devices
+    table = point.table_n
+    tail_vgs = ops["tail_op"].vgs
+    sources = np.array(guess, float)
+
+    def residual(sources):
+        positive, negative = sources
+        left = current(table, ops["input"], VCM + vin / 2 - positive, VCM - positive, positive)
+        right = current(table, ops["input"], VCM - vin / 2 - negative, VCM - negative, negative)
+        across = degeneration_current(point, vtune, positive, negative)
+        return np.array([left - current(table, ops["tail"], tail_vgs, positive, 0.0) - across,
+                         right - current(table, ops["tail"], tail_vgs, negative, 0.0) + across]), (left, right)
+
+    for _ in range(30):
+        error, drains = residual(sources)
+        if np.max(np.abs(error)) < 1e-13:
+            return drains, sources
+        jacobian = np.empty((2, 2))
+        for column in range(2):
+            step = np.zeros(2)
+            step[column] = 1e-4
+            jacobian[:, column] = (residual(sources + step)[0] - error) / 1e-4
+        sources = sources - np.linalg.solve(jacobian, error)
+    raise DesignError(f"{point.corner}: the pair's large-signal solution did not converge at vin = {vin:g} V")
+
+
+def thd(point, vtune, amplitude=SWING_V, points=32):
+    """THD of the held output current for a sine of the given differential amplitude (harmonics 2 to 9)."""
+    angles = 2 * np.pi * np.arange(points) / points
+    outputs = []
+    guess = (point.source_v, point.source_v)
+    for angle in angles:
+        (left, right), guess = pair_currents(point, vtune, amplitude * math.sin(angle), guess)
+        outputs.append(0.5 * (left - right))
+    spectrum = np.abs(np.fft.rfft(outputs))
+    return 100 * math.sqrt(np.sum(spectrum[2:10] ** 2)) / spectrum[1]
+
+
+NOISE_POINTS = np.geomspace(NOISE_BAND[0], NOISE_BAND[1], 61)
+
+
+def ladder_noise_weight(prototype, frequencies):
+    """Sum over the twelve cells of the squared gain from a cell's input noise to the filter output."""
+    gains = Ladder(prototype).noise_gains(frequencies)
+    return np.sum(np.abs(gains) ** 2, axis=0)
+
+
+def predict(tables, devices, corner, ibias, gm_target, vtune_range, prototype, with_thd=True):
+    """The cell's figures at one corner from the tables, as the cell bench defines them."""
+    point = operating_point(tables, corner, devices, ibias)
+    bottom, nominal, top = vtune_range
+    vtune, bracketed = tune(point, gm_target, bottom, top)
+    a_dc, phase, lead_s = gain_and_phase(point, vtune)
+    groups = noise_groups(point, vtune, NOISE_POINTS)
+    density = sum(groups.values())
+    at_1k = {group: float(loglog([1e3], NOISE_POINTS, values)[0]) for group, values in groups.items()}
+    figures = {
+        "gm_us": 1e6 * point.gm(nominal),
+        "gm_tune_ratio": point.gm(top) / point.gm(bottom),
+        "vtune_v": vtune,
+        "tune_ok": 1.0 if bracketed else 0.0,
+        "idd_ua": 2e6 * ibias,
+        "a_dc": a_dc,
+        "phase_deg_7k": phase,
+        "lead_ns": 1e9 * lead_s,
+        "vn_in_nv": 1e9 * math.sqrt(sum(at_1k.values())),
+        "vn_in_uvrms": 1e6 * band_rms(NOISE_POINTS, density),
+        "filter_noise_uvrms": 1e6 * band_rms(NOISE_POINTS, density * ladder_noise_weight(prototype, NOISE_POINTS)),
+    }
+    figures.update({f"vn_{group}_nv": 1e9 * math.sqrt(value) for group, value in at_1k.items()})
+    if with_thd:
+        figures["thd_pct"] = thd(point, vtune)
+    return figures, point, vtune

@@ -1,0 +1,193 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from docladder import cli, gmid
+from docladder.errors import DesignError
+
+CASE = "gmid_nfet_g5v0d10v5_tt.npz"
+
+
+@pytest.fixture
+def table(cases):
+    return gmid.Table(cases / CASE)
+
+
+def test_design_review_probe_of_the_degeneration_device(table):
+    # W = 1, L = 20, VSB = 0.6 V at tt: 1.2 uS near VGS = 1.277 V
+    assert table.triode(1.0, 20.0, 1.277, 0.6) == pytest.approx(1.2e-6, rel=0.05)
+
+
+def test_source_to_body_bias_lowers_the_triode_conductance(table):
+    assert table.triode(1.0, 20.0, 1.277, 0.0) > 1.5 * table.triode(1.0, 20.0, 1.277, 0.6)
+
+
+@pytest.mark.parametrize("call", [
+    lambda table: table.lookup("gm", 1.0, 0.5, 1.0, 1.1, 0.0),
+    lambda table: table.lookup("gm", 2.0, 1.0, 1.0, 1.1, 0.0),
+    lambda table: table.lookup("gm", 1.0, 1.0, 3.4, 1.1, 0.0),
+    lambda table: table.lookup("gm", 1.0, 1.0, 1.0, 1.1, 0.8),
+    lambda table: table.triode(1.0, 41.0, 1.0, 0.0),
+])
+def test_a_point_off_the_table_is_refused(table, call):
+    with pytest.raises(DesignError, match="outside the table"):
+        call(table)
+
+
+def test_a_nan_density_is_refused_not_interpolated(table):
+    # the kit reads nan for a fully-on device; the sweep stores it as it comes
+    index = (0, 1, list(table.data["vgs"]).index(3.3), 0)
+    table.data["sid0"][index] = np.nan
+    with pytest.raises(DesignError, match="no valid value"):
+        table.noise("sid0", 1.0, 20.0, 3.3, 0.0, 10.0)
+    with pytest.raises(DesignError, match="no valid value"):
+        table.noise("sid0", 1.0, 15.0, 3.25, 0.0, 10.0)
+    assert table.noise("sid0", 1.0, 20.0, 3.3, 0.6, 10.0) > 0
+
+
+def test_vgs_for_gm_id_inverts_the_lookup(table):
+    vgs = table.vgs_for_gm_id(12.0, 1.0, 20.0, 1.1, 0.0)
+    assert table.lookup("gm_id", 1.0, 20.0, vgs, 1.1, 0.0) == pytest.approx(12.0, rel=0.02)
+
+
+def test_gm_id_above_the_peak_is_refused(table):
+    with pytest.raises(DesignError, match="gm/ID = 80"):
+        table.vgs_for_gm_id(80.0, 1.0, 20.0, 1.1, 0.0)
+
+
+def test_noise_only_at_tabled_frequencies_and_with_its_drain_voltage(table):
+    with pytest.raises(DesignError, match="not 50 Hz"):
+        table.noise("sid", 1.0, 20.0, 1.2, 0.0, 50.0, vds=1.0)
+    with pytest.raises(DesignError, match="needs the drain voltage"):
+        table.noise("sid", 1.0, 20.0, 1.2, 0.0, 100.0)
+    with pytest.raises(DesignError, match="outside the table"):
+        table.noise("sid", 1.0, 20.0, 1.2, 0.0, 100.0, vds=1.5)
+
+
+def test_missing_or_garbled_table(tmp_path):
+    with pytest.raises(DesignError, match="no such gm/id table"):
+        gmid.Table(tmp_path / "absent.npz")
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_text("not a table")
+    with pytest.raises(DesignError, match="not a gm/id table"):
+        gmid.Table(garbled)
+    partial = tmp_path / "partial.npz"
+    np.savez(partial, vgs=np.arange(3.0))
+    with pytest.raises(DesignError, match="table has no"):
+        gmid.Table(partial)
+
+
+def test_wrdata_reader(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 2\n1 3 4\n")
+    assert gmid.read_rows(good, 2, 2).tolist() == [[1, 2], [3, 4]]
+    with pytest.raises(DesignError, match="not all numbers"):
+        garbled = tmp_path / "garbled.txt"
+        garbled.write_text("0 1 x\n")
+        gmid.read_rows(garbled, 2, 1)
+    with pytest.raises(DesignError, match="rows of"):
+        gmid.read_rows(good, 2, 3)
+    with pytest.raises(DesignError, match="wrote no data"):
+        gmid.read_rows(tmp_path / "absent.txt", 2, 2)
+
+
+def test_series_segments_against_a_nodal_solution():
+    top = {"id": 1e-6, "gm": 21e-6, "gds": 3e-8, "gmbs": 5e-6, "cgg": 2e-13, "cdg": 3e-14, "cds": 4e-14,
+           "csg": 5e-14, "css": 6e-14}
+    bottom = {"id": 1e-6, "gm": 19e-6, "gds": 9e-8, "gmbs": 4e-6, "cgg": 2e-13, "cdg": 2e-14, "cds": 3e-14,
+              "csg": 4e-14, "css": 5e-14}
+    combined = gmid.combine([top, bottom])
+
+    # drive gate, drain and bulk one at a time and solve the middle node
+    def terminal_current(vg, vd, vb):
+        matrix = top["gm"] + top["gmbs"] + top["gds"] + bottom["gds"]
+        drive = (top["gm"] - bottom["gm"]) * vg + (top["gmbs"] - bottom["gmbs"]) * vb + top["gds"] * vd
+        middle = drive / matrix
+        return bottom["gm"] * vg + bottom["gmbs"] * vb + bottom["gds"] * middle
+
+    assert combined["gm"] == pytest.approx(terminal_current(1, 0, 0))
+    assert combined["gds"] == pytest.approx(terminal_current(0, 1, 0))
+    assert combined["gmbs"] == pytest.approx(terminal_current(0, 0, 1))
+    assert combined["gds"] < min(top["gds"], bottom["gds"])
+    assert combined["cgg"] == pytest.approx(4e-13)
+
+
+SINGLE = """* one device
+.lib {models} tt
+.temp 27
+vg g 0 dc {vgs} ac 1
+vd d 0 dc 1.1
+vb b 0 dc {vb}
+vm d dm 0
+x1 dm g 0 b sky130_fd_pr__nfet_g5v0d10v5 w={width} l={length}
+h1 out 0 vm 1
+.control
+op
+let value = @m.x1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+echo "gm = $&value"
+let value = @m.x1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "gds = $&value"
+alter vd dc = {vds_noise}
+noise v(out) vg dec 1 10 10k 1
+setplot previous
+let value = onoise_spectrum[3]^2
+echo "noise = $&value"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("width, length, vgs, vsb", [(1.0, 1.0, 1.0, 0.0), (1.0, 20.0, 1.5, 0.6), (1.0, 20.0, 2.5, 0.0)])
+def test_table_agrees_with_a_single_device_run(tmp_path, table, width, length, vgs, vsb):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = SINGLE.format(models=gmid.model_library(), vgs=vgs, vb=-vsb, width=width, length=length,
+                         vds_noise=1.0)
+    (tmp_path / "one.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "one.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("gm", "gds", "noise"):
+            figures[name] = float(value)
+    assert set(figures) == {"gm", "gds", "noise"}, result.stdout[-500:]
+    assert table.lookup("gm", width, length, vgs, 1.1, vsb) == pytest.approx(figures["gm"], rel=0.02)
+    assert table.lookup("gds", width, length, vgs, 1.1, vsb) == pytest.approx(figures["gds"], rel=0.02)
+    assert table.noise("sid", width, length, vgs, vsb, 1e4, vds=1.0) == pytest.approx(figures["noise"], rel=0.02)
+
+
+def test_cli_bad_input_gives_one_line_and_exit_2(tmp_path, capsys):
+    for words in (["--device", "nokit"], ["--device", "nfet_g5v0d10v5", "--corners", "nokit"],
+                  ["--device", "nfet_g5v0d10v5", "--lengths", "0.1"], ["--device", "nfet_g5v0d10v5", "--vsb", "x"]):
+        try:
+            status = cli.main(["gmid", "sweep", *words, "--out", str(tmp_path)])
+        except SystemExit as stop:
+            status = stop.code
+        error = capsys.readouterr().err
+        assert status == 2
+        assert error.count("\n") == 1 and error.startswith("docladder: "), error
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(gmid.shutil, "which", lambda name: None)
+    with pytest.raises(DesignError, match="ngspice is not on PATH"):
+        gmid.sweep_corner("nfet_g5v0d10v5", "tt", tmp_path, (1.0,), (1.0,), 0.5, (0.0,))
+
+
+def test_a_failed_corner_keeps_the_finished_one(tmp_path, monkeypatch):
+    monkeypatch.setitem(gmid.CORNERS, "sf", ("nokit", 27.0))
+    with pytest.raises(DesignError, match="sf: ngspice failed"):
+        gmid.sweep(["nfet_g5v0d10v5"], ["tt", "sf"], tmp_path, (1.0,), (1.0,), 0.5, (0.0,), jobs=2)
+    assert (tmp_path / "nfet_g5v0d10v5_tt.npz").is_file()
+    assert not (tmp_path / "nfet_g5v0d10v5_sf.npz").exists()
+
+
+def test_a_fresh_sweep_repeats_the_committed_case(tmp_path, cases):
+    path, _ = gmid.sweep_corner("nfet_g5v0d10v5", "tt", tmp_path, (1.0,), (1.0, 20.0), 0.1, (0.0, 0.6))
+    fresh, committed = np.load(path), np.load(cases / CASE)
+    for name in ("gm", "gds", "id", "gds0", "sid", "sid0"):
+        assert np.allclose(fresh[name], committed[name], rtol=1e-5, equal_nan=True), name

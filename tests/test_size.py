@@ -1,0 +1,46 @@
+import math
+
+import pytest
+
+from docladder import render, size, sizing
+from docladder.proto import synthesise
+from docladder.spec import read_spec
+
+HAND = {"gm_target_us": 1.25, "input_w": 20, "input_l": 14, "degen_l": 10, "tail_w": 3, "tail_l": 20,
+        "source_w": 4, "source_l": 20, "cascode_w": 16, "cascode_l": 4}
+
+
+def test_space_keeps_to_the_specification_on_its_grid(root):
+    spec = read_spec(root / "spec/lpf5_8k.toml")
+    for parameter in size.space(spec):
+        low, high = spec.search[parameter.name]
+        assert low <= parameter.low < parameter.high <= high
+        steps = (parameter.high - parameter.low) / parameter.step
+        assert abs(steps - round(steps)) < 1e-9
+
+
+def test_trial_sizes_read_back_as_the_hand_design(tmp_path, root):
+    path = tmp_path / "sizes.toml"
+    path.write_text(size.sizes_text(HAND, 1.25e-6))
+    devices, tuning, bias = render.read_sizes(path)
+    hand, hand_tuning, hand_bias = render.read_sizes(root / "design/gm_unit/sizes.toml")
+    for group in render.GROUPS:
+        assert (devices[group].w, devices[group].l, devices[group].nf) == (hand[group].w, hand[group].l, hand[group].nf)
+    assert tuning == hand_tuning and bias == hand_bias
+
+
+def test_filter_area_by_hand(root):
+    spec = read_spec(root / "spec/lpf5_8k.toml")
+    capacitance = 7.011056 * 1.25e-6 / (2 * math.pi * 8000)
+    expected = 12 * 3000 + 1.5 * capacitance / 2e-15 + 40000
+    assert size.filter_area_um2(spec, 1.25e-6, 3000) == pytest.approx(expected, rel=1e-5)
+
+
+def test_cell_area_is_the_layout_generators(root):
+    devices, _, _ = render.read_sizes(root / "design/gm_unit/sizes.toml")
+    assert size.cell_area_um2(devices) == pytest.approx(93.45 * 36.67, rel=0.01)
+
+
+def test_every_cell_adds_a_quarter_of_its_noise_power_at_low_frequency():
+    weight = sizing.ladder_noise_weight(synthesise("cheby", 5, 0.1, 8000.0), [10.0])
+    assert weight[0] == pytest.approx(12 * 0.25, rel=1e-3)

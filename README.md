@@ -7,9 +7,11 @@ first block, lpf5_8k, is a fifth-order 0.1 dB Chebyshev lowpass with an 8 kHz
 ripple bandwidth for sensor read-out chips.
 
 Today the tool synthesises the ladder prototype and runs its sensitivity
-study, renders and lays out the unit transconductor gm_unit, runs its cell
-bench at three corners under the sign-off, and checks its Gm and thermal
-noise against a hand calculation. The filter itself, the CMFB, the bias and
+study, characterises both devices into gm/ID tables, sizes the unit
+transconductor gm_unit with a seeded optimiser scored by its own equations
+and by ngspice, renders and lays out gm_unit, runs its cell bench at three
+corners under the sign-off, and checks its Gm and thermal noise against a
+hand calculation. The filter itself, the CMFB, the bias and
 the capacitor arrays are not built yet; signoff/pending lists every part that
 is still open.
 
@@ -21,10 +23,11 @@ project:
 
     python3 -m pip install -e ".[test]"
 
-The main job builds the gm_unit netlist, bench and layout from source and runs
-the sign-off:
+The main job builds the gm/ID tables that the sign-off's prediction check
+reads, the gm_unit netlist, bench and layout from source, and runs the
+sign-off:
 
-    make signoff
+    make gmid-reduced signoff
 
 The tests:
 
@@ -46,6 +49,9 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | command | does |
 |---|---|
 | `docladder proto --family cheby --order 5 --ripple 0.1 --fc 8k` | element values, integrator frequencies and f_3dB; `--study` adds the sensitivity study |
+| `docladder gmid sweep --device nfet_g5v0d10v5 --corners tt,ss,ff,sf,fs` | gm/ID, gm/gds, capacitance and noise tables in build/gmid/DEVICE_CORNER.npz |
+| `docladder size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7` | sizes gm_unit for the least filter noise at ff_cold; writes build/lpf5_8k/ |
+| `docladder check-predictions` | the sizing equations against ngspice on the committed gm_unit at tt |
 | `docladder netlist` | renders cells/gm_unit.spice from design/gm_unit/sizes.toml |
 | `docladder bench` | renders the cell bench benches/gm_unit.sp |
 | `docladder layout` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
@@ -56,5 +62,7 @@ A bad input gives one line starting `docladder:` and exit status 2.
 ## Documents
 
 doc/proto.rst describes the prototype, the ladder model and the study,
+doc/gmid.rst the characterisation tables, doc/size.rst the optimiser and
+the sizing equations,
 doc/gm_unit.rst the cell and its figures, doc/layout.rst its layout,
 and doc/design_review.rst the review table of the plan.

@@ -105,6 +105,7 @@ ten model loads.
 command                                            wall time
 =================================================  =========
 `make gmid` on 8 cores                             243 s
+`taskset -c 0,1 make gmid` on 2 cores              602 s
 `make gmid-reduced` on 4 cores                     16 s
 =================================================  =========
 

@@ -1,9 +1,8 @@
-import tomllib
 from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from docladder.errors import DesignError
+from docladder.errors import DesignError, read_toml
 from docladder.layout.geometry import diffusion, island_fingers
 
 # instance, drain, gate, source, body, device group
@@ -43,12 +42,7 @@ class Device:
 
 def read_sizes(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not TOML ({error})") from None
+    table = read_toml(path, "sizes file")
     devices = table.get("device", {})
     missing = [group for group in GROUPS if group not in devices]
     if missing:

@@ -1,9 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from docladder.errors import DesignError
+from docladder.errors import DesignError, read_toml
 from docladder.proto import parse_frequency, synthesise
 
 UNITS = {"v": "V", "ua": "uA", "uvrms": "uVrms", "um2": "um2", "pct": "%", "db": "dB", "c": "C", "deg": "degrees",
@@ -63,12 +62,7 @@ def value(section, key, kind, raw, where):
 
 def read_spec(path):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such specification") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not TOML ({error})") from None
+    table = read_toml(path, "specification")
 
     known = set(SCHEMA) | {"corners", "search"}
     extra = sorted(set(table) - known)

@@ -2,7 +2,7 @@ PYTHON ?= python3
 # the package of this tree, so that a patched copy runs its own code
 DOCLADDER = $(PYTHON) -m docladder.cli
 CONFIG = signoff/lpf5_8k.toml
-SIZES = design/gm_unit/sizes.toml
+SIZES = design/lpf5_8k/gm_unit_sizes.toml
 
 .PHONY: all proto study gmid gmid-reduced size adopt check-predictions netlist bench views layout extract handcalc signoff test clean
 
@@ -22,12 +22,14 @@ gmid-reduced:
 	$(DOCLADDER) gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt --widths 1,2,5,10 --lengths 4,10,14,20
 
 size:
-	$(DOCLADDER) size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7
+	$(DOCLADDER) size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7 --start design/gm_unit/sizes.toml
 
-# the study's record; the signed-off gm_unit stays on $(SIZES) until a sized design is chosen over it
+# the chosen design becomes the signed-off gm_unit
 adopt:
 	mkdir -p design/lpf5_8k
 	cp build/lpf5_8k/sizing.json build/lpf5_8k/report.md build/lpf5_8k/gm_unit_sizes.toml design/lpf5_8k/
+	$(DOCLADDER) netlist --sizes $(SIZES) --out cells/gm_unit.spice
+	$(DOCLADDER) bench --sizes $(SIZES) --out benches/gm_unit.sp
 
 check-predictions:
 	$(DOCLADDER) check-predictions --spec spec/lpf5_8k.toml --sizes $(SIZES) --netlist cells/gm_unit.spice

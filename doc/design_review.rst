@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of lpf5_8k was reviewed once before design work started, and a
-second set of cases was read from the plan and the specification later. Each
+The design review of the plan of lpf5_8k found twelve faults before design
+work started, and a second set of cases was later read from the plan and the
+specification. Each
 row gives the failing case, its severity, the fix that the plan adopted and
 the test or run that now covers it. A row whose part is not built yet names
 the issue that will cover it and stays on signoff/pending under that part's

@@ -11,7 +11,9 @@ from tune_bias and the cmfb cell of the filter, and from ideal currents
 through diode-connected replicas in the testbench.
 
 The netlist cells/gm_unit.spice is rendered by `docladder netlist` from
-design/gm_unit/sizes.toml. Its junction areas and perimeters follow the
+design/lpf5_8k/gm_unit_sizes.toml, the design that `docladder size` chose.
+That is the hand design of design/gm_unit/sizes.toml, which started the
+study and was not beaten in it (doc/size.rst). Its junction areas and perimeters follow the
 layout generator's diffusion geometry (doc/layout.rst), so the schematic and
 the extracted netlist see the same source and drain junctions.
 
@@ -35,7 +37,7 @@ Devices
 -------
 
 The sizes are hand choices from first-order equations and schematic sweeps
-at three corners. `docladder size` will revisit them.
+at three corners. `docladder size` kept them (doc/size.rst).
 
 ===========  ==========  ===========  ======  =============================
 group        instances   W / L (um)   nf      bias at tt

@@ -19,11 +19,12 @@ optional k or meg. A missing or unknown key, a number given as text with a
 unit, a garbled value, a missing corner or a range whose low end is not
 below its high end stops the command with one line (tests/test_spec.py).
 
-The cell targets come from the budgets and the sensitivity study: at most
-2.6 uA per cell, THD at most 0.5 % at 1.0 Vpp, a DC gain of at least 1000
-and an excess phase of at most 0.034 degrees, which are the half-budget
-figures of `docladder proto --study`, and a filter area of at most
-280000 um2.
+The cell targets come from the budgets and from the gm_unit rows of the
+sign-off: at most 2.6 uA per cell, THD at most 0.5 % at 1.0 Vpp, a Gm of 1
+to 2 uS at tt at the nominal V_TUNE, a DC gain of at least 2000 and an excess
+phase of at most 0.034 degrees. The DC gain is stricter than the 962 of the
+sensitivity study's half budget and the phase is its half-budget figure
+(`docladder proto --study`). The filter area must stay under 280000 um2.
 
 Trials
 ------
@@ -129,39 +130,52 @@ directions.
 Results
 -------
 
-The study of record is `docladder size spec/lpf5_8k.toml --opt optuna
---trials 60 --seed 7` (`make size`), with the full tables of `make gmid`.
-Its report.md and sizing.json are in design/lpf5_8k/ (`make adopt`). The
-random baseline is the same command with `--opt random --out
-build/lpf5_8k_random`.
+The study of record is `make size`, which runs `docladder size
+spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7 --start
+design/gm_unit/sizes.toml` with the full tables of `make gmid`. Its first
+trial is the hand design of design/gm_unit/sizes.toml. Its report.md,
+sizing.json and chosen sizes are in design/lpf5_8k/, where `make adopt` put
+them, and the signed-off gm_unit is rendered from those sizes. The random
+baseline is the same command with `--opt random --out build/lpf5_8k_random`.
 
-==============================  ==========  ==========
-figure                          tpe         random
-==============================  ==========  ==========
-wall time, 8 cores              141 s       133 s
-wall time, 2 cores              566 s       545 s
-feasible trials of 60           21          9
-first feasible trial            3           3
-best filter noise at ff_cold    66.3 uVrms  81.3 uVrms
-best after 16, 24, 32 trials    88.2, 70.3, 66.3   109.2, 109.2, 81.3
-==============================  ==========  ==========
+==================================  ==========  ==========
+figure                              tpe         random
+==================================  ==========  ==========
+wall time, 8 cores                  189 s       175 s
+wall time, 2 cores                  532 s       542 s
+feasible trials of 60               2           1
+feasible trials other than the      trial 44    none
+start
+best filter noise at ff_cold        60.37       60.37
+                                    uVrms       uVrms
+best other than the start           62.66       none
+                                    uVrms
+==================================  ==========  ==========
 
 The 2-core runs were confined with taskset to two cores each and ran side by
-side, tpe on one pair and random on another, so they shared the memory
-system. Both gave trials identical to the 8-core runs, parameter for
-parameter. The first batch of both methods is the same random batch, because
-TPE starts modelling after it, so the first feasible trial is trial 3 in
-both.
+side on separate pairs, so they shared the memory system. Both gave trials
+identical to the 8-core runs, parameter for parameter.
 
-The chosen trial (25) is a Gm of 1.3 uS with a 30.5/7.5 um pair, 17.5 um
-degeneration, 5/20 um tails, 10/17.5 um sources and 13/1.5 um cascodes. It
-meets every constraint of the search, but not every row of the cell bench.
-Its nominal Gm at V_TUNE = 2.0 V is 0.75 uS at tt, below the gm_unit_gm row's
-1 uS, and its DC gain is 1490 at ss_hot, below the gm_unit_gain row's 2000,
-because the search asks only for the study's 1000. The hand design scores
-60.4 uVrms on the same objective and meets every row, so gm_unit stays on the
-hand sizes (design/gm_unit/sizes.toml). The study's design is kept as a
-record and is not rebuilt in CI.
+The study chose its start, so gm_unit keeps the hand sizes. Trial 44 is the
+only other design that met every constraint. Three attempts are recorded.
+
+=======================================  ===========================================
+attempt                                  outcome
+=======================================  ===========================================
+targets of a DC gain of 1000 and no Gm   21 feasible of 60; the best, 66.33 uVrms, has
+window, no start                         a Gm of 0.75 uS at tt and a DC gain of 1490 at
+                                         ss_hot, so it misses two gm_unit rows; random
+                                         found 81.27 uVrms with 9 feasible
+the gm_unit rows as targets, no start    no feasible trial in 60
+the gm_unit rows as targets, the hand    the hand design and trial 44 (62.66 uVrms)
+design as the first trial
+=======================================  ===========================================
+
+The feasible region under the rows is narrow. The pair must be long for DC
+gain but short for phase, and Gm must sit inside its window at tt while
+V_TUNE stays inside its range at the other corners. Sixty trials find it
+only near a design that already lies in it. The hand design's own figures
+are in doc/gm_unit.rst.
 
 Optimiser
 ---------

@@ -114,7 +114,8 @@ def size(args):
     methods = {"optuna": "tpe", "tpe": "tpe", "random": "random", "pymoo": "pymoo"}
     if args.opt not in methods:
         raise DesignError(f"unknown optimiser {args.opt}; one of optuna, random, pymoo")
-    summary = sizer.run(args.spec, methods[args.opt], args.trials, args.seed, args.jobs, args.out, args.tables)
+    summary = sizer.run(args.spec, methods[args.opt], args.trials, args.seed, args.jobs, args.out, args.tables,
+                        args.start)
     print(f"{summary['feasible']} of {summary['trials']} trials feasible in {summary['seconds']} s")
     if "trial" in summary:
         print(f"chosen trial {summary['trial']}: {summary['objective_uvrms']:.2f} uVrms at ff_cold")
@@ -189,6 +190,7 @@ def main(argv=None):
     sizer.add_argument("--jobs", type=count, default=None)
     sizer.add_argument("--out", default=None, help="default build/NAME")
     sizer.add_argument("--tables", default="build/gmid")
+    sizer.add_argument("--start", action="append", default=[], help="a sizes file whose design starts the study")
     sizer.set_defaults(run=size)
 
     predicted = commands.add_parser("check-predictions", help="predicted figures against ngspice at tt")

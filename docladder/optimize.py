@@ -62,7 +62,7 @@ def batch_seed(seed, finished):
     return int.from_bytes(digest[:4], "big")
 
 
-def run_study(space, evaluate, trials, seed, journal, jobs=1, method="tpe", batch=8, progress=None):
+def run_study(space, evaluate, trials, seed, journal, jobs=1, method="tpe", batch=8, progress=None, starts=()):
     """Run or resume a study until `trials` trials are told and return their records.
 
     `evaluate(params, folder)` returns a Score and must be a picklable top-level function. Trials
@@ -73,6 +73,8 @@ def run_study(space, evaluate, trials, seed, journal, jobs=1, method="tpe", batc
     An evaluate that raises DesignError, or returns a non-finite objective or constraint, gives
     an infeasible trial with objective inf. Any other exception stops the study with a DesignError
     after the trials before it have been told.
+
+    `starts` are known designs that take the first places of the first batch, for tpe and random.
     """
     space = _check_space(space)
     if not isinstance(seed, (int, np.integer)):
@@ -82,12 +84,22 @@ def run_study(space, evaluate, trials, seed, journal, jobs=1, method="tpe", batc
         raise DesignError(f"method {method!r} is not one of {', '.join(METHODS)}")
     if trials < 1 or batch < 1 or jobs < 1:
         raise DesignError(f"trials ({trials}), batch ({batch}) and jobs ({jobs}) must be at least 1")
+    starts = [dict(start) for start in starts]
+    if starts and method == "pymoo":
+        raise DesignError("start designs are taken by tpe and random, not by pymoo")
+    if len(starts) > batch:
+        raise DesignError(f"{len(starts)} start designs do not fit in one batch of {batch}")
+    for start in starts:
+        _check_point(space, start)
     if progress is None:
         progress = sys.stdout.isatty()
     optuna.logging.set_verbosity(optuna.logging.WARNING)
 
     journal = Path(journal)
-    store = _open_journal(journal, {"method": method, "seed": seed, "batch": batch, "space": _describe(space)})
+    settings = {"method": method, "seed": seed, "batch": batch, "space": _describe(space)}
+    if starts:
+        settings["starts"] = starts
+    store = _open_journal(journal, settings)
     distributions = _distributions(space)
     records = _load(store, space)
     runs = journal.parent / "runs"
@@ -100,6 +112,8 @@ def run_study(space, evaluate, trials, seed, journal, jobs=1, method="tpe", batc
             count = min(batch, trials - start)
             sampler_seed = batch_seed(seed, start)
             proposals = _propose(method, space, records[:start], seed, batch, count)
+            if start == 0:
+                proposals[:len(starts)] = starts[:count]
 
             # a batch cut short is asked again and its told trials must repeat
             for record, params in zip(told, proposals):
@@ -146,6 +160,21 @@ def _check_space(space):
             if parameter.step <= 0 or abs(steps - round(steps)) > 1e-9 * max(1, steps):
                 raise DesignError(f"parameter {parameter.name} range is not a whole number of {parameter.step:g} steps")
     return space
+
+
+def _check_point(space, point):
+    """A start design must name every parameter once, inside its bounds and on its grid."""
+    names = [parameter.name for parameter in space]
+    if sorted(point) != sorted(names):
+        raise DesignError(f"a start design names {sorted(point)}, not the parameters {sorted(names)}")
+    for parameter in space:
+        value = point[parameter.name]
+        if not parameter.low <= value <= parameter.high:
+            raise DesignError(f"start {parameter.name} = {value:g} lies outside {parameter.low:g} to {parameter.high:g}")
+        if parameter.step is not None:
+            steps = (value - parameter.low) / parameter.step
+            if abs(steps - round(steps)) > 1e-9:
+                raise DesignError(f"start {parameter.name} = {value:g} is off its {parameter.step:g} grid")
 
 
 def _describe(space):

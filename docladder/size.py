@@ -13,7 +13,7 @@ from docladder.errors import DesignError
 from docladder.figures import read_figures
 from docladder.layout.gm_unit import GmUnit
 from docladder.optimize import Parameter, Score, run_study
-from docladder.render import GROUPS, Device, gm_unit_bench, gm_unit_netlist
+from docladder.render import GROUPS, Device, gm_unit_bench, gm_unit_netlist, read_sizes
 from docladder.spec import read_spec
 
 FINGERS = {"input": 4, "degen": 1, "tail": 1, "source": 1, "cascode": 2}
@@ -64,6 +64,23 @@ def sizes_text(params, ibias):
     lines += ["[bias]", f"ibias = {ibias:g}", f"gm_target = {params['gm_target_us'] * 1e-6:g}",
               f"cascode_diode_w = {CASCODE_DIODE[0]:g}", f"cascode_diode_l = {CASCODE_DIODE[1]:g}"]
     return "\n".join(lines) + "\n"
+
+
+def params_of(sizes_file):
+    """The search parameters of a sizes file, for a known design that starts the study."""
+    devices, tuning, bias = read_sizes(sizes_file)
+    for group in GROUPS:
+        if devices[group].nf != FINGERS[group]:
+            raise DesignError(f"{sizes_file}: {group} has {devices[group].nf} fingers where the search draws "
+                              f"{FINGERS[group]}")
+    if devices["degen"].w != DEGEN_W or (tuning["bottom"], tuning["nominal"], tuning["top"]) != VTUNE:
+        raise DesignError(f"{sizes_file}: the search holds the degeneration at {DEGEN_W:g} um and V_TUNE at {VTUNE}")
+    params = {"gm_target_us": round(bias["gm_target"] * 1e6, 6)}
+    for group in GROUPS:
+        if group != "degen":
+            params[f"{group}_w"] = devices[group].w
+        params[f"{group}_l"] = devices[group].l
+    return params
 
 
 def cell_area_um2(devices):
@@ -147,6 +164,9 @@ def evaluate_trial(params, folder, spec_file, tables_folder):
         constraints[f"{corner}.a_dc"] = 1 - simulated["a_dc"] / targets["cell_dc_gain"]
         constraints[f"{corner}.phase"] = abs(simulated["phase_deg_7k"]) / targets["cell_phase_deg"] - 1
         constraints[f"{corner}.tune"] = 0.5 - simulated["tune_ok"]
+    tt_gm = figures["tt.ngspice.gm_us"]
+    constraints["tt.gm_low"] = 1 - tt_gm / targets["cell_gm_min_us"]
+    constraints["tt.gm_high"] = tt_gm / targets["cell_gm_max_us"] - 1
     objective = figures["ff_cold.ngspice.filter_noise_uvrms"]
     return Score(objective, constraints, figures)
 
@@ -181,10 +201,11 @@ def write_outputs(spec, records, out):
     return chosen
 
 
-def report(spec, records, chosen, out, method, seed, seconds):
+def report(spec, records, chosen, out, method, seed, seconds, starts=()):
     option = {"tpe": "optuna"}.get(method, method)
     lines = [f"# Sizing of {spec.name}", "",
-             f"Written by `docladder size {spec.path} --opt {option} --trials {len(records)} --seed {seed}`, "
+             f"Written by `docladder size {spec.path} --opt {option} --trials {len(records)} --seed {seed}"
+             + "".join(f" --start {path}" for path in starts) + "`, "
              f"which ran {len(records)} trials in {seconds:.0f} s.", ""]
     feasible = [record for record in records if record.feasible]
     lines.append(f"{len(feasible)} of {len(records)} trials met every constraint.")
@@ -209,7 +230,7 @@ def report(spec, records, chosen, out, method, seed, seconds):
     return "\n".join(lines) + "\n"
 
 
-def run(spec_file, method="tpe", trials=60, seed=7, jobs=None, out=None, tables_folder="build/gmid"):
+def run(spec_file, method="tpe", trials=60, seed=7, jobs=None, out=None, tables_folder="build/gmid", starts=()):
     import time
 
     spec = read_spec(spec_file)
@@ -219,11 +240,12 @@ def run(spec_file, method="tpe", trials=60, seed=7, jobs=None, out=None, tables_
     jobs = jobs or len(os.sched_getaffinity(0))
     start = time.monotonic()
     records = run_study(space(spec), Evaluator(spec_file, tables_folder), trials, seed, out / "study.journal",
-                        jobs=jobs, method=method)
+                        jobs=jobs, method=method, starts=[params_of(path) for path in starts])
     seconds = time.monotonic() - start
     chosen = write_outputs(spec, records, out)
-    (out / "report.md").write_text(report(spec, records, chosen, out, method, seed, seconds))
-    summary = {"generator": "docladder size", "spec": str(spec_file), "method": method, "trials": len(records), "seed": seed, "jobs": jobs,
+    (out / "report.md").write_text(report(spec, records, chosen, out, method, seed, seconds, starts))
+    summary = {"generator": "docladder size", "spec": str(spec_file), "method": method,
+               "starts": [str(path) for path in starts], "trials": len(records), "seed": seed, "jobs": jobs,
                "seconds": round(seconds, 1), "feasible": sum(record.feasible for record in records),
                "first_feasible": min((record.number for record in records if record.feasible), default=None)}
     if chosen is not None:

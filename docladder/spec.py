@@ -12,7 +12,8 @@ SCHEMA = {
     "filter": {"name": str, "family": str, "order": int, "ripple_db": float, "fc": "frequency"},
     "supply": {"vdd_v": float, "vcm_v": float, "ibias_ua": float},
     "targets": {"noise_uvrms": float, "supply_ua": float, "thd_pct": float, "area_um2": float,
-                "cell_supply_ua": float, "cell_dc_gain": float, "cell_phase_deg": float, "cell_thd_pct": float},
+                "cell_supply_ua": float, "cell_gm_min_us": float, "cell_gm_max_us": float,
+                "cell_dc_gain": float, "cell_phase_deg": float, "cell_thd_pct": float},
 }
 CORNER_KEYS = {"process": str, "temp_c": float}
 SEARCH_KEYS = ("gm_target_us", "input_w", "input_l", "degen_l", "tail_w", "tail_l", "source_w", "source_l",

@@ -119,3 +119,36 @@ def test_progress(tmp_path, capsys):
     study(tmp_path, "loud", 10, progress=True)
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 2 and lines[1].startswith("batch 2 of 2: 10 of 10 trials, best ")
+
+
+START = {"x": 1.0, "y": 2.0, "z": 1.0}
+
+
+@pytest.mark.parametrize("method", ["tpe", "random"])
+def test_a_start_design_is_the_first_trial_and_resumes(tmp_path, method):
+    whole = study(tmp_path, "whole", 16, method=method, starts=[START])
+    assert whole[0].params == START and whole[0].objective == 0.0
+    assert whole[1].params != START
+    study(tmp_path, "cut", 5, method=method, starts=[START])
+    assert study(tmp_path, "cut", 16, method=method, starts=[START]) == whole
+
+
+def test_a_journal_without_the_start_design_is_refused(tmp_path):
+    study(tmp_path, "plain", 8)
+    with pytest.raises(DesignError, match="is not mixed in"):
+        study(tmp_path, "plain", 16, starts=[START])
+
+
+@pytest.mark.parametrize("start, message", [
+    ({"x": 1.0, "y": 2.0}, "names"),
+    ({"x": 5.0, "y": 2.0, "z": 1.0}, "outside"),
+    ({"x": 1.0, "y": 2.1, "z": 1.0}, "grid"),
+])
+def test_a_bad_start_design_is_refused(tmp_path, start, message):
+    with pytest.raises(DesignError, match=message):
+        study(tmp_path, "bad", 8, starts=[start])
+
+
+def test_pymoo_takes_no_start_design(tmp_path):
+    with pytest.raises(DesignError, match="not by pymoo"):
+        study(tmp_path, "ga", 8, method="pymoo", starts=[START])

@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+from docladder.errors import DesignError
+
 from docladder import render, size, sizing
 from docladder.proto import synthesise
 from docladder.spec import read_spec
@@ -44,3 +46,19 @@ def test_cell_area_is_the_layout_generators(root):
 def test_every_cell_adds_a_quarter_of_its_noise_power_at_low_frequency():
     weight = sizing.ladder_noise_weight(synthesise("cheby", 5, 0.1, 8000.0), [10.0])
     assert weight[0] == pytest.approx(12 * 0.25, rel=1e-3)
+
+
+def test_the_hand_design_is_a_start_point_of_the_search(root):
+    spec = read_spec(root / "spec/lpf5_8k.toml")
+    params = size.params_of(root / "design/gm_unit/sizes.toml")
+    assert params == HAND
+    from docladder.optimize import _check_point
+    _check_point(size.space(spec), params)
+
+
+def test_a_start_with_other_fingers_is_refused(tmp_path, root):
+    text = (root / "design/gm_unit/sizes.toml").read_text().replace("w = 16\nl = 4\nnf = 2", "w = 16\nl = 4\nnf = 4")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(DesignError, match="fingers"):
+        size.params_of(path)

@@ -4,7 +4,7 @@ from pathlib import Path
 from docladder.errors import DesignError
 from docladder.layout import magic
 from docladder.layout.geometry import island_fingers
-from docladder.render import read_sizes
+from docladder.render import GM_UNIT_DEVICES, read_sizes
 
 # lengths in nm on the 5 nm grid
 STRIP = 290
@@ -103,6 +103,12 @@ def device(name, size, drain, gate, source, fingers=None):
     finger = snap(size.w / size.nf)
     length = snap(size.l)
     return Mos(name, size.kind, finger, length, fingers, drain, gate, source)
+
+
+def schematic_device(name, sizes):
+    """A device with the nets and size that the netlist gives it."""
+    _, drain, gate, source, _, group = next(entry for entry in GM_UNIT_DEVICES if entry[0] == name)
+    return device(name, sizes[group], drain, gate, source)
 
 
 def place_row(devices, gap, left_end=None, right_start=None):
@@ -249,20 +255,14 @@ class GmUnit:
             dummies[row_index] = (left, right)
 
         # tail and degeneration row
-        tail = [device("MTP", sizes["tail"], "SP", "VBN", "VSS"),
-                device("MTN", sizes["tail"], "SN", "VBN", "VSS")]
-        degen = [device("MDP", sizes["degen"], "SP", "VTUNE", "DM"),
-                 device("MDN", sizes["degen"], "DM", "VTUNE", "SN")]
-        bottom = [tail[0], degen[0], degen[1], tail[1]]
+        bottom = [schematic_device(name, sizes) for name in ("MTP", "MDP", "MDN", "MTN")]
+        tail, degen = [bottom[0], bottom[3]], [bottom[1], bottom[2]]
         place_row(bottom[:2], DEVICE_GAP, left_end=-DEGEN_GAP // 2)
         place_row(bottom[2:], DEVICE_GAP, right_start=DEGEN_GAP // 2)
 
         # pmos row
-        source = [device("MPP", sizes["source"], "XP", "CMFB", "VDD"),
-                  device("MPN", sizes["source"], "XN", "CMFB", "VDD")]
-        cascode = [device("MCP", sizes["cascode"], "OUTN", "VCP", "XP"),
-                   device("MCN", sizes["cascode"], "OUTP", "VCP", "XN")]
-        top = [source[0], cascode[0], cascode[1], source[1]]
+        top = [schematic_device(name, sizes) for name in ("MPP", "MCP", "MCN", "MPN")]
+        source, cascode = [top[0], top[3]], [top[1], top[2]]
         place_row(top[:2], DEVICE_GAP, left_end=-COLUMN_GAP // 2)
         place_row(top[2:], DEVICE_GAP, right_start=COLUMN_GAP // 2)
 

@@ -1,7 +1,8 @@
 # docladder
 
-docladder turns a filter specification into a sized, laid-out and verified
-gm-C leapfrog ladder on SKY130. The transistors are nfet_g5v0d10v5 and
+docladder designs gm-C leapfrog ladder filters on SKY130. From a filter
+specification it synthesises the prototype, sizes the unit cell, draws its
+layout and hands both to the sign-off. The transistors are nfet_g5v0d10v5 and
 pfet_g5v0d10v5 at 3.3 V, and the integrating capacitors are cap_mim_m3_1. The
 first block, lpf5_8k, is a fifth-order 0.1 dB Chebyshev lowpass with an 8 kHz
 ripple bandwidth for sensor read-out chips.

@@ -2,7 +2,8 @@ gm_unit layout
 ==============
 
 The layout of gm_unit is generated from the same sizes file as its schematic.
-``docladder layout`` reads ``design/gm_unit/sizes.toml``, writes the Magic script
+``make layout`` passes it ``design/lpf5_8k/gm_unit_sizes.toml``, the design that
+``docladder size`` chose. ``docladder layout`` writes the Magic script
 ``build/gm_unit/gm_unit.tcl`` and runs Magic on it with the kit's
 ``sky130A.magicrc``. Magic writes ``build/gm_unit/gm_unit.mag``, one ``.mag`` for
 each generated transistor size, and ``build/gm_unit/gm_unit.gds``. The build
@@ -12,7 +13,9 @@ Every transistor is drawn by the kit's Magic generator
 (``magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5`` and the pfet
 equivalent) with ``guard 0``, so the generator draws no ring. Placement,
 dummies, guard rings, the n-well, all wiring above the generator's own contacts
-and the pins are drawn by docladder. No kit cell is copied.
+and the pins are drawn by docladder. No kit cell is copied. The nets of each
+transistor are taken from the netlist's device table, so the two views cannot
+disagree on them.
 
 Floorplan
 ---------
@@ -149,8 +152,8 @@ these limits stops the build with a DesignError that names the row.
 Verification
 ------------
 
-With the sizes in ``design/gm_unit/sizes.toml`` (input pair 20/14 um with
-nf = 4), ``docladder layout`` reports a cell of 93.45 x 36.67 um.
+With the sizes of gm_unit (input pair 20/14 um with nf = 4), ``docladder
+layout`` reports a cell of 93.45 x 36.67 um.
 ``signoff run signoff/lpf5_8k.toml --only drc,lvs,pex -v`` printed:
 
 .. list-table::

@@ -105,10 +105,10 @@ def device(name, size, drain, gate, source, fingers=None):
     return Mos(name, size.kind, finger, length, fingers, drain, gate, source)
 
 
-def schematic_device(name, sizes):
-    """A device with the nets and size that the netlist gives it."""
+def schematic_device(name, sizes, unit=None, fingers=None):
+    """A device, or one unit of it, with the nets and size that the netlist gives it."""
     _, drain, gate, source, _, group = next(entry for entry in GM_UNIT_DEVICES if entry[0] == name)
-    return device(name, sizes[group], drain, gate, source)
+    return device(name if unit is None else f"{name}_{unit}", sizes[group], drain, gate, source, fingers)
 
 
 def place_row(devices, gap, left_end=None, right_start=None):
@@ -229,12 +229,8 @@ class GmUnit:
             row = []
             counts = {"A": 0, "B": 0}
             for letter in sequence:
-                if letter == "A":
-                    mos = device(f"MIP_{row_index}{counts[letter]}", input_size, "OUTN", "INP", "SP",
-                                 per_island)
-                else:
-                    mos = device(f"MIN_{row_index}{counts[letter]}", input_size, "OUTP", "INN", "SN",
-                                 per_island)
+                name = "MIP" if letter == "A" else "MIN"
+                mos = schematic_device(name, sizes, f"{row_index}{counts[letter]}", per_island)
                 counts[letter] += 1
                 row.append(mos)
             rows.append(row)

@@ -170,3 +170,8 @@ layout`` reports a cell of 93.45 x 36.67 um.
 
 It reported ``gm_unit.area_um2=3469.3`` and ``gm_unit.wiring_fF=307.88``. The
 whole run took about 6 s.
+
+The degen_short_lvs fault (tests/faults/degen_short_lvs.patch) adds metal1
+from SP to SN across the degeneration devices in the generator. In
+`make signoff` the faults check rebuilt the layout with it and lvs failed on
+gm_unit, with four NMOS devices in the layout against six in the schematic.

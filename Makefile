@@ -1,10 +1,12 @@
 PYTHON ?= python3
+# the python that carries klayout's module
+PYTHON_EXE ?= python3
 # the package of this tree, so that a patched copy runs its own code
 DOCLADDER = $(PYTHON) -m docladder.cli
 CONFIG = signoff/lpf5_8k.toml
 SIZES = design/lpf5_8k/gm_unit_sizes.toml
 
-.PHONY: all proto study gmid gmid-reduced size adopt check-predictions netlist bench views layout extract handcalc signoff test clean
+.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings netlist bench views layout extract handcalc signoff test clean
 
 all: signoff
 
@@ -47,6 +49,9 @@ views:
 
 layout:
 	$(DOCLADDER) layout --sizes $(SIZES)
+
+check-guard-rings: layout
+	$(PYTHON_EXE) checks/guard_rings.py build/gm_unit/gm_unit.gds --cell gm_unit
 
 extract: layout
 	signoff extract $(CONFIG) gm_unit

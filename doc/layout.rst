@@ -175,3 +175,25 @@ The degen_short_lvs fault (tests/faults/degen_short_lvs.patch) adds metal1
 from SP to SN across the degeneration devices in the generator. In
 `make signoff` the faults check rebuilt the layout with it and lvs failed on
 gm_unit, with four NMOS devices in the layout against six in the schematic.
+
+Guard-ring check
+----------------
+
+signoff does not judge guard rings, so checks/guard_rings.py does, with
+KLayout's Python module (`make check-guard-rings`, which runs it with
+$PYTHON_EXE on build/gm_unit/gm_unit.gds). A gate is poly over diffusion,
+and it is an NMOS gate outside the n-well and a PMOS gate inside it. Each
+gate must lie inside a hole of a merged tap polygon of its well's type (p+
+tap outside the well, n+ tap inside it), so a ring with a gap encloses
+nothing. The ring must also be tied to its supply: its contacts, local
+interconnect and vias must reach a metal1 shape that carries the VSS or VDD
+label. The check prints a line for each gate that fails and exits 1, and a
+layout it cannot read, or one with no gate, exits 2.
+
+On gm_unit it printed "guard rings: 22 of 22 gates enclosed": eight fingers
+of the input pair, four dummy fingers and ten fingers of the other eight
+devices. tests/test_guard_rings.py removes each ring in turn, cuts a gap in
+the p+ ring and removes each supply label, and each is caught for its own
+devices only. The guard_ring fault (tests/faults/guard_ring.patch) leaves
+the p+ ring out of the generator, and signoff's faults check requires
+`make check-guard-rings` to fail with it.

@@ -53,6 +53,7 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder gmid sweep --device nfet_g5v0d10v5 --corners tt,ss,ff,sf,fs` | gm/ID, gm/gds, capacitance and noise tables in build/gmid/DEVICE_CORNER.npz |
 | `docladder size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7` | sizes gm_unit for the least filter noise at ff_cold; writes build/lpf5_8k/ |
 | `docladder check-predictions` | the sizing equations against ngspice on the committed gm_unit at tt |
+| `make check-guard-rings` | checks/guard_rings.py on the gm_unit layout, with KLayout's Python module |
 | `docladder netlist` | renders cells/gm_unit.spice from design/gm_unit/sizes.toml |
 | `docladder bench` | renders the cell bench benches/gm_unit.sp |
 | `docladder layout` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |

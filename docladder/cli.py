@@ -138,24 +138,24 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     netlist = commands.add_parser("netlist", help="render the gm_unit schematic netlist")
-    netlist.add_argument("--sizes", default="design/gm_unit/sizes.toml")
+    netlist.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
     netlist.add_argument("--out", default="cells/gm_unit.spice")
     netlist.set_defaults(run=render)
 
     cell_bench = commands.add_parser("bench", help="render the gm_unit cell bench")
-    cell_bench.add_argument("--sizes", default="design/gm_unit/sizes.toml")
+    cell_bench.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
     cell_bench.add_argument("--out", default="benches/gm_unit.sp")
     cell_bench.set_defaults(run=bench)
 
     hand = commands.add_parser("handcalc", help="gm and thermal noise by hand against ngspice")
     hand.add_argument("--corner", nargs="+", default=["tt"])
-    hand.add_argument("--sizes", default="design/gm_unit/sizes.toml")
+    hand.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
     hand.add_argument("--netlist", default="cells/gm_unit.spice")
     hand.add_argument("--vtune", type=float, help="V_TUNE in volts (default: the nominal of the sizes file)")
     hand.set_defaults(run=handcalc)
 
     cell_layout = commands.add_parser("layout", help="draw the gm_unit layout with Magic")
-    cell_layout.add_argument("--sizes", default="design/gm_unit/sizes.toml")
+    cell_layout.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
     cell_layout.add_argument("--out", default="build/gm_unit")
     cell_layout.set_defaults(run=layout)
 
@@ -195,7 +195,7 @@ def main(argv=None):
 
     predicted = commands.add_parser("check-predictions", help="predicted figures against ngspice at tt")
     predicted.add_argument("--spec", default="spec/lpf5_8k.toml")
-    predicted.add_argument("--sizes", default="design/gm_unit/sizes.toml")
+    predicted.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
     predicted.add_argument("--netlist", default="cells/gm_unit.spice")
     predicted.add_argument("--tables", default="build/gmid")
     predicted.set_defaults(run=check_predictions)

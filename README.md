@@ -54,7 +54,7 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7` | sizes gm_unit for the least filter noise at ff_cold; writes build/lpf5_8k/ |
 | `docladder check-predictions` | the sizing equations against ngspice on the committed gm_unit at tt |
 | `make check-guard-rings` | checks/guard_rings.py on the gm_unit layout, with KLayout's Python module |
-| `docladder netlist` | renders cells/gm_unit.spice from design/gm_unit/sizes.toml |
+| `docladder netlist` | renders cells/gm_unit.spice from design/lpf5_8k/gm_unit_sizes.toml, the sizes that `docladder size` chose |
 | `docladder bench` | renders the cell bench benches/gm_unit.sp |
 | `docladder layout` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
 | `docladder handcalc --corner tt` | Gm and thermal noise from the operating point against ngspice |

@@ -198,7 +198,7 @@ R4
 
 R5
   .ci/run on a clean clone, with an empty HOME and the whole run confined to
-  two cores by taskset, took 154 s. It contains the tests, the sensitivity
+  two cores by taskset, took 138 s. It contains the tests, the sensitivity
   study, the reduced gm/ID sweep, the layout build and the whole `signoff
   run` with its three faults, and the guard-ring check.
 

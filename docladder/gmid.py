@@ -1,7 +1,6 @@
 import math
 import os
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from docladder import ngspice
 from docladder.errors import DesignError
 from docladder.render import environment
 
@@ -74,13 +74,6 @@ def parse_lengths(text):
     return tuple(lengths)
 
 
-def model_library():
-    path = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not path.is_file():
-        raise DesignError(f"no model library at {path}; set PDK_ROOT")
-    return path
-
-
 def instance_names(device, branches):
     names = []
     for index, branch in enumerate(branches, 1):
@@ -107,7 +100,7 @@ def render_deck(device, corner, widths, lengths, vgs_step=VGS_STEP, vsb=VSB):
     sign = "" if DEVICES[device] == "n" else "-"
     vgs_values = axis(0.0, VGS_STOP, vgs_step)
     return environment().get_template("gmid_sweep.sp.j2").render(
-        device=device, corner=corner, models=model_library(), process=process, temp=temp, branches=branches, saved=" ".join(saved), noise_vectors=" ".join(noise),
+        device=device, corner=corner, models=ngspice.models(), process=process, temp=temp, branches=branches, saved=" ".join(saved), noise_vectors=" ".join(noise),
         vsb_values=" ".join(f"{value:g}" for value in vsb), body_sign="-" if sign == "" else "",
         gate_sign=sign, vgs_values=" ".join(f"{value:g}" for value in vgs_values),
         vgs_stop=f"{sign}{VGS_STOP:g}", vgs_step=f"{sign}{vgs_step:g}",
@@ -226,34 +219,24 @@ def build_tables(folder, device, widths, lengths, vgs_step, vsb):
 
 def sweep_corner(device, corner, out_dir, widths=WIDTHS, lengths=LENGTHS, vgs_step=VGS_STEP, vsb=VSB):
     """One ngspice process, one model load: the whole table of a device at a corner."""
-    if shutil.which("ngspice") is None:
-        raise DesignError("ngspice is not on PATH")
     out_dir = Path(out_dir)
     folder = out_dir / "run" / f"{device}_{corner}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     (folder / "sweep.sp").write_text(render_deck(device, corner, widths, lengths, vgs_step, vsb))
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, timeout=TIMEOUT_S,
-                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise DesignError(f"{device} {corner}: ngspice took over {TIMEOUT_S} s") from None
-    (folder / "sweep.out").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit status {result.returncode}"
-        raise DesignError(f"{device} {corner}: ngspice failed ({first}); see {folder / 'sweep.out'}")
+        ngspice.run(folder, "sweep.sp", timeout=TIMEOUT_S, strict=True)
+    except DesignError as error:
+        raise DesignError(f"{device} {corner}: {error}") from None
     tables = build_tables(folder, device, widths, lengths, vgs_step, vsb)
     process, temp = CORNERS[corner]
     target = out_dir / f"{device}_{corner}.npz"
     axes = ("width_um", "length_um", "vgs", "vds", "vsb", "vds_noise", "frequency")
     tables = {name: table if name in axes else table.astype(np.float32) for name, table in tables.items()}
     np.savez_compressed(target, **tables, device=device, corner=corner, process=process, temp=temp,
-                        models=str(model_library()), units=repr(UNITS),
+                        models=str(ngspice.models()), units=repr(UNITS),
                         generator="docladder gmid sweep", model_loads=1)
     return target, time.monotonic() - start
 

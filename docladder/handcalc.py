@@ -1,11 +1,10 @@
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
+from docladder import ngspice
 from docladder.errors import DesignError
 from docladder.figures import read_figures
+from docladder.halfcircuit import noise_transfers, transconductance
 from docladder.render import GM_UNIT_DEVICES, environment, read_sizes
 
 BOLTZMANN = 1.380649e-23
@@ -26,31 +25,25 @@ def device_models(sizes):
     return [(name, f"sky130_fd_pr__{kinds[group]}_g5v0d10v5") for name, *_, group in GM_UNIT_DEVICES]
 
 
+def device(op, name):
+    return {quantity: op[f"{name}_{quantity}"] for quantity in ("gm", "gmbs", "gds")}
+
+
 def gm_hand(op):
     """Differential gm of the degenerated pair, outputs held, from the small-signal parameters."""
-    into_source = op["mip_gm"] + op["mip_gmbs"] + op["mip_gds"]
-    to_ground = op["mdp_gds"] + op["mtp_gds"]
-    return 0.5 * op["mip_gm"] * to_ground / (into_source + to_ground)
+    return transconductance(device(op, "mip"), op["mdp_gds"] + op["mtp_gds"])
 
 
 def thermal_hand(op, temp_c):
     """Input-referred channel thermal noise density (V/rtHz), each device through its path to the output."""
     four_kt = 4 * BOLTZMANN * (temp_c + 273.15)
-    into_source = op["mip_gm"] + op["mip_gmbs"] + op["mip_gds"]
-    to_ground = op["mdp_gds"] + op["mtp_gds"]
-    split = into_source + to_ground
-    into_cascode = op["mcp_gm"] + op["mcp_gmbs"] + op["mcp_gds"]
+    transfers = noise_transfers(device(op, "mip"), op["mdp_gds"] + op["mtp_gds"], op["mpp_gds"], device(op, "mcp"))
 
-    # output current noise (A2/Hz) of the differential half current
-    groups = {
-        "input": 2 * GAMMA * op["mip_gm"] * (0.5 * to_ground / split) ** 2,
-        "degen": 0.5 * op["mdp_gds"] * (into_source / split) ** 2,
-        "tail": 2 * GAMMA * op["mtp_gm"] * (0.5 * into_source / split) ** 2,
-        "source": 2 * GAMMA * op["mpp_gm"] * 0.25,
-        "cascode": 2 * GAMMA * op["mcp_gm"] * (0.5 * op["mpp_gds"] / (into_cascode + op["mpp_gds"])) ** 2,
-    }
+    # channel noise of one device of each group, as 4kT times a conductance
+    conductance = {"input": GAMMA * op["mip_gm"], "tail": GAMMA * op["mtp_gm"], "source": GAMMA * op["mpp_gm"],
+                   "cascode": GAMMA * op["mcp_gm"], "degen": op["mdp_gds"]}
     gm = gm_hand(op)
-    return {group: math.sqrt(four_kt * power) / gm for group, power in groups.items()}
+    return {group: math.sqrt(four_kt * conductance[group] * transfers[group]) / gm for group in transfers}
 
 
 def total(groups):
@@ -101,17 +94,12 @@ def read_noise(path, count, rows=1):
 def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.0,), parts=(".id",)):
     if corner not in CORNERS:
         raise DesignError(f"unknown corner {corner}; one of {', '.join(CORNERS)}")
-    if shutil.which("ngspice") is None:
-        raise DesignError("ngspice is not on PATH")
-    models = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not models.is_file():
-        raise DesignError(f"no model library at {models}; set PDK_ROOT")
+    models = ngspice.models()
     process, temp = CORNERS[corner]
     sizes, tuning, bias = read_sizes(sizes_file)
     devices = device_models(sizes)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     deck = environment().get_template("gm_unit_op.sp.j2").render(
         sizes_file=Path(sizes_file).as_posix(), models=models, process=process, temp=temp,
         netlist=Path(netlist).resolve(), bias=bias, tail=sizes["tail"], source=sizes["source"],
@@ -120,24 +108,19 @@ def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.
     (folder / "op.sp").write_text(deck)
     noise = folder / "noise.txt"
     noise.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1"))
-    (folder / "op.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DesignError(f"ngspice failed on {folder / 'op.sp'}; see {folder / 'op.out'}")
+    output = ngspice.run(folder, "op.sp")
     names = [f"{name.lower()}_{quantity}" for name, _ in devices for quantity in QUANTITIES] + ["gm_sim"]
-    op = read_figures(result.stdout, names, source=str(folder / "op.out"))
+    op = read_figures(output, names, source=str(folder / "op.out"))
     thermal = read_noise(noise, len(devices) * len(parts), len(frequencies))
     return op, thermal, temp
 
 
 def degen_noise_ratio(op, thermal, temp_c):
     """ngspice's channel noise power of one degeneration device over 4kT gds, at the output."""
-    into_source = op["mip_gm"] + op["mip_gmbs"] + op["mip_gds"]
-    to_ground = op["mdp_gds"] + op["mtp_gds"]
-    expected = math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * op["mdp_gds"]) * 0.5 * into_source / (into_source + to_ground)
-    device = [name for name, *_ in GM_UNIT_DEVICES].index("MDP")
-    return (thermal[device] / expected) ** 2
+    transfers = noise_transfers(device(op, "mip"), op["mdp_gds"] + op["mtp_gds"], op["mpp_gds"], device(op, "mcp"))
+    expected = 4 * BOLTZMANN * (temp_c + 273.15) * op["mdp_gds"] * transfers["degen"] / 2
+    position = [name for name, *_ in GM_UNIT_DEVICES].index("MDP")
+    return thermal[position] ** 2 / expected
 
 
 def check(corner="tt", sizes_file="design/lpf5_8k/gm_unit_sizes.toml", netlist="cells/gm_unit.spice",

@@ -1,11 +1,9 @@
 import math
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from docladder import ngspice
 from docladder.errors import DesignError
 from docladder.ladder import DB_3, Ladder, passband
 from docladder.render import environment
@@ -79,26 +77,12 @@ def simulate(prototype, frequencies, folder, element_scales=None, dc_gain=math.i
     """Vout/Vs of the passive ladder from ngspice, scaled so the lossless passband maximum is 1."""
     frequencies = frequency_list(frequencies)
     _, _, load = network(prototype, element_scales, dc_gain)
-    if shutil.which("ngspice") is None:
-        raise DesignError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset numdgt=15\n")
     (folder / "rlc.sp").write_text(deck(prototype, frequencies, element_scales, dc_gain))
     data = folder / DATA_FILE
     data.unlink(missing_ok=True)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", "rlc.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise DesignError(f"ngspice took over {TIMEOUT_S} s on {folder / 'rlc.sp'}") from None
-    except OSError as error:
-        raise DesignError(f"ngspice could not be started ({error.strerror})") from None
-    (folder / "rlc.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DesignError(f"ngspice failed on {folder / 'rlc.sp'}; see {folder / 'rlc.out'}")
+    ngspice.run(folder, "rlc.sp", digits=15, timeout=TIMEOUT_S)
 
     gains = read_gains(data, frequencies)
     # the peak of |Vout/Vs| is sqrt(RL/RS)/2 at maximum power transfer

@@ -2,13 +2,11 @@ import csv
 import json
 import math
 import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from docladder import sizing
+from docladder import ngspice, sizing
 from docladder.errors import DesignError
 from docladder.figures import read_figures
 from docladder.layout.gm_unit import GmUnit
@@ -94,30 +92,17 @@ def filter_area_um2(spec, gm_target, cell_area):
     return CELLS * cell_area + ARRAY_OVERHEAD * capacitance / MIM_F_PER_UM2 + BIAS_AND_ROUTING_UM2
 
 
-def models():
-    path = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not path.is_file():
-        raise DesignError(f"no model library at {path}; set PDK_ROOT")
-    return path
-
-
 def simulate(spec, sizes_file, folder, corner):
     """The cell bench on the schematic at one corner, with the input noise spectrum written out."""
     process, temp = spec.corners[corner]["process"], spec.corners[corner]["temp_c"]
     run = Path(folder) / corner
     run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n")
     (run / "cells.spice").write_text(gm_unit_netlist(sizes_file))
     bench = gm_unit_bench(sizes_file, spectrum="spectrum.txt").split("\n", 1)[1]
-    header = f"* gm_unit trial at {corner}\n.lib {models()} {process}\n.temp {temp:g}\n.param vdd={spec.supply['vdd_v']:g}\n"
+    header = f"* gm_unit trial at {corner}\n.lib {ngspice.models()} {process}\n.temp {temp:g}\n.param vdd={spec.supply['vdd_v']:g}\n"
     (run / "run.sp").write_text(header + ".include cells.spice\n" + bench)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=600,
-                            stdin=subprocess.DEVNULL,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(run.resolve()), OMP_NUM_THREADS="1"))
-    (run / "run.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DesignError(f"ngspice failed on {run / 'run.sp'}")
-    figures = read_figures(result.stdout, BENCH_FIGURES, source=str(run / "run.out"))
+    output = ngspice.run(run, "run.sp", timeout=600)
+    figures = read_figures(output, BENCH_FIGURES, source=str(run / "run.out"))
     try:
         spectrum = np.loadtxt(run / "spectrum.txt")
     except (OSError, ValueError):

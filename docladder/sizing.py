@@ -6,8 +6,9 @@ import numpy as np
 
 from docladder.errors import DesignError
 from docladder.gmid import Table
+from docladder.halfcircuit import into_source, noise_transfers, transconductance
 from docladder.ladder import Ladder
-from docladder.render import GROUPS, Device
+from docladder.render import Device
 
 VDD = 3.3
 VCM = 1.65
@@ -17,9 +18,7 @@ PHASE_HZ = 6.98e3
 SWING_V = 0.5
 NOISE_BAND = (100.0, 1e4)
 CORNER_TABLES = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
-CORNER_TEMPS = {"tt": 27.0, "ss_hot": 85.0, "ff_cold": -40.0}
 TABLE_WIDTHS = (1.0, 10.0)
-BOLTZMANN = 1.380649e-23
 
 
 class Tables:
@@ -111,10 +110,7 @@ class CellPoint:
         return conductance, noise
 
     def gm(self, vtune):
-        pair, tail = self.devices["input_op"], self.devices["tail_op"]
-        into_source = pair["gm"] + pair["gmbs"] + pair["gds"]
-        to_ground = self.degeneration(vtune)[0] + tail["gds"]
-        return 0.5 * pair["gm"] * to_ground / (into_source + to_ground)
+        return transconductance(self.devices["input_op"], self.degeneration(vtune)[0] + self.devices["tail_op"]["gds"])
 
 
 def operating_point(tables, corner, devices, ibias):
@@ -153,24 +149,12 @@ def noise_groups(point, vtune, frequencies):
     ops = point.devices
     pair, tail, source, cascode = ops["input_op"], ops["tail_op"], ops["source_op"], ops["cascode_op"]
     conductance, degen_noise = point.degeneration(vtune)
-    into_source = pair["gm"] + pair["gmbs"] + pair["gds"]
-    to_ground = conductance + tail["gds"]
-    split = into_source + to_ground
-    into_cascode = cascode["gm"] + cascode["gmbs"] + cascode["gds"]
+    transfers = noise_transfers(pair, conductance + tail["gds"], source["gds"], cascode)
     tabled = point.table_n.data["frequency"]
-
-    # output current noise of the half differential current, two devices a group
-    transfers = {
-        "input": (pair, 2 * (0.5 * to_ground / split) ** 2),
-        "tail": (tail, 2 * (0.5 * into_source / split) ** 2),
-        "source": (source, 2 * 0.25),
-        "cascode": (cascode, 2 * (0.5 * source["gds"] / (into_cascode + source["gds"])) ** 2),
-    }
+    densities = {"input": pair["sid"], "tail": tail["sid"], "source": source["sid"], "cascode": cascode["sid"],
+                 "degen": degen_noise}
     gm = point.gm(vtune)
-    groups = {group: transfer * loglog(frequencies, tabled, op["sid"]) / gm**2
-              for group, (op, transfer) in transfers.items()}
-    groups["degen"] = 0.5 * (into_source / split) ** 2 * loglog(frequencies, tabled, degen_noise) / gm**2
-    return groups
+    return {group: transfers[group] * loglog(frequencies, tabled, densities[group]) / gm**2 for group in transfers}
 
 
 def band_rms(frequencies, density):
@@ -190,9 +174,8 @@ def gain_and_phase(point, vtune):
     # gm with the pair's charge: the gate reaches the drain directly (cdg) and through the
     # source node, whose own capacitance (css) lags it; the tables give the magnitudes
     omega = 2 * math.pi * PHASE_HZ
-    into_source = pair["gm"] + pair["gmbs"] + pair["gds"]
-    source = (pair["gm"] + 1j * omega * pair["csg"]) / (into_source + to_ground + 1j * omega * pair["css"])
-    drain = pair["gm"] - into_source * source + 1j * omega * (-pair["cdg"] + pair["cds"] * source)
+    node = (pair["gm"] + 1j * omega * pair["csg"]) / (into_source(pair) + to_ground + 1j * omega * pair["css"])
+    drain = pair["gm"] - into_source(pair) * node + 1j * omega * (-pair["cdg"] + pair["cds"] * node)
     lead_s = math.atan2(drain.imag, drain.real) / omega
 
     # finite gain leads as well

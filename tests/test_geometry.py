@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -49,7 +48,6 @@ def test_island_fingers():
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-@pytest.mark.skipif(shutil.which("magic") is None or not MAGICRC.is_file(), reason="needs Magic and the sky130A kit")
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
 def test_strips_match_the_kit_generator(tmp_path, kind):
     script = tmp_path / "device.tcl"

@@ -1,12 +1,10 @@
-import math
 import os
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
-from docladder import cli, gmid
+from docladder import cli, gmid, ngspice
 from docladder.errors import DesignError
 
 CASE = "gmid_nfet_g5v0d10v5_tt.npz"
@@ -144,7 +142,7 @@ echo "noise = $&value"
 @pytest.mark.parametrize("width, length, vgs, vsb", [(1.0, 1.0, 1.0, 0.0), (1.0, 20.0, 1.5, 0.6), (1.0, 20.0, 2.5, 0.0)])
 def test_table_agrees_with_a_single_device_run(tmp_path, table, width, length, vgs, vsb):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    deck = SINGLE.format(models=gmid.model_library(), vgs=vgs, vb=-vsb, width=width, length=length,
+    deck = SINGLE.format(models=ngspice.models(), vgs=vgs, vb=-vsb, width=width, length=length,
                          vds_noise=1.0)
     (tmp_path / "one.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "one.sp"], cwd=tmp_path, capture_output=True, text=True,
@@ -173,7 +171,7 @@ def test_cli_bad_input_gives_one_line_and_exit_2(tmp_path, capsys):
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(gmid.shutil, "which", lambda name: None)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(DesignError, match="ngspice is not on PATH"):
         gmid.sweep_corner("nfet_g5v0d10v5", "tt", tmp_path, (1.0,), (1.0,), 0.5, (0.0,))
 

@@ -108,7 +108,8 @@ def test_hand_calculation_agrees_with_ngspice_at_tt(tmp_path, root):
 
 
 def test_degeneration_noise_ratio_is_one_for_exactly_4kt_gds():
-    op = {"mip_gm": 20e-6, "mip_gmbs": 4e-6, "mip_gds": 1e-8, "mdp_gds": 4e-6, "mtp_gds": 3e-8}
+    op = {"mip_gm": 20e-6, "mip_gmbs": 4e-6, "mip_gds": 1e-8, "mdp_gds": 4e-6, "mtp_gds": 3e-8, "mpp_gds": 1e-8,
+          "mcp_gm": 1e-5, "mcp_gmbs": 0.0, "mcp_gds": 1e-8}
     into_source, to_ground = 24.01e-6, 4.03e-6
     single = math.sqrt(4 * handcalc.BOLTZMANN * 300.15 * 4e-6) * 0.5 * into_source / (into_source + to_ground)
     thermal = [0.0] * 10

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -102,7 +101,6 @@ def test_magic_failure_is_one_line(tmp_path, monkeypatch):
     assert "\n" not in str(failure.value)
 
 
-@pytest.mark.skipif(shutil.which("magic") is None or not MAGICRC.is_file(), reason="needs Magic and the sky130A kit")
 def test_magic_writes_mag_and_gds(tmp_path):
     cell = gm_unit.build(SIZES, tmp_path)
     assert cell["gds"].stat().st_size > 0

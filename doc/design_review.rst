@@ -210,9 +210,12 @@ R10
   The sensitivity study (`docladder proto --family cheby --order 5 --ripple
   0.1 --fc 8k --study`) puts the cell DC gain at 474 for the whole 0.06 dB
   systematic budget and at 962 for half of it, with f1/f0 of 1698 for the
-  other half. This model gives a smaller rise than the review did, 0.0145 dB
-  at a DC gain of 2000 against its 0.04 dB. With cascoded sources the extracted cell's a_dc is 2330 (tt), 2067
-  (ss_hot) and 2612 (ff_cold) in `make signoff`. Schematic sweeps showed that
+  other half. This model gives a smaller rise than the review did: the same
+  command prints 0.0145 dB at a DC gain of 2000, against the review's
+  0.04 dB. With cascoded sources the extracted cell's a_dc is 2330 (tt), 2067
+  (ss_hot) and 2612 (ff_cold) in `make signoff`. Schematic sweeps with a
+  scratch copy of the cell bench, made during the hand sizing and not kept,
+  showed that
   2 um cascodes held ss_hot near 500, because of their low intrinsic gain
   there, and 4 um cascodes fixed it. The remaining limit is the input pair's
   drain resistance, raised by the degeneration, and a longer pair costs

@@ -56,8 +56,9 @@ by Gm squared. The tails' drain sits only 0.55 V above VSS at rest and about
 near 8. The input pair is long for its flicker noise and for the drain
 resistance that sets the DC gain. It cannot be made much longer, because its
 gate-drain transcapacitance gives Gm a phase lag that grows with W times L.
-The cascodes are 4 um long because at L = 2 um their intrinsic gain at ss_hot
-limited the DC gain to about 500. The kit's g5v0d10v5 models stop at
+The cascodes are 4 um long because, in schematic sweeps with a scratch copy
+of the bench during the hand sizing, 2 um cascodes limited the DC gain at
+ss_hot to about 500 through their low intrinsic gain. The kit's g5v0d10v5 models stop at
 L = 20 um.
 
 The degeneration devices carry no DC current. At V_TUNE = 2.0 V each one
@@ -126,9 +127,9 @@ target.
 Gm lags by 18 to 27 ns because the input pair's gate-drain transcapacitance
 feeds the input straight to the outputs, past the degeneration. The finite DC
 gain adds a lead of about 0.035 degrees, so the integrator's excess phase is
-a lag of only 0.014 to 0.029 degrees. A schematic run with ideal
-cross-coupled capacitors (INP to OUTP and INN to OUTN) moved the lag by 4 ns
-for every 10 fF, so about 55 fF would bring lead_ns inside 10 ns at every
+a lag of only 0.014 to 0.029 degrees. A probe outside the flow, with ideal
+cross-coupled capacitors (INP to OUTP and INN to OUTN) added to a scratch
+copy of the schematic bench, moved the lag by 4 ns for every 10 fF, so about 55 fF would bring lead_ns inside 10 ns at every
 corner. Whether to neutralise, or to shorten the pair at the cost of DC gain
 and flicker noise, is left to the sizing step. It is listed on
 signoff/pending.

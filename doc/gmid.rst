@@ -61,7 +61,7 @@ model loads (one).
 
 The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
 ngspice prints as nan. Such an entry is stored as nan and never as a
-density. In the full sweep it occurs only in sid0 of the NMOS, at L = 1.5 um
+density. In the tables of `make gmid` it occurs only in sid0 of the NMOS, at L = 1.5 um
 and shorter and at high VGS: from VGS = 2.25 V at L = 0.5 um and tt, from
 1.8 V at ff_cold and never for L = 2 um or longer. The degeneration devices
 of gm_unit are 10 um long.
@@ -74,9 +74,9 @@ of a quantity, linearly in width, VDS and VSB, in log(L), and with a
 Catmull-Rom cubic along VGS, because the currents and conductances change
 exponentially below threshold and a straight line between 50 mV steps bends
 their slope. `triode` reads gds0 by VG minus VS, and `noise` reads a density
-at a tabled frequency and, for sid, at the device's own VDS, because the
-tails' noise at the same current is 24 % lower in power at 0.54 V than at
-1.0 V (100 Hz, W = 3 um, L = 20 um, tt).
+at a tabled frequency and, for sid, at the device's own VDS, because a
+device's noise at a given current changes with VDS and the tails of gm_unit
+sit near 0.55 V.
 `vgs_for_gm_id` finds the VGS of a given gm/ID on the falling side of the
 curve. A point outside an axis, a gm/ID above the curve's peak, a frequency
 that is not tabled and a nan anywhere among the neighbours of a point are

@@ -124,6 +124,7 @@ rise with both half-budget figures together     -0.0011 dB
 lead time constant for the 0.06 dB budget       23.3 ns
 rise for a lag of 0.1 degree                    0.091 dB
 rise at the paper's DC gain of 1000             0.029 dB
+rise at the design review's DC gain of 2000     0.0145 dB
 rise at the paper's f1/f0 of 50                 1.24 dB
 ==============================================  ==========
 

@@ -1,5 +1,5 @@
 from docladder.sensitivity import (PAPER_DC_GAIN, PAPER_POLE_RATIO, PAPER_SIGMA, PAPER_SIGMA_DB, PAPER_SPREAD,
-                                   PAPER_SPREAD_DB, SYSTEMATIC_BUDGET_DB, fastest_integrator, study)
+                                   PAPER_SPREAD_DB, REVIEW_DC_GAIN, SYSTEMATIC_BUDGET_DB, fastest_integrator, study)
 
 
 def prototype_lines(prototype):
@@ -38,6 +38,7 @@ def study_lines(prototype, samples=1000, seed=1):
         f"ripple_rise_lag_0p1deg_db = {result.ripple_rise_01deg:.4f}",
         f"paper_dc_gain = {PAPER_DC_GAIN}",
         f"ripple_rise_paper_dc_gain_db = {result.ripple_rise_paper_gain:.4f}",
+        f"ripple_rise_dc_gain_{REVIEW_DC_GAIN}_db = {result.ripple_rise_review_gain:.4f}",
         f"paper_pole_ratio = {PAPER_POLE_RATIO}",
         f"ripple_rise_paper_pole_ratio_db = {result.ripple_rise_paper_ratio:.4f}",
         f"spread_pct = {100 * PAPER_SPREAD:g}",

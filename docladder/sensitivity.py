@@ -9,6 +9,7 @@ from docladder.ladder import Ladder, gain_db, passband, ripple_db, tune
 
 SYSTEMATIC_BUDGET_DB = 0.06
 PAPER_DC_GAIN = 1000
+REVIEW_DC_GAIN = 2000
 PAPER_POLE_RATIO = 50
 PAPER_SPREAD = 0.02
 PAPER_SPREAD_DB = 0.1
@@ -117,6 +118,7 @@ class Study:
     lead_alone_ns: float
     ripple_rise_01deg: float
     ripple_rise_paper_gain: float
+    ripple_rise_review_gain: float
     ripple_rise_paper_ratio: float
     spread_worst_db: float
     spread_cases: int
@@ -142,10 +144,11 @@ def study(prototype, budget_db=SYSTEMATIC_BUDGET_DB, samples=1000, seed=1):
     ratio_01deg = 1 / math.tan(math.radians(0.1))
     rise_01deg = tuned_ripple(prototype, **second_pole(prototype, ratio_01deg)) - nominal
     rise_paper_gain = tuned_ripple(prototype, dc_gain=PAPER_DC_GAIN) - nominal
+    rise_review_gain = tuned_ripple(prototype, dc_gain=REVIEW_DC_GAIN) - nominal
     rise_paper_ratio = tuned_ripple(prototype, **second_pole(prototype, PAPER_POLE_RATIO)) - nominal
 
     spread_worst, cases = paper_spread(prototype)
     mismatch_max, mismatch_p99, mismatch_median = mismatch_spread(prototype, samples=samples, seed=seed)
     return Study(nominal, integrators, dc_gain_alone, dc_gain_half, pole_ratio_alone, pole_ratio_half, combined,
-                 1e9 / lead_rate, rise_01deg, rise_paper_gain, rise_paper_ratio, spread_worst, cases,
+                 1e9 / lead_rate, rise_01deg, rise_paper_gain, rise_review_gain, rise_paper_ratio, spread_worst, cases,
                  mismatch_max, mismatch_p99, mismatch_median)

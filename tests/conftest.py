@@ -15,3 +15,11 @@ def root():
 def cases():
     return CASES
 
+
+
+def edited_copy(source, target, old, new):
+    """A copy of a project file with one text replaced; the text must be there."""
+    text = source.read_text()
+    assert old in text
+    target.write_text(text.replace(old, new, 1))
+    return target

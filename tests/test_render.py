@@ -2,6 +2,7 @@ import re
 import tomllib
 
 import pytest
+from conftest import edited_copy
 
 from docladder import cli, render
 from docladder.errors import DesignError
@@ -27,11 +28,7 @@ def test_bench_prints_every_figure_the_configuration_judges(root):
 
 
 def sizes_with(tmp_path, root, old, new):
-    text = (root / "design/gm_unit/sizes.toml").read_text()
-    assert old in text
-    path = tmp_path / "sizes.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_copy(root / "design/gm_unit/sizes.toml", tmp_path / "sizes.toml", old, new)
 
 
 def test_missing_sizes_file_fails(tmp_path):

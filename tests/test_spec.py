@@ -1,15 +1,12 @@
 import pytest
+from conftest import edited_copy
 
 from docladder.errors import DesignError
 from docladder.spec import read_spec
 
 
 def edited(tmp_path, root, old, new):
-    text = (root / "spec/lpf5_8k.toml").read_text()
-    assert old in text
-    path = tmp_path / "spec.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return edited_copy(root / "spec/lpf5_8k.toml", tmp_path / "spec.toml", old, new)
 
 
 def test_the_project_specification_reads(root):

@@ -1,8 +1,9 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from docladder.errors import DesignError
+from docladder.errors import DesignError, choice, new_file, new_folder
 
 
 def count(text):
@@ -11,8 +12,8 @@ def count(text):
     return int(text)
 
 
-def write(path, text):
-    path = Path(path)
+def write(path, text, what):
+    path = new_file(path, what)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(f"wrote {path}")
@@ -20,16 +21,17 @@ def write(path, text):
 
 def render(args):
     from docladder import render as views
-    write(args.out, views.gm_unit_netlist(args.sizes))
+    write(args.out, views.gm_unit_netlist(args.sizes), "netlist")
 
 
 def bench(args):
     from docladder import render as views
-    write(args.out, views.gm_unit_bench(args.sizes))
+    write(args.out, views.gm_unit_bench(args.sizes), "bench")
 
 
 def handcalc(args):
     from docladder import handcalc as hand
+    hand.check_inputs(args.corner, args.sizes, args.netlist, args.vtune)
     failed = False
     for corner in args.corner:
         lines, misses = hand.check(corner, args.sizes, args.netlist, vtune=args.vtune)
@@ -53,13 +55,16 @@ def proto(args):
     from docladder import proto as synthesis
     from docladder import report
 
-    prototype = synthesis.synthesise(args.family, synthesis.parse_order(args.order),
-                                     synthesis.parse_ripple(args.ripple), synthesis.parse_frequency(args.fc))
+    family = choice(args.family, synthesis.FAMILIES, "family")
+    order = synthesis.parse_order(args.order)
+    ripple = synthesis.parse_ripple(args.ripple if args.ripple is not None or family == "butter" else "0.1", family)
+    fc = synthesis.parse_frequency(args.fc)
+    if args.study and (family != "cheby" or order % 2 == 0):
+        raise DesignError("the sensitivity study is built for odd-order Chebyshev ladders only")
+    prototype = synthesis.synthesise(family, order, ripple, fc)
     for line in report.prototype_lines(prototype):
         print(line)
     if args.study:
-        if prototype.family != "cheby" or prototype.order % 2 == 0:
-            raise DesignError("the sensitivity study is built for odd-order Chebyshev ladders only")
         for line in report.study_lines(prototype, samples=args.samples, seed=args.seed):
             print(line)
 
@@ -69,7 +74,7 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"docladder: {message}\n")
 
 
-VALUED = ("--fc", "--order", "--ripple")
+VALUED = ("--fc", "--order", "--ripple", "--vtune", "--widths", "--lengths", "--vsb", "--vgs-step")
 
 
 def joined(argv):
@@ -90,6 +95,8 @@ def numbers(text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers separated by commas") from None
     if not values:
         raise argparse.ArgumentTypeError("an empty list")
+    if not all(math.isfinite(value) for value in values):
+        raise argparse.ArgumentTypeError(f"{text!r} holds a number that is not finite")
     return values
 
 
@@ -99,12 +106,15 @@ def gmid_sweep(args):
     corners = gmid.parse_list(args.corners, gmid.CORNERS, "corner")
     lengths = gmid.parse_lengths(",".join(f"{value:g}" for value in args.lengths)) if args.lengths else gmid.LENGTHS
     widths = args.widths or gmid.WIDTHS
-    if min(widths) < 0.42:
-        raise DesignError(f"widths {widths} must be at least 0.42 um")
+    if min(widths) < 0.42 or max(widths) > 100:
+        raise DesignError(f"widths {', '.join(f'{value:g}' for value in widths)} um must lie between 0.42 and 100 um")
     vsb = args.vsb or gmid.VSB
+    if min(vsb) < 0 or max(vsb) > gmid.VSB_MAX:
+        raise DesignError(f"vsb {', '.join(f'{value:g}' for value in vsb)} V must lie between 0 and {gmid.VSB_MAX:g} V")
     vgs_step = args.vgs_step or gmid.VGS_STEP
     if not 0.005 <= vgs_step <= 0.5:
         raise DesignError(f"vgs step {vgs_step} V must lie between 0.005 and 0.5 V")
+    new_folder(args.out, "gm/id tables")
     for path in gmid.sweep(devices, corners, args.out, widths, lengths, vgs_step, vsb, args.jobs):
         print(f"wrote {path}")
 
@@ -112,8 +122,7 @@ def gmid_sweep(args):
 def size(args):
     from docladder import size as sizer
     methods = {"optuna": "tpe", "tpe": "tpe", "random": "random", "pymoo": "pymoo"}
-    if args.opt not in methods:
-        raise DesignError(f"unknown optimiser {args.opt}; one of optuna, random, pymoo")
+    choice(args.opt, methods, "optimiser")
     summary = sizer.run(args.spec, methods[args.opt], args.trials, args.seed, args.jobs, args.out, args.tables,
                         args.start)
     print(f"{summary['feasible']} of {summary['trials']} trials feasible in {summary['seconds']} s")
@@ -162,7 +171,7 @@ def main(argv=None):
     prototype = commands.add_parser("proto", help="prototype element values, integrator frequencies and the sensitivity study")
     prototype.add_argument("--family", default="cheby", help="cheby or butter")
     prototype.add_argument("--order", default="5")
-    prototype.add_argument("--ripple", default="0.1", help="passband ripple in dB (cheby)")
+    prototype.add_argument("--ripple", default=None, help="passband ripple in dB (cheby, default 0.1; none for butter)")
     prototype.add_argument("--fc", default="8k", help="ripple bandwidth (cheby) or -3 dB frequency (butter), e.g. 8k")
     prototype.add_argument("--study", action="store_true", help="also run the sensitivity study")
     prototype.add_argument("--samples", type=count, default=1000, help="mismatch samples of the study")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from docladder import ngspice
-from docladder.errors import DesignError
+from docladder.errors import DesignError, choice
 from docladder.render import environment
 
 DEVICES = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p"}
@@ -22,6 +22,8 @@ VGS_STOP = 3.3
 VGS_STEP = 0.05
 VDS = (0.1, 3.3, 0.2)
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+# the gate then reaches at most VGS_STOP + VSB_MAX = 4.95 V, inside the 5 V device's rating
+VSB_MAX = 1.65
 VDS_NOISE = (0.4, 0.7, 1.0, 1.3)
 FREQUENCIES = (10.0, 100.0, 1e3, 1e4)
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdg", "cds", "csg", "css")
@@ -58,10 +60,7 @@ def parse_list(text, known, what):
     names = [name.strip() for name in str(text).split(",") if name.strip()]
     if not names:
         raise DesignError(f"no {what} given")
-    for name in names:
-        if name not in known:
-            raise DesignError(f"unknown {what} {name}; one of {', '.join(known)}")
-    return names
+    return [choice(name, known, what) for name in names]
 
 
 def parse_lengths(text):
@@ -69,7 +68,8 @@ def parse_lengths(text):
         lengths = sorted({float(word) for word in str(text).split(",") if word.strip()})
     except ValueError:
         raise DesignError(f"lengths {text!r} must be numbers in um separated by commas") from None
-    if not lengths or lengths[0] < 0.5 or lengths[-1] > 2 * LONGEST_SEGMENT:
+    if not lengths or not all(math.isfinite(value) for value in lengths) or lengths[0] < 0.5 \
+            or lengths[-1] > 2 * LONGEST_SEGMENT:
         raise DesignError(f"lengths {text!r} must lie between 0.5 and {2 * LONGEST_SEGMENT:g} um")
     return tuple(lengths)
 
@@ -87,10 +87,8 @@ def branch_list(widths, lengths):
 
 
 def render_deck(device, corner, widths, lengths, vgs_step=VGS_STEP, vsb=VSB):
-    if device not in DEVICES:
-        raise DesignError(f"unknown device {device}; one of {', '.join(DEVICES)}")
-    if corner not in CORNERS:
-        raise DesignError(f"unknown corner {corner}; one of {', '.join(CORNERS)}")
+    choice(device, DEVICES, "device")
+    choice(corner, CORNERS, "corner")
     branches = branch_list(widths, lengths)
     names = instance_names(device, branches)
     saved = [f"i(vd{index})" for index in range(1, len(branches) + 1)]
@@ -243,6 +241,7 @@ def sweep_corner(device, corner, out_dir, widths=WIDTHS, lengths=LENGTHS, vgs_st
 
 def sweep(devices, corners, out_dir="build/gmid", widths=WIDTHS, lengths=LENGTHS, vgs_step=VGS_STEP, vsb=VSB, jobs=None):
     """Every device and corner in parallel; a finished corner is kept when another one fails."""
+    ngspice.check()
     jobs = jobs or len(os.sched_getaffinity(0))
     tasks = [(device, corner) for device in devices for corner in corners]
     for device, corner in tasks:

@@ -2,10 +2,10 @@ import math
 from pathlib import Path
 
 from docladder import ngspice
-from docladder.errors import DesignError
+from docladder.errors import DesignError, choice, number_in
 from docladder.figures import read_figures
 from docladder.halfcircuit import noise_transfers, transconductance
-from docladder.render import GM_UNIT_DEVICES, environment, read_sizes
+from docladder.render import GM_UNIT_DEVICES, check_netlist, environment, read_sizes
 
 BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3
@@ -91,12 +91,21 @@ def read_noise(path, count, rows=1):
     return table[0] if rows == 1 else table
 
 
-def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.0,), parts=(".id",)):
-    if corner not in CORNERS:
-        raise DesignError(f"unknown corner {corner}; one of {', '.join(CORNERS)}")
-    models = ngspice.models()
-    process, temp = CORNERS[corner]
+def check_inputs(corners, sizes_file, netlist, vtune=None):
+    """Every corner, the sizes, the netlist and V_TUNE, before any run."""
+    for corner in corners:
+        choice(corner, CORNERS, "corner")
     sizes, tuning, bias = read_sizes(sizes_file)
+    check_netlist(netlist)
+    if vtune is not None:
+        number_in(vtune, tuning["bottom"], tuning["top"], "V_TUNE", "V")
+    return sizes, tuning, bias
+
+
+def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.0,), parts=(".id",)):
+    sizes, tuning, bias = check_inputs([corner], sizes_file, netlist, vtune)
+    models = ngspice.check()
+    process, temp = CORNERS[corner]
     devices = device_models(sizes)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

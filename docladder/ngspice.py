@@ -16,6 +16,13 @@ def models():
     return path
 
 
+def check():
+    """ngspice and the kit's models, before anything is written."""
+    if shutil.which("ngspice") is None:
+        raise DesignError("ngspice is not on PATH")
+    return models()
+
+
 def run(folder, deck, digits=10, timeout=TIMEOUT_S, strict=False):
     """ngspice in batch on one deck of its own folder, one thread; the log goes beside the deck.
 

@@ -1,9 +1,9 @@
 import math
 from pathlib import Path
 
-from docladder import handcalc, size, sizing
+from docladder import handcalc, ngspice, size, sizing
 from docladder.errors import DesignError
-from docladder.render import GM_UNIT_DEVICES, read_sizes
+from docladder.render import GM_UNIT_DEVICES
 from docladder.spec import read_spec
 
 NOISE_HZ = (100.0, 5000.0)
@@ -76,7 +76,8 @@ def simulated_groups(sizes_file, netlist, folder):
 def check(spec_file="spec/lpf5_8k.toml", sizes_file="design/lpf5_8k/gm_unit_sizes.toml", netlist="cells/gm_unit.spice",
           tables_folder="build/gmid", folder="build/predictions"):
     spec = read_spec(spec_file)
-    devices, tuning, bias = read_sizes(sizes_file)
+    devices, tuning, bias = handcalc.check_inputs(["tt"], sizes_file, netlist)
+    ngspice.check()
     vtune_range = (tuning["bottom"], tuning["nominal"], tuning["top"])
     tables = sizing.Tables(tables_folder)
     folder = Path(folder)

@@ -2,11 +2,12 @@ import math
 import re
 from dataclasses import dataclass
 
-from docladder.errors import DesignError
+from docladder.errors import DesignError, choice
 
 FAMILIES = ("cheby", "butter")
 ORDERS = range(2, 10)
 SUFFIX = {"": 1.0, "k": 1e3, "meg": 1e6}
+FC_RANGE = (10.0, 100e6)
 
 
 def parse_frequency(text):
@@ -15,13 +16,17 @@ def parse_frequency(text):
     if not match:
         raise DesignError(f"fc {text!r} is not a frequency (examples: 8k, 8000, 8e3)")
     value = float(match[1]) * SUFFIX[(match[2] or "").lower()]
-    if not value > 0 or not math.isfinite(value):
+    if not math.isfinite(value):
+        raise DesignError(f"fc {text!r} is not a finite frequency")
+    if not value > 0:
         raise DesignError(f"fc {text!r} must be above 0 Hz")
+    if not FC_RANGE[0] <= value <= FC_RANGE[1]:
+        raise DesignError(f"fc {text!r} lies outside {FC_RANGE[0]:g} Hz to {FC_RANGE[1]:g} Hz")
     return value
 
 
 def parse_order(text):
-    if not re.fullmatch(r"\s*[0-9]+\s*", str(text)):
+    if not re.fullmatch(r"\s*[+-]?[0-9]+\s*", str(text)):
         raise DesignError(f"order {text!r} is not a whole number")
     order = int(text)
     if order not in ORDERS:
@@ -29,11 +34,18 @@ def parse_order(text):
     return order
 
 
-def parse_ripple(text):
+def parse_ripple(text, family="cheby"):
+    """The passband ripple in dB; a Butterworth filter has none, so it takes only 0 or nothing."""
+    if family == "butter" and text is None:
+        return 0.0
     try:
         value = float(text)
-    except ValueError:
+    except (TypeError, ValueError):
         raise DesignError(f"ripple {text!r} is not a number of dB") from None
+    if family == "butter":
+        if value != 0:
+            raise DesignError(f"ripple {text} dB: a Butterworth filter has no passband ripple; give 0 or leave it out")
+        return 0.0
     if not 0 < value < 3:
         raise DesignError(f"ripple {text} dB must lie between 0 and 3 dB")
     return value
@@ -83,8 +95,7 @@ def epsilon(ripple_db):
 
 def synthesise(family, order, ripple_db, fc):
     """Element values of the doubly terminated lowpass prototype, source 1 ohm, first element a shunt capacitor."""
-    if family not in FAMILIES:
-        raise DesignError(f"unknown family {family!r}; one of {', '.join(FAMILIES)}")
+    choice(family, FAMILIES, "family")
     if not isinstance(order, int) or order not in ORDERS:
         raise DesignError(f"order {order} is outside 2 to 9")
     if family == "cheby" and not (isinstance(ripple_db, (int, float)) and 0 < ripple_db < 3):

@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from docladder import ngspice, sizing
-from docladder.errors import DesignError
+from docladder.errors import DesignError, new_folder
 from docladder.figures import read_figures
 from docladder.layout.gm_unit import GmUnit
-from docladder.optimize import Parameter, Score, run_study
+from docladder.optimize import Parameter, Score, _check_point as check_point, run_study
 from docladder.render import GROUPS, Device, gm_unit_bench, gm_unit_netlist, read_sizes
 from docladder.spec import read_spec
 
@@ -219,13 +219,21 @@ def run(spec_file, method="tpe", trials=60, seed=7, jobs=None, out=None, tables_
     import time
 
     spec = read_spec(spec_file)
-    out = Path(out or f"build/{spec.name}")
+    out = new_folder(out or f"build/{spec.name}", "study")
+    ngspice.check()
+    needed = sizing.Tables(tables_folder)
+    for kind in ("nfet", "pfet"):
+        for corner in CORNERS:
+            needed.get(kind, corner)
+    start_points = [params_of(path) for path in starts]
+    space_of_spec = space(spec)
+    for point in start_points:
+        check_point(space_of_spec, point)
     out.mkdir(parents=True, exist_ok=True)
-    sizing.Tables(tables_folder).get("nfet", "tt")
     jobs = jobs or len(os.sched_getaffinity(0))
     start = time.monotonic()
-    records = run_study(space(spec), Evaluator(spec_file, tables_folder), trials, seed, out / "study.journal",
-                        jobs=jobs, method=method, starts=[params_of(path) for path in starts])
+    records = run_study(space_of_spec, Evaluator(spec_file, tables_folder), trials, seed, out / "study.journal",
+                        jobs=jobs, method=method, starts=start_points)
     seconds = time.monotonic() - start
     chosen = write_outputs(spec, records, out)
     (out / "report.md").write_text(report(spec, records, chosen, out, method, seed, seconds, starts))

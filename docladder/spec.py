@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from docladder.errors import DesignError, read_toml
+from docladder.errors import DesignError, choice, read_toml
 from docladder.proto import parse_frequency, synthesise
 
 UNITS = {"v": "V", "ua": "uA", "uvrms": "uVrms", "um2": "um2", "pct": "%", "db": "dB", "c": "C", "deg": "degrees",
@@ -19,6 +19,10 @@ CORNER_KEYS = {"process": str, "temp_c": float}
 SEARCH_KEYS = ("gm_target_us", "input_w", "input_l", "degen_l", "tail_w", "tail_l", "source_w", "source_l",
                "cascode_w", "cascode_l")
 NEEDED_CORNERS = ("tt", "ss_hot", "ff_cold")
+SEARCH_MAX = {"um": 100.0, "uS": 1000.0}
+VDD_MAX = 5.5
+TEMP_RANGE = (-55.0, 150.0)
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 @dataclass(frozen=True)
@@ -86,6 +90,12 @@ def read_spec(path):
             if isinstance(number, float) and number <= 0 and key != "temp_c":
                 raise DesignError(f"{path}: [{section}] {key} must be above 0")
 
+    supply = parsed["supply"]
+    if supply["vdd_v"] > VDD_MAX:
+        raise DesignError(f"{path}: [supply] vdd_v = {supply['vdd_v']:g} V is beyond the {VDD_MAX:g} V rating of g5v0d10v5 devices")
+    if not supply["vcm_v"] < supply["vdd_v"]:
+        raise DesignError(f"{path}: [supply] vcm_v = {supply['vcm_v']:g} V must lie below vdd_v")
+
     corners = table.get("corners")
     if not isinstance(corners, dict):
         raise DesignError(f"{path}: no [corners] section")
@@ -98,6 +108,11 @@ def read_spec(path):
             raise DesignError(f"{path}: [corners.{name}] needs exactly process and temp_c")
         parsed_corners[name] = {key: value(f"corners.{name}", key, kind, entry[key], path)
                                 for key, kind in CORNER_KEYS.items()}
+        choice(parsed_corners[name]["process"], PROCESSES, f"process of [corners.{name}]")
+        temp = parsed_corners[name]["temp_c"]
+        if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+            raise DesignError(f"{path}: [corners.{name}] temp_c = {temp:g} lies outside the models' "
+                              f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
 
     search = table.get("search")
     if not isinstance(search, dict):
@@ -108,11 +123,14 @@ def read_spec(path):
     ranges = {}
     for key in SEARCH_KEYS:
         pair = search.get(key)
+        unit = "uS" if key.endswith("_us") else "um"
         if not (isinstance(pair, list) and len(pair) == 2 and all(
-                isinstance(item, (int, float)) and not isinstance(item, bool) for item in pair)):
-            raise DesignError(f"{path}: [search] {key} needs [low, high] in {'uS' if key.endswith('_us') else 'um'}")
+                isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item) for item in pair)):
+            raise DesignError(f"{path}: [search] {key} needs [low, high] in {unit}, two finite numbers")
         if not 0 < pair[0] < pair[1]:
             raise DesignError(f"{path}: [search] {key} needs 0 < low < high")
+        if pair[1] > SEARCH_MAX[unit]:
+            raise DesignError(f"{path}: [search] {key} reaches {pair[1]:g} {unit}, beyond {SEARCH_MAX[unit]:g} {unit}")
         ranges[key] = (float(pair[0]), float(pair[1]))
 
     filter_ = parsed["filter"]

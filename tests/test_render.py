@@ -73,3 +73,42 @@ def test_cli_gives_one_line_and_exit_2(tmp_path, capsys):
     assert status == 2
     assert error.count("\n") == 1 and error.startswith("docladder: ")
     assert not (tmp_path / "x.spice").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w = 20\nl = 14\nnf = 4", "w = 400.1\nl = 14\nnf = 4", "not a legal"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 0.49\nnf = 4", "not a legal"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 100.1\nnf = 4", "not a legal"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = 2.5", "nf = 2.5 is not a whole number"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = 0", "nf = 0 lies outside 1 to 100"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = true", "nf = True is not a whole number"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = inf\nnf = 4", "l = inf is not finite"),
+    ("w = 20\nl = 14\nnf = 4", 'w = "20u"\nl = 14\nnf = 4', "w takes a number in um"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = 4\nm = 2", "unknown key m"),
+    ("top = 2.95", "top = 3.31", r"\[vtune\] top = 3.31 V lies outside 0 to 3.3 V"),
+    ("bottom = 1.7", "bottom = -0.01", r"\[vtune\] bottom = -0.01 V lies outside"),
+    ("ibias = 1.25e-6", "ibias = 1.1e-3", r"\[bias\] ibias = 0.0011 A lies outside"),
+    ("ibias = 1.25e-6", "ibias = nan", r"\[bias\] ibias = nan is not finite"),
+    ("gm_target = 1.25e-6", "gm_target = 0", r"\[bias\] gm_target = 0 S lies outside"),
+    ("cascode_diode_l = 15", "cascode_diode_l = 0.4", "cascode_diode_l = 0.4 um lies outside"),
+    ("[bias]", "[bias]\nvcm = 1.65", r"\[bias\]: unknown key vcm"),
+    ("[vtune]", "[tuning]\nstep = 1\n\n[vtune]", "unknown key tuning"),
+])
+def test_a_size_out_of_range_or_unknown_fails(tmp_path, root, old, new, message):
+    with pytest.raises(DesignError, match=message):
+        render.read_sizes(sizes_with(tmp_path, root, old, new))
+
+
+@pytest.mark.parametrize("old, new", [("w = 20\nl = 14\nnf = 4", "w = 400\nl = 0.5\nnf = 4"),
+                                      ("w = 20\nl = 14\nnf = 4", "w = 1.68\nl = 100\nnf = 4"),
+                                      ("top = 2.95", "top = 3.3")])
+def test_a_size_at_the_end_of_its_range_reads(tmp_path, root, old, new):
+    render.read_sizes(sizes_with(tmp_path, root, old, new))
+
+
+def test_netlist_check_reads_the_committed_netlist_and_refuses_others(root, cases):
+    assert render.check_netlist(root / "cells/gm_unit.spice") == root / "cells/gm_unit.spice"
+    with pytest.raises(DesignError, match="no .subckt gm_unit"):
+        render.check_netlist(root / "benches/gm_unit.sp")
+    with pytest.raises(DesignError, match="has no .ends"):
+        render.check_netlist(cases / "netlist_cut.spice")

@@ -28,7 +28,18 @@ def test_the_project_specification_reads(root):
     ("input_w = [8, 40]", 'input_w = "8 to 40"', "needs \\[low, high\\]"),
     ('family = "cheby"', 'family = "nokit"', "unknown family"),
     ("supply_ua = 42", "supply_ua = -42", "must be above 0"),
+    ("input_w = [8, 40]", "input_w = [8, inf]", "two finite numbers"),
+    ("input_w = [8, 40]", "input_w = [nan, 40]", "two finite numbers"),
+    ("input_w = [8, 40]", "input_w = [8, 100.1]", "beyond 100 um"),
+    ("gm_target_us = [0.8, 2.0]", "gm_target_us = [0.8, 1000.1]", "beyond 1000 uS"),
+    ("vdd_v = 3.3", "vdd_v = 5.51", "beyond the 5.5 V rating"),
+    ("vcm_v = 1.65", "vcm_v = 3.3", "must lie below vdd_v"),
+    ("temp_c = -40", "temp_c = -55.1", "outside the models' -55 to 150 C"),
+    ("temp_c = 85", "temp_c = 150.1", "outside the models' -55 to 150 C"),
+    ("temp_c = 85", "temp_c = nan", "is not a number"),
+    ('process = "ss"', 'process = "nokit"', "unknown process of \\[corners.ss_hot\\] nokit"),
 ])
+
 def test_a_bad_specification_fails_with_one_line(tmp_path, root, old, new, message):
     with pytest.raises(DesignError, match=message):
         read_spec(edited(tmp_path, root, old, new))
@@ -41,3 +52,9 @@ def test_missing_or_garbled_file(tmp_path):
     garbled.write_text("[filter\nname = 1")
     with pytest.raises(DesignError, match="not TOML"):
         read_spec(garbled)
+
+
+@pytest.mark.parametrize("old, new", [("input_w = [8, 40]", "input_w = [8, 100]"), ("vdd_v = 3.3", "vdd_v = 5.5"),
+                                      ("temp_c = -40", "temp_c = -55"), ("temp_c = 85", "temp_c = 150")])
+def test_a_specification_at_the_end_of_a_range_reads(tmp_path, root, old, new):
+    read_spec(edited(tmp_path, root, old, new))

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from docladder.errors import DesignError
+from docladder.errors import DesignError, new_folder
 from docladder.layout import magic
 from docladder.layout.geometry import island_fingers
 from docladder.render import GM_UNIT_DEVICES, read_sizes
@@ -396,7 +396,8 @@ class GmUnit:
 def build(sizes_file="design/lpf5_8k/gm_unit_sizes.toml", out_dir="build/gm_unit"):
     sizes = read_sizes(sizes_file)[0]
     canvas = GmUnit(sizes).build()
-    out = Path(out_dir)
+    out = new_folder(out_dir, "layout")
+    magic.check()
     out.mkdir(parents=True, exist_ok=True)
     # a stale gm_unit.mag would be loaded instead of a new cell
     for stale in [out / "gm_unit.mag", out / "gm_unit.gds", *out.glob("sky130_fd_pr__?fet_g5v0d10v5_*.mag")]:

@@ -106,11 +106,17 @@ def rcfile():
     return path
 
 
-def run(script, workdir, timeout=600):
+def check():
+    """Magic and the kit's start-up file, before anything is written."""
     executable = shutil.which("magic")
     if executable is None:
         raise DesignError("magic is not on PATH")
-    command = [executable, "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name]
+    return executable, rcfile()
+
+
+def run(script, workdir, timeout=600):
+    executable, startup = check()
+    command = [executable, "-dnull", "-noconsole", "-rcfile", str(startup), script.name]
     try:
         result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL, capture_output=True,
                                 text=True, timeout=timeout)

@@ -39,9 +39,13 @@ decimals. tests/test_proto.py compares them exactly with the table as copied
 into tests/fixtures, and checks that g1 = 1.14685 (6.9756 kHz) and the
 rounded constant 17.37 both miss it.
 
-The frequency accepts 8k, 8000 and 8e3. A garbled frequency (8kk, -8k, 0),
-an order outside 2 to 9, a ripple outside 0 to 3 dB or an unknown family
-gives one line starting `docladder:` and exit status 2.
+The frequency accepts 8k, 8000 and 8e3, from 10 Hz to 100 MHz. A Butterworth
+filter has no ripple, so `--ripple` is left out or given as 0 for it, and a
+Chebyshev filter takes 0.1 dB when it is left out. A garbled or non-finite
+frequency (8kk, -8k, 0, 1e400), one outside that range, an order outside 2
+to 9, a ripple outside 0 to 3 dB or an unknown family gives one line starting
+`docladder:` and exit status 2, and the study of an even order or a
+Butterworth filter is refused before anything is printed.
 
 Ladder model
 ------------

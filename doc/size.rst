@@ -16,8 +16,12 @@ spec/lpf5_8k.toml holds the filter (family, order, ripple, fc), the supply,
 the design targets, the corners and the search ranges. Every number carries
 its unit in its key (noise_uvrms, area_um2), and fc takes Hz with an
 optional k or meg. A missing or unknown key, a number given as text with a
-unit, a garbled value, a missing corner or a range whose low end is not
-below its high end stops the command with one line (tests/test_spec.py).
+unit, a garbled or non-finite value, a missing corner, an unknown process, a
+temperature outside the models' -55 to 150 C, a supply above the 5.5 V
+rating of the devices, a search range beyond 100 um or 1000 uS, or a range
+whose low end is not below its high end stops the command with one line
+(tests/test_spec.py). The study checks its tables, its start designs and
+its output folder before it writes anything.
 
 The cell targets come from the budgets and from the gm_unit rows of the
 sign-off: at most 2.6 uA per cell, THD at most 0.5 % at 1.0 Vpp, a Gm of 1

@@ -59,7 +59,12 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder layout` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
 | `docladder handcalc --corner tt` | Gm and thermal noise from the operating point against ngspice |
 
-A bad input gives one line starting `docladder:` and exit status 2.
+A bad input gives one line starting `docladder:` and exit status 2, and is
+refused before any file is written or any simulation runs. Every number read
+from a sizes or specification file must be finite and inside its range: a
+finger of 0.42 to 100 um, a length of 0.5 to 100 um, V_TUNE within the
+supply, and `--vtune` of `docladder handcalc` within the sizes file's V_TUNE
+range (tests/test_inputs.py).
 
 ## Documents
 

@@ -31,10 +31,11 @@ def read_toml(path, what):
         raise DesignError(f"{Path(path)}: not TOML ({error})") from None
 
 
-def choice(name, known, what):
+def choice(name, known, what, where=None):
     """The name if it is one of the known ones."""
     if name not in known:
-        raise DesignError(f"unknown {what} {name}; one of {', '.join(known)}")
+        prefix = f"{where}: " if where else ""
+        raise DesignError(f"{prefix}unknown {what} {name}; one of {', '.join(known)}")
     return name
 
 

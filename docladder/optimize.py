@@ -17,7 +17,7 @@ from pymoo.core.evaluator import Evaluator
 from pymoo.core.problem import Problem
 from pymoo.problems.static import StaticProblem
 
-from docladder.errors import DesignError
+from docladder.errors import DesignError, choice
 
 METHODS = ("tpe", "random", "pymoo")
 STUDY_NAME = "docladder"
@@ -80,8 +80,7 @@ def run_study(space, evaluate, trials, seed, journal, jobs=1, method="tpe", batc
     if not isinstance(seed, (int, np.integer)):
         raise DesignError(f"seed {seed!r} is not a whole number")
     seed = int(seed)
-    if method not in METHODS:
-        raise DesignError(f"method {method!r} is not one of {', '.join(METHODS)}")
+    choice(method, METHODS, "method")
     if trials < 1 or batch < 1 or jobs < 1:
         raise DesignError(f"trials ({trials}), batch ({batch}) and jobs ({jobs}) must be at least 1")
     starts = [dict(start) for start in starts]

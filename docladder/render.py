@@ -3,7 +3,7 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from docladder.errors import DesignError, number_in, read_text, read_toml
+from docladder.errors import DesignError, choice, number_in, read_text, read_toml
 from docladder.layout.geometry import diffusion, island_fingers
 
 # instance, drain, gate, source, body, device group
@@ -62,9 +62,8 @@ class Device:
 
 
 def unknown(table, known, where):
-    extra = sorted(set(table) - set(known))
-    if extra:
-        raise DesignError(f"{where}: unknown key {extra[0]}; one of {', '.join(known)}")
+    for key in sorted(set(table) - set(known)):
+        choice(key, known, "key", where)
 
 
 def section(table, name, path):

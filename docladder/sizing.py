@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from docladder.errors import DesignError
+from docladder.errors import DesignError, choice
 from docladder.gmid import Table
 from docladder.halfcircuit import into_source, noise_transfers, transconductance
 from docladder.ladder import Ladder
@@ -31,8 +31,7 @@ class Tables:
     def get(self, kind, corner):
         key = (kind, corner)
         if key not in self.tables:
-            if corner not in CORNER_TABLES:
-                raise DesignError(f"unknown corner {corner}; one of {', '.join(CORNER_TABLES)}")
+            choice(corner, CORNER_TABLES, "corner")
             name = f"{kind}_g5v0d10v5_{CORNER_TABLES[corner]}.npz"
             self.tables[key] = Table(self.folder / name)
         return self.tables[key]

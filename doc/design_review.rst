@@ -236,4 +236,6 @@ C4
   For gm_unit the case does not arise. The degeneration devices' channel
   noise is 0.80 to 0.83 of 4kT gds at V_TUNE of 2.0, 2.95 and 3.3 V at all
   three corners (`docladder handcalc --corner tt ss_hot ff_cold --vtune V`).
-  The filter's own check waits for the ac bench.
+  The 3.3 V point was run before `--vtune` was held to the sizes file's
+  V_TUNE range, whose top is 2.95 V, and the command now refuses it. The
+  filter's own check waits for the ac bench.

@@ -48,27 +48,48 @@ def test_island_fingers():
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-@pytest.mark.parametrize("kind", ["nfet", "pfet"])
-def test_strips_match_the_kit_generator(tmp_path, kind):
+def extracted(tmp_path, kind):
+    """ad, as, pd, ps and w of every finger Magic extracts, by device: m0 of three fingers, m1 of one."""
     script = tmp_path / "device.tcl"
     script.write_text(f"""load device
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__{kind}_g5v0d10v5 m0 w 2.5 l 1 nf 3 guard 0
+box 20um 0 20um 0
+magic::gencell sky130::sky130_fd_pr__{kind}_g5v0d10v5 m1 w 2 l 1 nf 1 guard 0
 extract all
 ext2spice lvs
 ext2spice -o device.spice
 quit -noprompt
 """)
+    assert MAGICRC.is_file(), f"no Magic start-up file of the kit at {MAGICRC}"
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=tmp_path,
                    stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
-    areas, perimeters = [], []
+    fingers = {"m0": [], "m1": []}
     for line in (tmp_path / "device.spice").read_text().splitlines():
         if line.startswith("X") and "_g5v0d10v5 " in line:
-            fields = dict(item.split("=") for item in line.split() if "=" in item)
-            areas.append(float(fields["ad"]) + float(fields["as"]))
-            perimeters.append(float(fields["pd"]) + float(fields["ps"]))
-    assert len(areas) == 3
-    assert END_STRIP == SHARED_STRIP
+            fields = {key: float(value) for key, value in (item.split("=") for item in line.split() if "=" in item)}
+            fingers["m0" if fields["w"] == 2.5 else "m1"].append(fields)
+    return fingers
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_strips_match_the_kit_generator(tmp_path, kind):
+    fingers = extracted(tmp_path, kind)
+    assert len(fingers["m0"]) == 3 and len(fingers["m1"]) == 1
+
+    # a single finger has only end strips: ad = as = w * END_STRIP
+    single = fingers["m1"][0]
+    end = single["ad"] / single["w"]
+    assert end == pytest.approx(END_STRIP, rel=1e-3)
+    assert single["as"] / single["w"] == pytest.approx(END_STRIP, rel=1e-3)
+    assert single["pd"] == single["ps"] == pytest.approx(2 * (single["w"] + END_STRIP), rel=1e-3)
+
+    # three fingers: two end strips and two shared ones, whatever the split between fingers
+    area = sum(finger["ad"] + finger["as"] for finger in fingers["m0"])
+    shared = (area / 2.5 - 2 * end) / 2
+    assert shared == pytest.approx(SHARED_STRIP, rel=1e-3)
+
     expected = diffusion(7.5, 1, 3)
-    assert sum(areas) == pytest.approx(expected.ad + expected.as_, rel=1e-3)
-    assert sum(perimeters) == pytest.approx(expected.pd + expected.ps, rel=1e-3)
+    assert area == pytest.approx(expected.ad + expected.as_, rel=1e-3)
+    perimeter = sum(finger["pd"] + finger["ps"] for finger in fingers["m0"])
+    assert perimeter == pytest.approx(expected.pd + expected.ps, rel=1e-3)

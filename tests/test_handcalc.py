@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -35,6 +36,25 @@ def test_thermal_noise_of_a_source_alone():
     assert groups["source"] == pytest.approx(expected)
 
 
+def test_thermal_noise_with_the_tail_conductance_by_hand():
+    op = {"mip_gm": 20e-6, "mip_gmbs": 4e-6, "mip_gds": 1e-8, "mdp_gds": 4e-6, "mtp_gds": 1e-6, "mtp_gm": 6e-6,
+          "mpp_gm": 3e-6, "mpp_gds": 2e-8, "mcp_gm": 1e-5, "mcp_gmbs": 0.0, "mcp_gds": 1e-8}
+    four_kt = 4 * handcalc.BOLTZMANN * 300.15
+    into_source, to_ground = 20e-6 + 4e-6 + 1e-8, 4e-6 + 1e-6
+    gm = 0.5 * 20e-6 * to_ground / (into_source + to_ground)
+    groups = thermal_hand(op, 27.0)
+    assert gm_hand(op) == pytest.approx(gm, rel=1e-12)
+
+    # the pair's own noise splits between its source and ground exactly as its signal does
+    assert groups["input"] == pytest.approx(math.sqrt(four_kt * (2 / 3) * 20e-6 * 2) / 20e-6, rel=1e-12)
+
+    # tail and degeneration currents split at the pair's source, into_source / (into_source + to_ground) to the output
+    reach = 0.5 * into_source / (into_source + to_ground)
+    assert groups["tail"] == pytest.approx(math.sqrt(four_kt * (2 / 3) * 6e-6 * 2) * reach / gm, rel=1e-12)
+    assert groups["degen"] == pytest.approx(math.sqrt(four_kt * 4e-6 * 2) * reach / gm, rel=1e-12)
+    assert groups["source"] == pytest.approx(math.sqrt(four_kt * (2 / 3) * 3e-6 * 2 * 0.25) / gm, rel=1e-12)
+
+
 @pytest.mark.parametrize("group", ["input", "degen", "tail", "source"])
 def test_doubling_one_device_group_moves_the_total(cases, group):
     op = operating_point(cases)
@@ -44,8 +64,11 @@ def test_doubling_one_device_group_moves_the_total(cases, group):
     assert doubled[group] != pytest.approx(base[group], rel=0.05)
 
 
-def test_agreement_gives_no_miss():
-    assert compare(1.0e-6, 1.0e-6, 200e-9, 200e-9) == []
+# 1.08 / 1.00 = +8 % and 1.00 / 1.08 = -7.4 % in gm (10 %), 230 / 200 = +15 % and 200 / 230 = -13 % in noise (20 %)
+@pytest.mark.parametrize("hand_gm, sim_gm, hand_noise, sim_noise", [(1.08e-6, 1.0e-6, 230e-9, 200e-9),
+                                                                    (1.0e-6, 1.08e-6, 200e-9, 230e-9)])
+def test_agreement_inside_tolerance_gives_no_miss(hand_gm, sim_gm, hand_noise, sim_noise):
+    assert compare(hand_gm, sim_gm, hand_noise, sim_noise) == []
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -105,6 +128,34 @@ def test_hand_calculation_agrees_with_ngspice_at_tt(tmp_path, root):
     lines, misses = handcalc.check("tt", root / "design/gm_unit/sizes.toml", root / "cells/gm_unit.spice", tmp_path)
     assert misses == []
     assert any(line.startswith("gm_sim_us = ") for line in lines)
+
+
+def test_printed_lines_of_the_check(tmp_path, cases, monkeypatch):
+    op = operating_point(cases)
+    # per device in the order of the netlist: MIP MIN MDP MDN MTP MTN MPP MPN MCP MCN
+    thermal = [3.7e-14, 3.7e-14, 1.1e-13, 1.1e-13, 1.0e-13, 1.0e-13, 1.0e-13, 1.0e-13, 2.4e-16, 2.4e-16]
+    monkeypatch.setattr(handcalc, "simulate", lambda corner, *args, **kwargs: (op, thermal, 27.0))
+    lines, misses = handcalc.check("tt", "unused.toml", "unused.spice", tmp_path)
+    assert all(re.fullmatch(r"\w+ = -?[0-9]+\.[0-9]+", line) for line in lines)
+    names = [line.split(" = ")[0] for line in lines]
+    assert len(names) == len(set(names))
+    printed = read_figures("\n".join(lines), names)
+
+    assert printed["gm_sim_us"] == 1.4215
+    assert printed["gm_hand_us"] == pytest.approx(printed["gm_sim_us"], rel=0.02)
+
+    # the ngspice side by hand: each group's two devices add in power, then divide by gm_sim
+    gm_sim = 1.42152e-6
+    assert printed["vn_thermal_sim_nv"] == pytest.approx(
+        1e9 * math.sqrt(2 * (3.7e-14**2 + 1.1e-13**2 + 2 * 1.0e-13**2 + 2.4e-16**2)) / gm_sim, abs=0.005)
+    for group, value in (("input", 3.7e-14), ("degen", 1.1e-13), ("tail", 1.0e-13), ("source", 1.0e-13)):
+        assert printed[f"vn_thermal_sim_{group}_nv"] == pytest.approx(1e9 * math.sqrt(2) * value / gm_sim, abs=0.005)
+
+    hand = [printed[f"vn_thermal_hand_{group}_nv"] for group in ("input", "degen", "tail", "source", "cascode")]
+    assert printed["vn_thermal_hand_nv"] == pytest.approx(math.sqrt(sum(value**2 for value in hand)), abs=0.02)
+    assert printed["degen_gds_us"] == 4.5074
+    assert printed["degen_vbs"] == -0.5419
+    assert misses == []
 
 
 def test_degeneration_noise_ratio_is_one_for_exactly_4kt_gds():

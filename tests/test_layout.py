@@ -2,6 +2,7 @@ import os
 import re
 from pathlib import Path
 
+import klayout.db
 import pytest
 
 from docladder.errors import DesignError
@@ -70,7 +71,7 @@ def test_layout_follows_the_sizes(tmp_path):
 
 def test_bad_sizes_file(tmp_path):
     (tmp_path / "sizes.toml").write_text("[device.input]\nkind = 'nfet'\n")
-    with pytest.raises(DesignError):
+    with pytest.raises(DesignError, match=r"no \[device\.degen\] table"):
         gm_unit.build(tmp_path / "sizes.toml", tmp_path / "out")
 
 
@@ -94,15 +95,62 @@ def test_magic_failure_is_one_line(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", str(fake.parent))
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", str(tmp_path)))
-    if not MAGICRC.is_file():
-        pytest.skip("needs the sky130A kit's Magic start-up file")
-    with pytest.raises(DesignError) as failure:
+    assert MAGICRC.is_file(), f"no Magic start-up file of the kit at {MAGICRC}"
+    with pytest.raises(DesignError, match="magic failed on .*gm_unit.tcl: Error parsing gm_unit.tcl: something broke") \
+            as failure:
         gm_unit.build(SIZES, tmp_path / "out")
     assert "\n" not in str(failure.value)
 
 
-def test_magic_writes_mag_and_gds(tmp_path):
-    cell = gm_unit.build(SIZES, tmp_path)
-    assert cell["gds"].stat().st_size > 0
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The cell as Magic writes it, read back with KLayout, and the generator's canvas of the same sizes."""
+    cell = gm_unit.build(SIZES, tmp_path_factory.mktemp("gm_unit"))
+    layout = klayout.db.Layout()
+    layout.read(str(cell["gds"]))
+    return cell, layout, gm_unit.GmUnit(read_sizes(SIZES)[0]).build()
+
+
+def test_magic_writes_mag_and_gds(drawn):
+    cell, layout, _ = drawn
     assert "<< labels >>" in cell["mag"].read_text()
-    assert cell["width_um"] > 0 and cell["height_um"] > 0
+    assert [top.name for top in layout.top_cells()] == ["gm_unit"]
+
+
+def test_every_port_is_a_label_on_drawn_metal(drawn):
+    _, layout, _ = drawn
+    top = layout.top_cell()
+    texts = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                texts.setdefault(shape.text_string, []).append((layout.get_info(index).layer, shape.text.trans.disp))
+    assert sorted(texts) == sorted(PORTS)
+    for port in PORTS:
+        assert len(texts[port]) == 1, port
+        number, position = texts[port][0]
+        # met1 68, met2 69
+        assert number in (68, 69), port
+        metal = klayout.db.Region(top.begin_shapes_rec(layout.layer(number, 20)))
+        assert metal.interacting(klayout.db.Region(klayout.db.Box(position, position).enlarged(1))), port
+
+
+def test_gates_are_the_schematic_fingers_and_the_dummies(drawn):
+    _, layout, canvas = drawn
+    top = layout.top_cell()
+    poly = klayout.db.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    diffusion = klayout.db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    sizes = read_sizes(SIZES)[0]
+    schematic = sum(sizes[group].nf for *_, group in GM_UNIT_DEVICES)
+    dummies = sum(fingers for instance, _, _, _, fingers, _, _ in canvas.devices if instance.startswith("DUMMY"))
+    assert dummies == 4
+    assert (poly & diffusion).merged().count() == schematic + dummies
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: Magic writes hvi (75/20) and psdm (94/20) 0.24 um beyond the "
+                                       "generator's bounds at the sides and 0.26 um below them")
+def test_bounding_box_is_the_generators(drawn):
+    _, layout, canvas = drawn
+    box = layout.top_cell().bbox()
+    drawn_nm = [round(value * layout.dbu * 1000) for value in (box.left, box.bottom, box.right, box.top)]
+    assert drawn_nm == pytest.approx(list(canvas.bounds()), abs=5)

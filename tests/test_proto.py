@@ -88,15 +88,19 @@ def test_frequency_forms(text):
     assert proto.parse_frequency(text) == 8000.0
 
 
-@pytest.mark.parametrize("text", ["8kk", "-8k", "0", "", "k", "8m"])
-def test_garbled_frequency_fails(text):
-    with pytest.raises(DesignError):
+@pytest.mark.parametrize("text, message", [("8kk", "'8kk' is not a frequency"), ("-8k", "'-8k' must be above 0 Hz"),
+                                           ("0", "'0' must be above 0 Hz"), ("", "'' is not a frequency"),
+                                           ("k", "'k' is not a frequency"), ("8m", "'8m' is not a frequency")])
+def test_garbled_frequency_fails(text, message):
+    with pytest.raises(DesignError, match=f"^fc {message}"):
         proto.parse_frequency(text)
 
 
-@pytest.mark.parametrize("text", ["1", "10", "x", "5.5"])
-def test_bad_order_fails(text):
-    with pytest.raises(DesignError):
+@pytest.mark.parametrize("text, message", [("1", "order 1 is outside 2 to 9"), ("10", "order 10 is outside 2 to 9"),
+                                           ("x", "order 'x' is not a whole number"),
+                                           ("5.5", "order '5.5' is not a whole number")])
+def test_bad_order_fails(text, message):
+    with pytest.raises(DesignError, match=f"^{re.escape(message)}$"):
         proto.parse_order(text)
 
 

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,7 @@ from docladder.proto import synthesise
 FREQUENCIES = (1e3, 5e3, 7.9e3, 9.08e3, 20e3)
 TOLERANCE_DB = 0.001
 TOLERANCE_DEG = 0.01
+DB_3 = 10 * math.log10(2)
 
 
 @pytest.fixture
@@ -76,13 +79,44 @@ def test_even_order_level_agrees_with_gm_c_model(tmp_path):
     assert error_deg < TOLERANCE_DEG
 
 
+def chain_gain(prototype, frequencies, element_scales):
+    """Twice Vout/Vs of the odd-order RLC ladder between 1 ohm terminations, by chain matrices, fc at 1 rad/s."""
+    s = 1j * np.asarray(frequencies, float) / prototype.fc
+    a, b, c, d = 1.0, 1.0, 0.0, 1.0
+    for node, (g, scale) in enumerate(zip(prototype.g, element_scales), start=1):
+        if node % 2:
+            a, c = a + b * s * g * scale, c + d * s * g * scale
+        else:
+            b, d = a * s * g * scale + b, c * s * g * scale + d
+    return 2 / (a + b)
+
+
+def chain_tuned_ripple(prototype, element_scales):
+    """Ripple over 10 Hz to fc once the ladder is scaled in frequency to put -3 dB on f_3dB, by bisection."""
+    low, high = 0.5, 2.0
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(chain_gain(prototype, prototype.f3db / middle, element_scales)) > 10 ** (-DB_3 / 20):
+            high = middle
+        else:
+            low = middle
+    frequencies = np.geomspace(10, prototype.fc, int(round(200 * math.log10(prototype.fc / 10))) + 1)
+    gains = 20 * np.log10(np.abs(chain_gain(prototype, frequencies / math.sqrt(low * high), element_scales)))
+    return gains.max() - gains.min()
+
+
+def test_chain_model_of_the_nominal_ladder_ripples_0p1_db(prototype):
+    assert chain_tuned_ripple(prototype, (1,) * 5) == pytest.approx(0.1, abs=1e-4)
+
+
 def test_tuned_ripple_with_c2_high_agrees_with_model(tmp_path, prototype):
     scales = (1, 1.15, 1, 1, 1)
     tuned = rlc.tuned_ripple(prototype, tmp_path, element_scales=scales)
     ladder = rlc.model(prototype, element_scales=scales)
     ladder.scale = prototype.f3db / f3db(ladder)
     assert tuned["ripple_db"] == pytest.approx(ripple_db(ladder), abs=1e-4)
-    assert tuned["ripple_db"] == pytest.approx(0.238, abs=5e-4)
+    # 0.2380 dB by the chain model
+    assert tuned["ripple_db"] == pytest.approx(chain_tuned_ripple(prototype, scales), abs=1e-4)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch, prototype):

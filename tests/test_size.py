@@ -1,10 +1,11 @@
 import math
 
+import klayout.db
 import pytest
 
-from docladder.errors import DesignError
-
 from docladder import render, size, sizing
+from docladder.errors import DesignError
+from docladder.layout import gm_unit
 from docladder.proto import synthesise
 from docladder.spec import read_spec
 
@@ -38,9 +39,17 @@ def test_filter_area_by_hand(root):
     assert size.filter_area_um2(spec, 1.25e-6, 3000) == pytest.approx(expected, rel=1e-5)
 
 
-def test_cell_area_is_the_layout_generators(root):
-    devices, _, _ = render.read_sizes(root / "design/gm_unit/sizes.toml")
-    assert size.cell_area_um2(devices) == pytest.approx(93.45 * 36.67, rel=0.01)
+@pytest.mark.xfail(strict=True, reason="listed miss: the area is the generator's bounds, 93.45 x 36.675 um, but the "
+                                       "GDS that Magic writes spans 93.93 x 36.935 um with its hvi and psdm")
+def test_cell_area_is_the_drawn_cells(tmp_path, root):
+    sizes = root / "design/gm_unit/sizes.toml"
+    devices, _, _ = render.read_sizes(sizes)
+    layout = klayout.db.Layout()
+    layout.read(str(gm_unit.build(sizes, tmp_path)["gds"]))
+    box = layout.top_cell().dbbox()
+    # a 5 nm grid step on each edge
+    assert size.cell_area_um2(devices) == pytest.approx(box.width() * box.height(),
+                                                        abs=0.005 * (box.width() + box.height()))
 
 
 def test_every_cell_adds_a_quarter_of_its_noise_power_at_low_frequency():

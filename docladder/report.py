@@ -21,7 +21,7 @@ def prototype_lines(prototype):
     return lines
 
 
-def study_lines(prototype, samples=1000, seed=1):
+def study_lines(prototype, samples, seed):
     result = study(prototype, samples=samples, seed=seed)
     lines = [f"ripple_nominal_db = {result.nominal_ripple:.4f}"]
     for index, (up, down) in enumerate(result.integrators, 1):

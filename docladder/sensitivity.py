@@ -92,7 +92,7 @@ def paper_spread(prototype, spread=PAPER_SPREAD):
     return worst(deviations)[1], len(deviations)
 
 
-def mismatch_spread(prototype, sigma=PAPER_SIGMA, samples=1000, seed=1):
+def mismatch_spread(prototype, samples, seed, sigma=PAPER_SIGMA):
     """Passband deviations from nominal for random integrator gains of the given sigma, untuned."""
     band = passband(prototype.fc)
     nominal = gain_db(Ladder(prototype), band)
@@ -127,7 +127,7 @@ class Study:
     mismatch_median_db: float
 
 
-def study(prototype, budget_db=SYSTEMATIC_BUDGET_DB, samples=1000, seed=1):
+def study(prototype, samples, seed, budget_db=SYSTEMATIC_BUDGET_DB):
     nominal, integrators = integrator_study(prototype)
     half = budget_db / 2
     gain = lambda value: {"dc_gain": value}

@@ -126,6 +126,19 @@ def test_mismatch_is_repeatable_with_its_seed_and_moves_with_another():
     assert maximum >= p99 >= median > 0
 
 
+def test_mismatch_spread_equals_the_chain_model_on_the_same_draws():
+    generator = np.random.default_rng(5)
+    frequencies = band(FIFTH.fc)
+    nominal = 20 * np.log10(np.abs(chain_gain(FIFTH, frequencies)))
+    deviations = []
+    for _ in range(12):
+        errors = tuple(1 / (1 + generator.normal(0, sensitivity.PAPER_SIGMA, 5)) - 1)
+        change = 20 * np.log10(np.abs(chain_gain(FIFTH, frequencies, errors=errors))) - nominal
+        deviations.append(np.max(np.abs(change)))
+    expected = (np.max(deviations), np.percentile(deviations, 99), np.median(deviations))
+    assert mismatch_spread(FIFTH, samples=12, seed=5) == pytest.approx(expected, rel=1e-9)
+
+
 def test_required_dc_gain_for_the_budget():
     gain = required(FIFTH, 0.06, lambda value: {"dc_gain": value}, 100, 1e5)
     # a 0.1 % log scan of the chain model, 474 by the closing notes
@@ -157,6 +170,10 @@ def test_study_prints_the_figures_of_the_chain_model():
     assert value["systematic_budget_db"] == 0.06
     assert value["mismatch_samples"] == 40 and value["mismatch_seed"] == 1
     assert value["spread_cases"] == 32
+
+    # the reference's +-2 % spread and its 0.79 % matching sigma, sqrt(0.75^2 + 0.24^2)
+    assert value["spread_pct"] == 2
+    assert value["mismatch_sigma_pct"] == pytest.approx(math.hypot(0.75, 0.24), abs=0.005)
 
     # thresholds: inside the scan's bracket, widened by the printed rounding
     for name, kind, budget, low, high, points, factor, half_unit in [

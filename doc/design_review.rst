@@ -180,6 +180,201 @@ issue that raised them.
        is not built yet and is the pending row
        docladder:command:verify:device_noise. See the C4 note below.
 
+Review of the landed tool steps
+-------------------------------
+
+The first cell and the tool steps were reviewed after they landed. The
+commands were run with 76 bad inputs, a seeded mutation draw was run on the
+measurement and calculation code, and the tests were read. The failing
+cases and their fixes are below. Every bad input of this table has a case in
+tests/test_inputs.py that asserts exit status 2, a single line starting
+`docladder:`, no standard output, and no file written in the working folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - A binary file or a folder given as the specification or as a sizes
+       file ended in a UnicodeDecodeError or IsADirectoryError traceback.
+     - Every input file is read by one reader that turns a missing, binary,
+       unreadable or folder path into one line.
+     - tests/test_inputs.py, with tests/cases/binary.toml
+   * - V2
+     - high
+     - A sizes file with a number in place of the device or V_TUNE table
+       raised TypeError or AttributeError, and a width of nan was written
+       into the netlist with exit status 0.
+     - Each table of a sizes file is checked for its type and its keys, an
+       unknown key is refused, and every number must be finite and inside
+       the kit's range (0.42 to 100 um a finger, l of 0.5 to 100 um, V_TUNE
+       within the supply). The specification's numbers are held to finite
+       values, search ranges to 100 um and 1000 uS, the supply to the
+       devices' 5.5 V, VCM below VDD and temperatures to -55 to 150 C.
+     - tests/test_inputs.py, tests/test_render.py, tests/test_spec.py, each
+       with a case just past each end of a range and one at the end
+   * - V3
+     - medium
+     - `netlist --out` naming a folder and `layout --out` or `size --out`
+       naming a file ended in a traceback.
+     - Output paths are checked before anything is written.
+     - tests/test_inputs.py
+   * - V4
+     - medium
+     - `handcalc --vtune 10` ran with 10 V on a 3.3 V supply and `--vtune
+       nan` reached ngspice. `gmid sweep` passed nan widths, lengths and VSB
+       to ngspice and did not check VSB at all. `proto --fc 1e400` was
+       reported as not above 0 Hz, `--order -3` as not a whole number, and
+       `--fc 1e-300` printed f1_khz = 0.0000 with exit status 0. A
+       Butterworth filter refused `--ripple 0`.
+     - `--vtune` must lie in the sizes file's V_TUNE range. Lists of numbers
+       must be finite, and VSB must lie between 0 and 1.65 V, so that the
+       gate stays within 4.95 V. The cutoff must be finite and lie between 10
+       Hz and 100 MHz, and each message names the actual fault. A
+       Butterworth filter takes no ripple or 0.
+     - tests/test_inputs.py
+   * - V5
+     - medium
+     - Work was done before the input was checked. `size` with missing
+       tables created an empty build/lpf5_8k, `handcalc --corner tt nokit`
+       ran tt in full before it refused nokit, `check-predictions` ran the
+       whole cell bench before it found a missing or garbled netlist, and
+       `proto --study --family butter` printed the prototype before it
+       refused the study.
+     - Every corner, the sizes, the netlist's gm_unit subcircuit and its
+       ports, the tables, the start designs, ngspice, Magic and the kit's
+       files are checked before the first run or write.
+     - tests/test_inputs.py
+   * - T1
+     - medium
+     - tests/test_predictions.py built its predicted figures as a copy of
+       the simulated ones, tests/test_handcalc.py compared a value with
+       itself and tests/test_geometry.py compared two constants that are
+       both 0.29 um.
+     - Predicted and simulated values differ inside each tolerance, in both
+       orders, with the expected misses worked by hand. The end and shared
+       strip widths are each read from Magic's extraction of a one-finger
+       and a three-finger device of the kit's generator.
+     - The same files
+   * - T2
+     - low
+     - Five `pytest.raises(DesignError)` without `match` passed on any
+       error.
+     - Each names its message.
+     - tests/test_layout.py, tests/test_proto.py, tests/test_sensitivity.py
+   * - T3
+     - medium
+     - The layout test skipped when the kit's Magic start-up file was
+       missing and checked only that the GDS was not empty.
+     - A missing kit file fails. The GDS is read with KLayout, and its single
+       top cell, each port's label on drawn metal and the count of gates (18
+       fingers and 4 dummies) are checked. Its outline is compared with the
+       generator's, which is a listed miss (L1).
+     - tests/test_layout.py
+   * - T4
+     - low
+     - The area test retyped the formula of size.py and took its bounds from
+       the same layout generator.
+     - The study's cell area is compared with the outline of the GDS that
+       Magic writes, read with KLayout. This is a listed miss (L1).
+     - tests/test_size.py
+   * - T5
+     - low
+     - tests/test_rlc.py kept 0.238 dB from its own earlier ngspice run, and
+       tests/test_sensitivity.py held bands of 0.15 to 0.22 dB and 440 to 510
+       with no source.
+     - Each value is derived a second way inside the test: the tuned ripple
+       and the spread of a chain-matrix model of the ladder, and the DC gain
+       for the budget from a 0.1 % scan of the same model.
+     - The same files
+   * - L1
+     - low
+     - The GDS spans 93.93 x 36.94 um (3469 um2) where the generator's
+       outline is 93.45 x 36.675 um (3427 um2), because the kit's device
+       generators add hvi and the p+ implant 0.24 um beyond it at both sides
+       and 0.26 um below. The sizing study's cell area is 1.2 % low.
+     - Not fixed. It is about 500 um2 of the filter's 350000 um2, and the
+       sign-off's area row reads the GDS itself.
+     - Strict xfails in tests/test_layout.py and tests/test_size.py
+
+Mutants
+~~~~~~~
+
+The review's draw (seed 20261224, 20 sites) left seven mutants alive. Four
+are killed by tests written for them. Three change nothing that a test can
+observe, and are kept as equivalent for the reasons given. The review did
+not record its sites, and a draw written again from its description (one
+line in twenty drawn from the lines that hold an operator, a number or a
+min or max call, then one mutation drawn on the line) picks other sites
+with the same seed. Its survivors, on the landed tree and on the repaired
+one, are M8 to M10 below and four more that are now killed or gone: the
+sign of the per-integrator study, the printed spread, the mean of the
+mismatch draws (killed by tests/test_sensitivity.py) and the default sample
+count of the study, which now has a single default, in the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - id
+     - mutant
+     - result
+   * - M1
+     - predictions.py prints the total-rms tolerance of a miss as 100 /
+       tolerance
+     - Killed by the text of each kind of miss line
+       (tests/test_predictions.py).
+   * - M2
+     - handcalc.py subtracts the tail's gds from the degeneration's in the
+       input group's thermal noise
+     - Killed by an exact hand formula with a tail gds of 1 uS
+       (tests/test_handcalc.py).
+   * - M3
+     - handcalc.py prints gm_hand_us as 1e6 / gm_hand
+     - Killed by reading the printed lines back (tests/test_handcalc.py).
+   * - M4
+     - sensitivity.py changes the bisection bracket of the study
+     - The study is now run by tests/test_sensitivity.py and its figures are
+       compared with a chain-matrix model. A bracket that leaves out the
+       threshold (a low end of 1000, or a high end of 100) is killed. A
+       bracket that still holds it (a low end of 11 or 20 in place of 10) is
+       equivalent. The bisection then ends within about 1e-6 of the same
+       threshold and prints the same whole number.
+   * - M5
+     - sensitivity.required tests rise > budget as >=
+     - Equivalent. The two differ only when a ripple rise equals the budget
+       exactly in floating point, which no bisection step meets.
+   * - M6
+     - handcalc.py reads its white-noise figure at 2000 Hz in place of 1000
+       Hz
+     - Equivalent. The figure is the channel thermal part (.id) alone, which
+       is white.
+   * - M7
+     - the ladder is tuned to 0.02 Hz in place of 0.01 Hz
+     - Equivalent. At 8 kHz the tuned ripple is the same to nine decimals
+       for tolerances of 0.01 and 0.02 Hz, nominal and at a DC gain of 474.
+   * - M8
+     - sensitivity.py states the paper's mismatch deviation as 0.1 dB in
+       place of 0.05 dB
+     - Killed. The study's printed paper figures are compared with the text
+       of the reference (tests/fixtures/tan_gray_sensitivity.txt).
+   * - M9
+     - gmid.py refuses a gm/ID equal to the last point of the falling curve
+     - Killed by a case at each end of the falling curve and one just past
+       each (tests/test_gmid.py).
+   * - M10
+     - gmid.py clips the upper index of an axis at 0 in place of 1
+     - Equivalent. The two differ only for a value at or below the first
+       point of the axis. The pair is then the last and the first point,
+       the fraction is clamped to 1 and the whole weight falls on the first
+       point, as it does with the clip at 1.
+
 Notes from the runs
 -------------------
 

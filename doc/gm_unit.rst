@@ -100,8 +100,9 @@ Results
 -------
 
 The table gives the extracted netlist (parasitics "rc") at each corner from
-`make signoff`, which runs `signoff run signoff/lpf5_8k.toml`. The cell is
-93.45 um by 36.67 um (3469 um2) and carries 307.9 fF of extracted wiring.
+`make signoff`, which runs `signoff run signoff/lpf5_8k.toml`. The GDS of the
+cell spans 93.93 um by 36.94 um (3469 um2, signoff's gm_unit.area_um2) and
+carries 307.9 fF of extracted wiring.
 
 =============  =============  ======  ======  =======
 figure         row            tt      ss_hot  ff_cold

@@ -45,7 +45,11 @@ trial's schematic at the same corners, in the trial's own folder with one
 thread. The constraints use ngspice's figures, apart from the filter area,
 which is a plan estimate: twelve cells at the layout generator's own cell
 size, the MIM capacitance at 2 fF/um2 times 1.5 for spacing and dummies, and
-40000 um2 for CMFB, bias and routing. The objective is ngspice's input noise
+40000 um2 for CMFB, bias and routing. The generator's outline leaves out the
+marker and implant layers that Magic adds, so the cell area of the hand
+design reads 3427 um2 against 3469 um2 in the GDS, 1.2 % low. This is a
+listed miss (tests/test_size.py, strict xfail), worth about 500 um2 of the
+filter's 350000 um2. The objective is ngspice's input noise
 spectrum of the cell at ff_cold, summed over the twelve cells through the
 ladder's noise gains and integrated from 100 Hz to 10 kHz.
 

@@ -52,6 +52,19 @@ def test_vgs_for_gm_id_inverts_the_lookup(table):
     assert table.lookup("gm_id", 1.0, 20.0, vgs, 1.1, 0.0) == pytest.approx(12.0, rel=0.02)
 
 
+def test_gm_id_at_each_end_of_the_falling_curve(table):
+    vgs = table.data["vgs"]
+    last = table.lookup("gm_id", 1.0, 20.0, vgs[-1], 1.1, 0.0)
+    assert table.vgs_for_gm_id(last, 1.0, 20.0, 1.1, 0.0) == pytest.approx(vgs[-1])
+    with pytest.raises(DesignError, match="is outside"):
+        table.vgs_for_gm_id(last * (1 - 1e-6), 1.0, 20.0, 1.1, 0.0)
+    curve = [table.lookup("gm_id", 1.0, 20.0, value, 1.1, 0.0) for value in vgs[1:]]
+    peak = max(curve)
+    assert table.vgs_for_gm_id(peak, 1.0, 20.0, 1.1, 0.0) == pytest.approx(vgs[1:][curve.index(peak)])
+    with pytest.raises(DesignError, match="is outside"):
+        table.vgs_for_gm_id(peak * (1 + 1e-6), 1.0, 20.0, 1.1, 0.0)
+
+
 def test_gm_id_above_the_peak_is_refused(table):
     with pytest.raises(DesignError, match="gm/ID = 80"):
         table.vgs_for_gm_id(80.0, 1.0, 20.0, 1.1, 0.0)

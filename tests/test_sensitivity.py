@@ -158,7 +158,7 @@ def test_lag_of_a_tenth_of_a_degree_is_near_the_paper_figure():
     assert 0.07 < rise < 0.11
 
 
-def test_study_prints_the_figures_of_the_chain_model():
+def test_study_prints_the_figures_of_the_chain_model(root):
     # about 35 s: the study tunes some 140 ladders
     lines = report.study_lines(FIFTH, samples=40, seed=1)
 
@@ -174,6 +174,15 @@ def test_study_prints_the_figures_of_the_chain_model():
     # the reference's +-2 % spread and its 0.79 % matching sigma, sqrt(0.75^2 + 0.24^2)
     assert value["spread_pct"] == 2
     assert value["mismatch_sigma_pct"] == pytest.approx(math.hypot(0.75, 0.24), abs=0.005)
+
+    # the paper's own figures, as its text gives them
+    text = (root / "tests/fixtures/tan_gray_sensitivity.txt").read_text()
+    assert re.search(r"\+\}\{2\}\$ % variations", text) and re.search(r"maximum deviation is less than 0\.1 dB", text)
+    assert value["paper_spread_worst_db"] == 0.1
+    assert re.search(r"a DC gain of about 1000 is sufficient", text)
+    assert value["paper_dc_gain"] == 1000
+    assert re.search(r"0\.79\$ %\. This will introduce a worst case deviation of less than 0\.05 dB", text)
+    assert value["paper_mismatch_worst_db"] == 0.05
 
     # thresholds: inside the scan's bracket, widened by the printed rounding
     for name, kind, budget, low, high, points, factor, half_unit in [

@@ -392,10 +392,14 @@ R4
   check took 4 s and found 307.9 fF and 636 resistors of wiring.
 
 R5
-  .ci/run on a clean clone, with an empty HOME and the whole run confined to
-  two cores by taskset, took 138 s. It contains the tests, the sensitivity
-  study, the reduced gm/ID sweep, the layout build and the whole `signoff
-  run` with its three faults, and the guard-ring check.
+  .ci/run on a clean clone of commit fb98f89, with an empty HOME and the
+  whole run confined to two cores by taskset, took 238 s (138 s before the
+  review of the landed tool steps). It contains the tests (364 passed and 3
+  strict xfails in 109 s), the sensitivity study, the reduced gm/ID sweep,
+  the layout build and the whole `signoff run` with its three faults, and
+  the guard-ring check. Most of the added time is the test that runs the
+  whole sensitivity study, about 40 s, and the tests that build the layout
+  with Magic and read it back.
 
 R8
   The gm_unit bench reads the cell's supply through the 0 V ammeter vidd and

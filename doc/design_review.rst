@@ -398,8 +398,8 @@ R5
   strict xfails in 109 s), the sensitivity study, the reduced gm/ID sweep,
   the layout build and the whole `signoff run` with its three faults, and
   the guard-ring check. Most of the added time is the test that runs the
-  whole sensitivity study (40 to 47 s when its file runs alone) and the tests that build the layout
-  with Magic and read it back.
+  whole sensitivity study (40 to 47 s when its file runs alone) and the
+  tests that build the layout with Magic and read it back.
 
 R8
   The gm_unit bench reads the cell's supply through the 0 V ammeter vidd and

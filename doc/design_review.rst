@@ -183,9 +183,9 @@ issue that raised them.
 Review of the landed tool steps
 -------------------------------
 
-The first cell and the tool steps were reviewed after they landed. The
-commands were run with 76 bad inputs, a seeded mutation draw was run on the
-measurement and calculation code, and the tests were read. The failing
+After the first cell and the tool steps landed, the commands were run with
+76 bad inputs, a seeded mutation draw was run on the measurement and
+calculation code, and the tests were read. The failing
 cases and their fixes are below. Every bad input of this table has a case in
 tests/test_inputs.py that asserts exit status 2, a single line starting
 `docladder:`, no standard output, and no file written in the working folder.

@@ -155,7 +155,7 @@ Verification
 With the sizes of gm_unit (input pair 20/14 um with nf = 4), ``docladder
 layout`` reports a cell of 93.45 x 36.67 um. That is the outline of the
 shapes the generator places. The GDS that Magic writes is larger, 93.93 x
-36.94 um, because the kit's device generators add the thick-oxide marker
+36.94 um as KLayout reads it in tests/test_layout.py, because the kit's device generators add the thick-oxide marker
 (hvi) and the p+ implant 0.24 um beyond it at both sides and 0.26 um below
 it. tests/test_layout.py compares the two and keeps the difference as a
 listed miss (strict xfail), and tests/test_size.py does the same for the

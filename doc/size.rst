@@ -47,7 +47,8 @@ which is a plan estimate: twelve cells at the layout generator's own cell
 size, the MIM capacitance at 2 fF/um2 times 1.5 for spacing and dummies, and
 40000 um2 for CMFB, bias and routing. The generator's outline leaves out the
 marker and implant layers that Magic adds, so the cell area of the hand
-design reads 3427 um2 against 3469 um2 in the GDS, 1.2 % low. This is a
+design reads 3427 um2 (`size.cell_area_um2`) against 3469 um2 in the GDS
+(signoff's gm_unit.area_um2 in `make signoff`), 1.2 % low. This is a
 listed miss (tests/test_size.py, strict xfail), worth about 500 um2 of the
 filter's 350000 um2. The objective is ngspice's input noise
 spectrum of the cell at ff_cold, summed over the twelve cells through the

@@ -89,7 +89,7 @@ def run_study(space, evaluate, trials, seed, journal, jobs=1, method="tpe", batc
     if len(starts) > batch:
         raise DesignError(f"{len(starts)} start designs do not fit in one batch of {batch}")
     for start in starts:
-        _check_point(space, start)
+        check_point(space, start)
     if progress is None:
         progress = sys.stdout.isatty()
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -161,7 +161,7 @@ def _check_space(space):
     return space
 
 
-def _check_point(space, point):
+def check_point(space, point):
     """A start design must name every parameter once, inside its bounds and on its grid."""
     names = [parameter.name for parameter in space]
     if sorted(point) != sorted(names):

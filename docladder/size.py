@@ -10,7 +10,7 @@ from docladder import ngspice, sizing
 from docladder.errors import DesignError, new_folder
 from docladder.figures import read_figures
 from docladder.layout.gm_unit import GmUnit
-from docladder.optimize import Parameter, Score, _check_point as check_point, run_study
+from docladder.optimize import Parameter, Score, check_point, run_study
 from docladder.render import GROUPS, Device, gm_unit_bench, gm_unit_netlist, read_sizes
 from docladder.spec import read_spec
 

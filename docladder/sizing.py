@@ -8,9 +8,8 @@ from docladder.errors import DesignError, choice
 from docladder.gmid import Table
 from docladder.halfcircuit import into_source, noise_transfers, transconductance
 from docladder.ladder import Ladder
-from docladder.render import Device
+from docladder.render import VDD, Device
 
-VDD = 3.3
 VCM = 1.65
 SOURCE_VSD = 0.9
 LOAD_F = 40e-12

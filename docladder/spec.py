@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from docladder.errors import DesignError, choice, read_toml
+from docladder.gmid import CORNERS as PROCESS_CORNERS
 from docladder.proto import parse_frequency, synthesise
 
 UNITS = {"v": "V", "ua": "uA", "uvrms": "uVrms", "um2": "um2", "pct": "%", "db": "dB", "c": "C", "deg": "degrees",
@@ -22,7 +23,6 @@ NEEDED_CORNERS = ("tt", "ss_hot", "ff_cold")
 SEARCH_MAX = {"um": 100.0, "uS": 1000.0}
 VDD_MAX = 5.5
 TEMP_RANGE = (-55.0, 150.0)
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 @dataclass(frozen=True)
@@ -108,7 +108,7 @@ def read_spec(path):
             raise DesignError(f"{path}: [corners.{name}] needs exactly process and temp_c")
         parsed_corners[name] = {key: value(f"corners.{name}", key, kind, entry[key], path)
                                 for key, kind in CORNER_KEYS.items()}
-        choice(parsed_corners[name]["process"], PROCESSES, f"process of [corners.{name}]")
+        choice(parsed_corners[name]["process"], PROCESS_CORNERS, f"process of [corners.{name}]")
         temp = parsed_corners[name]["temp_c"]
         if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
             raise DesignError(f"{path}: [corners.{name}] temp_c = {temp:g} lies outside the models' "

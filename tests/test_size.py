@@ -61,8 +61,8 @@ def test_the_hand_design_is_a_start_point_of_the_search(root):
     spec = read_spec(root / "spec/lpf5_8k.toml")
     params = size.params_of(root / "design/gm_unit/sizes.toml")
     assert params == HAND
-    from docladder.optimize import _check_point
-    _check_point(size.space(spec), params)
+    from docladder.optimize import check_point
+    check_point(size.space(spec), params)
 
 
 def test_a_start_with_other_fingers_is_refused(tmp_path, root):

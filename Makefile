@@ -4,9 +4,10 @@ PYTHON_EXE ?= python3
 # the package of this tree, so that a patched copy runs its own code
 DOCLADDER = $(PYTHON) -m docladder.cli
 CONFIG = signoff/lpf5_8k.toml
-SIZES = design/lpf5_8k/gm_unit_sizes.toml
+SIZES = design/lpf5_8k/gm_unit_adopted.toml
+HAND_START = design/gm_unit/hand_start.toml
 
-.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings netlist bench views layout extract handcalc signoff test clean
+.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings netlist bench rendered layout extract handcalc signoff test clean
 
 all: signoff
 
@@ -24,31 +25,32 @@ gmid-reduced:
 	$(DOCLADDER) gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt --widths 1,2,5,10 --lengths 4,10,14,20
 
 size:
-	$(DOCLADDER) size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7 --start design/gm_unit/sizes.toml
+	$(DOCLADDER) size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7 --start $(HAND_START)
 
 # the chosen design becomes the signed-off gm_unit
 adopt:
 	mkdir -p design/lpf5_8k
-	cp build/lpf5_8k/sizing.json build/lpf5_8k/report.md build/lpf5_8k/gm_unit_sizes.toml design/lpf5_8k/
-	$(DOCLADDER) netlist --sizes $(SIZES) --out cells/gm_unit.spice
-	$(DOCLADDER) bench --sizes $(SIZES) --out benches/gm_unit.sp
+	cp build/lpf5_8k/sizing.json build/lpf5_8k/report.md design/lpf5_8k/
+	cp build/lpf5_8k/gm_unit_sizes.toml $(SIZES)
+	$(DOCLADDER) netlist gm_unit --out cells/gm_unit.spice
+	$(DOCLADDER) bench gm_unit --out benches/gm_unit.sp
 
 check-predictions:
 	$(DOCLADDER) check-predictions --spec spec/lpf5_8k.toml --sizes $(SIZES) --netlist cells/gm_unit.spice
 
 netlist:
-	$(DOCLADDER) netlist --sizes $(SIZES) --out cells/gm_unit.spice
+	$(DOCLADDER) netlist gm_unit --out cells/gm_unit.spice
 
 bench:
-	$(DOCLADDER) bench --sizes $(SIZES) --out benches/gm_unit.sp
+	$(DOCLADDER) bench gm_unit --out benches/gm_unit.sp
 
-# fresh renderings that the sign-off compares with the committed views
-views:
-	$(DOCLADDER) netlist --sizes $(SIZES) --out build/views/gm_unit.spice
-	$(DOCLADDER) bench --sizes $(SIZES) --out build/views/gm_unit.sp
+# fresh renderings that the sign-off compares with the committed netlists and benches
+rendered:
+	$(DOCLADDER) netlist gm_unit --out build/rendered/gm_unit.spice
+	$(DOCLADDER) bench gm_unit --out build/rendered/gm_unit.sp
 
 layout:
-	$(DOCLADDER) layout --sizes $(SIZES)
+	$(DOCLADDER) layout gm_unit
 
 check-guard-rings: layout
 	$(PYTHON_EXE) checks/guard_rings.py build/gm_unit/gm_unit.gds --cell gm_unit
@@ -59,7 +61,7 @@ extract: layout
 handcalc:
 	$(DOCLADDER) handcalc --corner tt ss_hot ff_cold
 
-signoff: views layout
+signoff: rendered layout
 	signoff run $(CONFIG)
 
 test:

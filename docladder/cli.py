@@ -19,14 +19,22 @@ def write(path, text, what):
     print(f"wrote {path}")
 
 
+def cell_paths(args, out):
+    from docladder.cells import cell, sizes_file
+    cell(args.cell)
+    return args.sizes or sizes_file(args.cell), args.out or out.format(cell=args.cell)
+
+
 def render(args):
     from docladder import render as views
-    write(args.out, views.gm_unit_netlist(args.sizes), "netlist")
+    sizes, out = cell_paths(args, "cells/{cell}.spice")
+    write(out, views.netlist(args.cell, sizes), "netlist")
 
 
 def bench(args):
     from docladder import render as views
-    write(args.out, views.gm_unit_bench(args.sizes), "bench")
+    sizes, out = cell_paths(args, "benches/{cell}.sp")
+    write(out, views.bench(args.cell, sizes, args.spec, args.limits), "bench")
 
 
 def handcalc(args):
@@ -46,8 +54,9 @@ def handcalc(args):
 
 
 def layout(args):
-    from docladder.layout import gm_unit
-    cell = gm_unit.build(args.sizes, args.out)
+    from docladder.layout import generator
+    sizes, out = cell_paths(args, "build/{cell}")
+    cell = generator(args.cell).build(sizes, out)
     print(f"wrote {cell['mag']} and {cell['gds']} ({cell['width_um']:.2f} x {cell['height_um']:.2f} um)")
 
 
@@ -146,26 +155,31 @@ def main(argv=None):
     parser = Parser(prog="docladder")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
-    netlist = commands.add_parser("netlist", help="render the gm_unit schematic netlist")
-    netlist.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
-    netlist.add_argument("--out", default="cells/gm_unit.spice")
+    netlist = commands.add_parser("netlist", help="render a cell's schematic netlist")
+    netlist.add_argument("cell")
+    netlist.add_argument("--sizes", default=None, help="default design/lpf5_8k/CELL_adopted.toml")
+    netlist.add_argument("--out", default=None, help="default cells/CELL.spice")
     netlist.set_defaults(run=render)
 
-    cell_bench = commands.add_parser("bench", help="render the gm_unit cell bench")
-    cell_bench.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
-    cell_bench.add_argument("--out", default="benches/gm_unit.sp")
+    cell_bench = commands.add_parser("bench", help="render a cell's bench")
+    cell_bench.add_argument("cell")
+    cell_bench.add_argument("--sizes", default=None, help="default design/lpf5_8k/CELL_adopted.toml")
+    cell_bench.add_argument("--spec", default="spec/lpf5_8k.toml", help="the filter's cutoff")
+    cell_bench.add_argument("--limits", default="signoff/lpf5_8k.limits.toml", help="the tuning range's ends")
+    cell_bench.add_argument("--out", default=None, help="default benches/CELL.sp")
     cell_bench.set_defaults(run=bench)
 
     hand = commands.add_parser("handcalc", help="gm and thermal noise by hand against ngspice")
     hand.add_argument("--corner", nargs="+", default=["tt"])
-    hand.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
+    hand.add_argument("--sizes", default="design/lpf5_8k/gm_unit_adopted.toml")
     hand.add_argument("--netlist", default="cells/gm_unit.spice")
     hand.add_argument("--vtune", type=float, help="V_TUNE in volts (default: the nominal of the sizes file)")
     hand.set_defaults(run=handcalc)
 
-    cell_layout = commands.add_parser("layout", help="draw the gm_unit layout with Magic")
-    cell_layout.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
-    cell_layout.add_argument("--out", default="build/gm_unit")
+    cell_layout = commands.add_parser("layout", help="draw a cell's layout with Magic")
+    cell_layout.add_argument("cell")
+    cell_layout.add_argument("--sizes", default=None, help="default design/lpf5_8k/CELL_adopted.toml")
+    cell_layout.add_argument("--out", default=None, help="default build/CELL")
     cell_layout.set_defaults(run=layout)
 
     prototype = commands.add_parser("proto", help="prototype element values, integrator frequencies and the sensitivity study")
@@ -204,7 +218,7 @@ def main(argv=None):
 
     predicted = commands.add_parser("check-predictions", help="predicted figures against ngspice at tt")
     predicted.add_argument("--spec", default="spec/lpf5_8k.toml")
-    predicted.add_argument("--sizes", default="design/lpf5_8k/gm_unit_sizes.toml")
+    predicted.add_argument("--sizes", default="design/lpf5_8k/gm_unit_adopted.toml")
     predicted.add_argument("--netlist", default="cells/gm_unit.spice")
     predicted.add_argument("--tables", default="build/gmid")
     predicted.set_defaults(run=check_predictions)

@@ -132,7 +132,7 @@ def degen_noise_ratio(op, thermal, temp_c):
     return thermal[position] ** 2 / expected
 
 
-def check(corner="tt", sizes_file="design/lpf5_8k/gm_unit_sizes.toml", netlist="cells/gm_unit.spice",
+def check(corner="tt", sizes_file="design/lpf5_8k/gm_unit_adopted.toml", netlist="cells/gm_unit.spice",
           folder="build/handcalc", vtune=None):
     op, thermal, temp = simulate(corner, sizes_file, netlist, Path(folder) / corner, vtune)
     sim_gm = op["gm_sim"]

@@ -73,7 +73,7 @@ def simulated_groups(sizes_file, netlist, folder):
     return out, gm
 
 
-def check(spec_file="spec/lpf5_8k.toml", sizes_file="design/lpf5_8k/gm_unit_sizes.toml", netlist="cells/gm_unit.spice",
+def check(spec_file="spec/lpf5_8k.toml", sizes_file="design/lpf5_8k/gm_unit_adopted.toml", netlist="cells/gm_unit.spice",
           tables_folder="build/gmid", folder="build/predictions"):
     spec = read_spec(spec_file)
     devices, tuning, bias = handcalc.check_inputs(["tt"], sizes_file, netlist)

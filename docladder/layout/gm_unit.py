@@ -393,7 +393,7 @@ class GmUnit:
         return canvas
 
 
-def build(sizes_file="design/lpf5_8k/gm_unit_sizes.toml", out_dir="build/gm_unit"):
+def build(sizes_file="design/lpf5_8k/gm_unit_adopted.toml", out_dir="build/gm_unit"):
     sizes = read_sizes(sizes_file)[0]
     canvas = GmUnit(sizes).build()
     out = new_folder(out_dir, "layout")

@@ -1,0 +1,13 @@
+from docladder.cells import gm_unit
+from docladder.errors import choice
+
+CELLS = {"gm_unit": gm_unit}
+
+
+def cell(name):
+    """The data model of a cell: its ports, sizes reader and device table."""
+    return CELLS[choice(name, CELLS, "cell")]
+
+
+def sizes_file(name):
+    return f"design/lpf5_8k/{name}_adopted.toml"

@@ -14,8 +14,9 @@ Sweep
 =========  ==========================================================
 axis       values
 =========  ==========================================================
-width      1, 2, 5 and 10 um
-length     0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 8, 10, 14, 20, 28 and 40 um
+width      0.42, 1, 2, 5 and 10 um
+length     0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 8, 10, 14, 20, 28, 40, 60
+           and 100 um
 VGS        0 to 3.3 V in 50 mV steps
 VDS        0.1 to 3.3 V in 0.2 V steps, and 0 V for the triode table
 VSB        0 to 1.0 V in 0.2 V steps, for both devices
@@ -23,13 +24,17 @@ VDS noise  0.4, 0.7, 1.0 and 1.3 V, and 0 V, for the noise tables
 frequency  10 Hz, 100 Hz, 1 kHz and 10 kHz, for the noise tables
 =========  ==========================================================
 
-The kit's g5v0d10v5 models stop at L = 20.2 um. A length of 28 or 40 um is
-therefore two equal devices in series with their gates joined, as a layout
-would draw it. Its gm, gds and gmbs are combined from the two segments'
-operating points by solving their middle node, and its capacitance and noise
-are the sum of the segments'. The PMOS is biased with its source at 0 V and
-negative gate and drain voltages, so its tables use the same magnitudes as
-the NMOS tables.
+The kit's g5v0d10v5 models stop at L = 20.2 um. A channel longer than 20 um
+is therefore swept as the gm_unit netlist draws it, a chain of
+ceil(L / 20 um) equal pieces in series with their gates joined (28 um as two
+of 14 um, 40 um as two of 20 um, 100 um as five of 20 um). The rule is the
+one of docladder/devices.py, so a table length and a drawn device always
+have the same pieces. The chain's gm, gds and gmbs are combined from the
+pieces' operating points by solving the inner nodes from the source end up.
+Its gate capacitance and noise are the sum of the pieces', its drain
+capacitances are the top piece's and its source capacitances the bottom
+piece's. The PMOS is biased with its source at 0 V and negative gate and
+drain voltages, so its tables use the same magnitudes as the NMOS tables.
 
 Corners and temperatures: tt at 27 C, ss at 85 C, ff at -40 C, sf and fs at
 27 C.
@@ -41,9 +46,9 @@ Tables
 name            content                               axes
 ==============  ====================================  ==========================
 id gm gds gmbs  drain current, small-signal           width, length, VGS, VDS,
-cgg cdg cds     parameters and the charge derivatives VSB
-csg css         that the phase estimate needs,
-                magnitudes
+cgg cdd cdg     parameters and the charge             VSB
+cds csg css     derivatives that the phase estimate
+                needs, magnitudes
 gm_id gm_gds    gm/ID, gm/gds, ID/W (A/um) and gate   width, length, VGS, VDS,
 id_w cgg_area   capacitance per area (F/um2)          VSB
 gds0            channel conductance at VDS = 0, the   width, length, VG minus
@@ -57,23 +62,25 @@ sid0            the same at VDS = 0                   width, length, VGS, VSB,
 
 Each file also names the device, the corner and its process and temperature,
 the model library that was loaded, the units, the generator and the count of
-model loads (one).
+model loads (one). A table swept before cdd was added still reads, and a
+lookup of cdd in it fails with a line that asks for a new sweep.
 
 The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
 ngspice prints as nan. Such an entry is stored as nan and never as a
 density. In the tables of `make gmid` it occurs only in sid0 of the NMOS, at L = 1.5 um
 and shorter and at high VGS: from VGS = 2.25 V at L = 0.5 um and tt, from
 1.8 V at ff_cold and never for L = 2 um or longer. The degeneration devices
-of gm_unit are 10 um long.
+of gm_unit are 20 um long.
 
 Lookup
 ------
 
 `docladder.gmid.Table` reads one file. `lookup` interpolates the logarithm
-of a quantity, linearly in width, VDS and VSB, in log(L), and with a
+of a quantity, linearly in VDS and VSB, in log(W) and log(L), and with a
 Catmull-Rom cubic along VGS, because the currents and conductances change
 exponentially below threshold and a straight line between 50 mV steps bends
-their slope. `triode` reads gds0 by VG minus VS, and `noise` reads a density
+their slope. In log(W) a quantity proportional to the width is exact between
+tabled widths. `triode` reads gds0 by VG minus VS, and `noise` reads a density
 at a tabled frequency and, for sid, at the device's own VDS, because a
 device's noise at a given current changes with VDS and the tails of gm_unit
 sit near 0.55 V.

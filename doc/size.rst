@@ -1,13 +1,14 @@
 Sizing
 ======
 
-`docladder size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7` sizes
-gm_unit for the least integrated output noise of the filter at ff_cold, the
-corner where tuning lowers Gm with the low MIM capacitance. It reads the
-user's specification, the gm/ID tables of build/gmid and the ladder model,
-and writes build/lpf5_8k/sizing.json, trials.csv, report.md, the chosen
-sizes and their rendered netlist. `make adopt` copies the record into
-design/lpf5_8k/.
+`docladder size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7 --start
+design/gm_unit/hand_start.toml` sizes gm_unit for the least integrated
+output noise of the filter at ff_cold, the corner where tuning lowers Gm
+with the low MIM capacitance. It reads the user's specification, the gm/ID
+tables of build/gmid and the ladder model, and writes
+build/lpf5_8k/sizing.json, trials.csv, report.md, the chosen sizes
+(gm_unit_sizes.toml) and their rendered netlist. `make adopt` copies the
+record into design/lpf5_8k/ and the sizes to gm_unit_adopted.toml.
 
 Specification
 -------------
@@ -18,10 +19,13 @@ its unit in its key (noise_uvrms, area_um2), and fc takes Hz with an
 optional k or meg. A missing or unknown key, a number given as text with a
 unit, a garbled or non-finite value, a missing corner, an unknown process, a
 temperature outside the models' -55 to 150 C, a supply above the 5.5 V
-rating of the devices, a search range beyond 100 um or 1000 uS, or a range
-whose low end is not below its high end stops the command with one line
-(tests/test_spec.py). The study checks its tables, its start designs and
-its output folder before it writes anything.
+rating of the devices, a search range beyond 100 um or 1000 uS, a length
+range that starts below the kit's 0.5 um, or a range whose low end is not
+below its high end stops the command with one line (tests/test_spec.py).
+The study checks its tables, its start designs, the kit corners of the
+limits file and its output folder before it writes anything. The tables
+must reach every length of the search ranges, so a reduced sweep is refused
+with a line that names the first range it misses.
 
 The cell targets come from the budgets and from the gm_unit rows of the
 sign-off: at most 2.6 uA per cell, THD at most 0.5 % at 1.0 Vpp, a Gm of 1
@@ -33,47 +37,116 @@ sensitivity study's half budget and the phase is its half-budget figure
 Trials
 ------
 
-The search varies Gm (0.8 to 2.0 uS in 0.05 uS steps) and the width and
-length of the input pair, the tails, the PMOS sources and the cascodes, and
-the length of the degeneration devices, on 0.5 um grids. The finger counts
-are those of the layout generator (4, 1, 1, 1 and 2), the degeneration
-devices are 1 um wide, and the cell carries 1.25 uA a side.
+The search varies Gm (0.8 to 2.0 uS in 0.05 uS steps), the width and length
+of the input pair, the tails, the PMOS sources and the cascodes, and the
+length of the degeneration devices, on 0.5 um grids.
+
+=========  ==============  ==============
+group      width (um)      length (um)
+=========  ==============  ==============
+input      8 to 40         4 to 20
+degen      held            4 to 60
+tail       1 to 10         4 to 80
+source     1 to 10         4 to 20
+cascode    4 to 20         1 to 8
+=========  ==============  ==============
+
+A length above 20 um is drawn as a chain of equal devices, so the
+degeneration and the tails may be two to four pieces long. Everything else
+is held from the first start design, or from design/gm_unit/hand_start.toml
+when none is given: the finger counts (4, 1, 1, 1 and 2, those of the layout
+generator), the degeneration width (0.42 um), the segment counts and the
+nominal band, the V_TUNE range, IBIAS and cascode_head. Every further start
+design must hold the same values, so the first trial is the start design
+exactly.
+
+Each trial writes its sizes file in the format of the hand start, with a
+first line saying that docladder size wrote it and from which start design:
+[vtune] with bottom, nominal and top, [segments] with base, band0, band1 and
+nominal_band, a [device.GROUP] table of kind, w, l and nf for each group,
+and [bias] with ibias, gm_target and cascode_head. The file is read back
+through the cell's own reader before anything runs.
 
 Every trial is scored twice. The tool's own equations predict the cell's
-figures at tt, ss_hot and ff_cold, and the cell bench runs in ngspice on the
-trial's schematic at the same corners, in the trial's own folder with one
-thread. The constraints use ngspice's figures, apart from the filter area,
-which is a plan estimate: twelve cells at the layout generator's own cell
-size, the MIM capacitance at 2 fF/um2 times 1.5 for spacing and dummies, and
-40000 um2 for CMFB, bias and routing. The generator's outline leaves out the
-marker and implant layers that Magic adds, so the cell area of the hand
-design reads 3427 um2 (`size.cell_area_um2`) against 3469 um2 in the GDS
-(signoff's gm_unit.area_um2 in `make signoff`), 1.2 % low. This is a
-listed miss (tests/test_size.py, strict xfail), worth about 500 um2 of the
-filter's 350000 um2. The objective is ngspice's input noise
-spectrum of the cell at ff_cold, summed over the twelve cells through the
-ladder's noise gains and integrated from 100 Hz to 10 kHz.
+figures at tt, ss_hot and ff_cold, and the cell bench
+(`render.bench('gm_unit', ...)`) runs in ngspice on the trial's schematic at
+the same corners, in the trial's own folder with one thread. The deck loads
+the corner's process section of the kit's library and then the resistor and
+capacitor parameters of the corner as the limits file names them (high at
+ss_hot, low at ff_cold), so the bench's MIM reference sees the corner's
+capacitance. A figure the constraints need that the bench does not print
+fails the trial with one line.
+
+The constraints use ngspice's figures, apart from the filter area.
+
+=====================  ==========================================================
+constraint             met when
+=====================  ==========================================================
+filter_area            the plan estimate is at most 280000 um2
+CORNER.idd             idd_ua is at most 2.6 uA
+CORNER.thd             thd_pct is at most 0.5 %
+CORNER.a_dc            a_dc is at least 2000
+CORNER.a_dc_tuned      a_dc_tuned is at least 2000
+CORNER.phase           phase_deg_7k is within 0.034 degrees of zero
+CORNER.tune_ok         tune_ok is 1
+CORNER.tuned_ok        tuned_ok is 1
+CORNER.range_low_ok    range_low_ok is 1
+CORNER.range_high_ok   range_high_ok is 1
+tt.gm_low, tt.gm_high  gm_us lies in 1 to 2 uS at tt
+=====================  ==========================================================
+
+CORNER stands for tt, ss_hot and ff_cold, and the figures are the bench's
+(doc/gm_unit.rst). The bench's other figures are not read.
+
+The filter area is a plan estimate: twelve cells at the layout generator's
+own cell size, the MIM capacitance at 2 fF/um2 times 1.5 for spacing and
+dummies, and 40000 um2 for CMFB, bias and routing. The generator's outline
+leaves out the marker and implant layers that Magic adds, which is a listed
+miss (tests/test_size.py, strict xfail). The objective is ngspice's input
+noise spectrum of the cell at ff_cold, summed over the twelve cells through
+the ladder's noise gains and integrated from 100 Hz to 10 kHz.
 
 Equations
 ---------
 
 docladder/sizing.py reads the tables at each device's own bias. The pair's
-source voltage is solved with its body effect, the tails sit at that voltage,
-the PMOS sources at 0.9 V and the cascodes in between. V_TUNE is bisected for
-the target Gm of the degenerated half circuit, with the degeneration
-conductance read from the triode table at the solved source-to-body bias.
-The DC gain combines the degenerated pair's and the cascode's output
-resistance. The phase at 6.98 kHz adds the finite gain's lead to the lag of
-the pair's charge, which reaches the drain directly (cdg) and through the
-source node, whose own capacitance (css) delays it. Each device group's
-noise is its tabled drain current noise at its own VDS, brought to the output
-by the group's current division and referred to the input by Gm. THD comes
-from a large-signal solution of the pair with the degeneration integrated
-along its channel.
+source voltage is solved with its body effect and the tails sit at that
+voltage. The cascodes' sources sit cascode_head above VCM, as their replica
+in the bench places them, so the PMOS sources see VDD - VCM - cascode_head
+(0.9 V for the hand start) and the cascodes cascode_head.
 
-Every quantity is interpolated in its logarithm and in log(L), with a cubic
-along VGS, because ID and the conductances change exponentially below
-threshold.
+The degeneration is made of units, each two equal triode devices in series
+from one source to DM and from DM to the other. DM is a virtual ground for
+the differential signal, so in the half circuit each source sees the band's
+units in parallel, each one device's conductance to ground. The device is
+read from the triode table at its VG minus VS and its source-to-body bias.
+Band b switches in base + band0 * (b & 1) + band1 * (b >> 1) units, 1, 2, 3
+and 4 for the hand start. The equations tune as the bench does: the lowest
+band whose Gm at the top of the V_TUNE range reaches the design Gm is taken,
+and V_TUNE is bisected in it. Gm at the bottom of that band above the design
+Gm, or no band that reaches it, leaves tune_ok at 0.
+
+A channel longer than 20 um is read from the table at its whole length,
+because the sweep draws it as the same chain of pieces (doc/gmid.rst). The
+tails of the hand start are 40 um long, two 20 um devices each.
+
+The DC gain combines the degenerated pair's and the cascode's output
+resistance. The phase at 6.98 kHz adds the finite gain's lead to the phase of
+Gm. The pair's gate reaches the drain directly (cdg) and through the source
+node. That node carries the pair's own source charge (css), the tail's drain
+(cdd of its top piece) and the channels of the band's degeneration devices
+(css at the table's lowest VDS, since they sit at VDS = 0). The capacitance
+to ground across the degeneration gives Gm a lead, which the 0.42 um by
+20 um units and the chained tails make large enough to matter. Each device
+group's noise is its tabled drain current noise at its own VDS (at VDS = 0
+for the degeneration, times the band's units), brought to the output by the
+group's current division and referred to the input by Gm. THD comes from a
+large-signal solution of the pair with the band's units integrated along
+their channels, a unit taking half a device's conductance.
+
+Every quantity is interpolated in its logarithm, in log(W) and log(L), with
+a cubic along VGS, because ID and the conductances change exponentially
+below threshold.
 
 Predictions against ngspice
 ---------------------------
@@ -85,106 +158,52 @@ a figure is outside its tolerance.
 =============================  =============  ===========================================
 figure                         tolerance      reason
 =============================  =============  ===========================================
-gm_us at V_TUNE = 2.0 V        5 %            table interpolation and the bias replicas
-                                              of the bench, each under 2 %
+gm_us at the nominal V_TUNE    5 %            table interpolation and the narrow
+in the nominal band                           degeneration devices, each under 2 %
 idd_ua                         5 %            twice IBIAS; the bench's mirrors copy it
                                               within about 1 %
 a_dc                           15 %           output resistance is a small difference of
                                               conductances read 0.2 V apart in VDS
-phase_deg_7k                   0.015 degrees  junction and degeneration-channel charge are
-                                              left out; under half the 0.034 degree budget
+phase_deg_7k                   0.015 degrees  junction charge is left out; under half
+                                              the 0.034 degree budget
 noise of each device group     25 % in power  design review R6
 at 100 Hz and 5 kHz
 vn_in_uvrms                    15 % in rms    design review R6
 =============================  =============  ===========================================
 
-The cascodes' noise is printed but not judged, because it is a thousandth of
-the total.
+Gm is compared where the per-device noise run of the hand calculation
+(`docladder handcalc`'s deck) measures it, at the nominal V_TUNE with the
+segments of the nominal band switched in, and the group noise is referred
+to the input by that Gm. Every device of the cell counts in its group: the
+degeneration group holds every unit's two devices and the tail group both
+pieces of both tails. The other figures are the bench's, at the tuned point,
+against the equations at their own tuned point. The cascodes' noise is
+printed but not judged, because it is a thousandth of the total.
 
-`docladder check-predictions` printed, for the committed gm_unit:
+The check has not been run yet against the committed bench and hand
+calculation of the band-switched cell, which are being rewritten, so this
+section gives no figures for it.
 
-=======================  ===========  =========
-figure                   predicted    ngspice
-=======================  ===========  =========
-gm_us                    1.4334       1.4215
-idd_ua                   2.5          2.4773
-a_dc                     2333         2343
-phase_deg_7k             -0.0357      -0.0246
-vn_in_uvrms              31.36        31.13
-input at 100 Hz (nV)     196.0        195.0
-degen at 100 Hz          99.4         100.2
-tail at 100 Hz           654.6        687.5
-source at 100 Hz         303.2        296.3
-input at 5 kHz           66.5         63.3
-degen at 5 kHz           99.4         100.2
-tail at 5 kHz            186.3        184.9
-source at 5 kHz          105.0        101.2
-=======================  ===========  =========
-
-THD is predicted but not judged. Across the three corners the prediction
-reads 0.34 to 0.71 % where ngspice reads 0.24 to 0.43 %, so it is too coarse
-for a tolerance that would catch a factor of 2. Its errors come from the
-large-signal currents, which agree with ngspice's DC transfer within 1 % but
-not in their curvature.
+THD is predicted but not judged. On the previous cell the prediction read
+0.34 to 0.71 % across the three corners where ngspice read 0.24 to 0.43 %,
+so it is too coarse for a tolerance that would catch a factor of 2.
 
 The noise_factor fault (tests/faults/noise_factor.patch) drops the factor of
-2 of the two tail devices from the noise model. `make check-predictions`
-then misses the tail group at both frequencies and the total, and signoff's
-faults check requires that it fails there and passes on a clean copy.
-tests/test_predictions.py doubles and halves each group in turn and shows
-each caught, and places every other tolerance just past its limit in both
-directions.
-
+2 of the two tails, one on each side, from the noise model.
+`make check-predictions` must then miss the tail group at both frequencies,
+and signoff's faults check requires that it fails there and passes on a
+clean copy. tests/test_predictions.py doubles and halves each group in turn
+and shows each caught, places every other tolerance just past its limit in
+both directions, and checks that every device of the cell is counted in its
+group.
 
 Results
 -------
 
-The study of record is `make size`, which runs `docladder size
-spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7 --start
-design/gm_unit/sizes.toml` with the full tables of `make gmid`. Its first
-trial is the hand design of design/gm_unit/sizes.toml. Its report.md,
-sizing.json and chosen sizes are in design/lpf5_8k/, where `make adopt` put
-them, and the signed-off gm_unit is rendered from those sizes. The random
-baseline is the same command with `--opt random --out build/lpf5_8k_random`.
-
-==================================  ==========  ==========
-figure                              tpe         random
-==================================  ==========  ==========
-wall time, 8 cores                  189 s       175 s
-wall time, 2 cores                  532 s       542 s
-feasible trials of 60               2           1
-feasible trials other than the      trial 44    none
-start
-best filter noise at ff_cold        60.37       60.37
-                                    uVrms       uVrms
-best other than the start           62.66       none
-                                    uVrms
-==================================  ==========  ==========
-
-The 2-core runs were confined with taskset to two cores each and ran side by
-side on separate pairs, so they shared the memory system. Both gave trials
-identical to the 8-core runs, parameter for parameter.
-
-The study chose its start, so gm_unit keeps the hand sizes. Trial 44 is the
-only other design that met every constraint. Three attempts are recorded.
-
-=======================================  ===========================================
-attempt                                  outcome
-=======================================  ===========================================
-targets of a DC gain of 1000 and no Gm   21 feasible of 60; the best, 66.33 uVrms, has
-window, no start                         a Gm of 0.75 uS at tt and a DC gain of 1490 at
-                                         ss_hot, so it misses two gm_unit rows; random
-                                         found 81.27 uVrms with 9 feasible
-the gm_unit rows as targets, no start    no feasible trial in 60
-the gm_unit rows as targets, the hand    the hand design and trial 44 (62.66 uVrms)
-design as the first trial
-=======================================  ===========================================
-
-The feasible region under the rows is narrow. The pair must be long for DC
-gain but short for phase, and Gm must sit inside its window at tt while
-V_TUNE stays inside its range at the other corners. Sixty trials find it
-only near a design that already lies in it. The hand design's own figures
-are in doc/gm_unit.rst.
+The study has not been run on the band-switched cell. The records in
+design/lpf5_8k/ (report.md and sizing.json) are those of the study of the
+previous cell, whose hand design it kept, and the adopted sizes are a copy
+of the hand start until a study of this cell is adopted.
 
 Optimiser
 ---------

@@ -197,8 +197,8 @@ def main(argv=None):
     table_sweep = table_commands.add_parser("sweep", help="sweep devices at corners, one ngspice process each")
     table_sweep.add_argument("--device", required=True, help="nfet_g5v0d10v5, pfet_g5v0d10v5 or both, comma separated")
     table_sweep.add_argument("--corners", default="tt,ss,ff,sf,fs")
-    table_sweep.add_argument("--widths", type=numbers, default=None, help="um, comma separated (default 1,2,5,10)")
-    table_sweep.add_argument("--lengths", type=numbers, default=None, help="um, comma separated (default 0.5 to 40)")
+    table_sweep.add_argument("--widths", type=numbers, default=None, help="um, comma separated (default 0.42,1,2,5,10)")
+    table_sweep.add_argument("--lengths", type=numbers, default=None, help="um, comma separated (default 0.5 to 100)")
     table_sweep.add_argument("--vgs-step", type=float, default=None, help="V (default 0.05)")
     table_sweep.add_argument("--vsb", type=numbers, default=None, help="V, comma separated (default 0 to 1 by 0.2)")
     table_sweep.add_argument("--jobs", type=count, default=None, help="parallel ngspice processes (default: the cores)")
@@ -213,7 +213,10 @@ def main(argv=None):
     sizer.add_argument("--jobs", type=count, default=None)
     sizer.add_argument("--out", default=None, help="default build/NAME")
     sizer.add_argument("--tables", default="build/gmid")
-    sizer.add_argument("--start", action="append", default=[], help="a sizes file whose design starts the study")
+    sizer.add_argument("--start", action="append", default=[],
+                       help="a sizes file whose design starts the study; the first one sets the fingers, degeneration "
+                            "width, segments, V_TUNE range, IBIAS and cascode_head (default: those of "
+                            "design/gm_unit/hand_start.toml)")
     sizer.set_defaults(run=size)
 
     predicted = commands.add_parser("check-predictions", help="predicted figures against ngspice at tt")

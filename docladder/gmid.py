@@ -10,14 +10,14 @@ from pathlib import Path
 import numpy as np
 
 from docladder import ngspice
+from docladder.devices import LENGTH, PIECE_L
 from docladder.errors import DesignError, choice
 from docladder.render import environment
 
 DEVICES = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p"}
 CORNERS = {"tt": ("tt", 27.0), "ss": ("ss", 85.0), "ff": ("ff", -40.0), "sf": ("sf", 27.0), "fs": ("fs", 27.0)}
-LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 14.0, 20.0, 28.0, 40.0)
-LONGEST_SEGMENT = 20.0
-WIDTHS = (1.0, 2.0, 5.0, 10.0)
+LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 10.0, 14.0, 20.0, 28.0, 40.0, 60.0, 100.0)
+WIDTHS = (0.42, 1.0, 2.0, 5.0, 10.0)
 VGS_STOP = 3.3
 VGS_STEP = 0.05
 VDS = (0.1, 3.3, 0.2)
@@ -26,28 +26,38 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 VSB_MAX = 1.65
 VDS_NOISE = (0.4, 0.7, 1.0, 1.3)
 FREQUENCIES = (10.0, 100.0, 1e3, 1e4)
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdg", "cds", "csg", "css")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "cdg", "cds", "csg", "css")
+# tables swept before cdd was saved still read, and refuse only a lookup of cdd
+LATER = ("cdd",)
 TIMEOUT_S = 1800
 
 UNITS = {
     "width_um": "um", "length_um": "um", "vgs": "V", "vds": "V", "vsb": "V", "frequency": "Hz",
-    "id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cdg": "F", "cds": "F", "csg": "F", "css": "F", "gm_id": "1/V", "gm_gds": "1", "id_w": "A/um",
+    "id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cdd": "F", "cdg": "F", "cds": "F", "csg": "F", "css": "F", "gm_id": "1/V", "gm_gds": "1", "id_w": "A/um",
     "cgg_area": "F/um2", "sid": "A2/Hz", "sid_thermal": "A2/Hz", "gds0": "S", "sid0": "A2/Hz",
 }
 
 
 @dataclass(frozen=True)
 class Branch:
+    """One width and length of the sweep: a device, or the chain of equal pieces the netlist draws."""
     width: float
     length: float
 
     @property
-    def segments(self):
-        return 1 if self.length <= LONGEST_SEGMENT else 2
+    def pieces(self):
+        return math.ceil(round(self.length / PIECE_L, 9))
 
     @property
-    def segment_length(self):
-        return self.length / self.segments
+    def piece_length(self):
+        return round(self.length / self.pieces, 4)
+
+    def parts(self, index):
+        """Instance suffix, drain and source of each piece, drain end first."""
+        if self.pieces == 1:
+            return [("", f"d{index}", "0")]
+        nets = [f"d{index}"] + [f"m{index}_{piece}" for piece in range(1, self.pieces)] + ["0"]
+        return [(chr(ord("a") + piece), nets[piece], nets[piece + 1]) for piece in range(self.pieces)]
 
 
 def axis(start, stop, step):
@@ -68,18 +78,15 @@ def parse_lengths(text):
         lengths = sorted({float(word) for word in str(text).split(",") if word.strip()})
     except ValueError:
         raise DesignError(f"lengths {text!r} must be numbers in um separated by commas") from None
-    if not lengths or not all(math.isfinite(value) for value in lengths) or lengths[0] < 0.5 \
-            or lengths[-1] > 2 * LONGEST_SEGMENT:
-        raise DesignError(f"lengths {text!r} must lie between 0.5 and {2 * LONGEST_SEGMENT:g} um")
+    if not lengths or not all(math.isfinite(value) for value in lengths) or lengths[0] < LENGTH[0] \
+            or lengths[-1] > LENGTH[1]:
+        raise DesignError(f"lengths {text!r} must lie between {LENGTH[0]:g} and {LENGTH[1]:g} um")
     return tuple(lengths)
 
 
 def instance_names(device, branches):
-    names = []
-    for index, branch in enumerate(branches, 1):
-        parts = [f"x{index}"] if branch.segments == 1 else [f"x{index}t", f"x{index}b"]
-        names.append([f"m.{part}.msky130_fd_pr__{device}" for part in parts])
-    return names
+    return [[f"m.x{index}{suffix}.msky130_fd_pr__{device}" for suffix, _, _ in branch.parts(index)]
+            for index, branch in enumerate(branches, 1)]
 
 
 def branch_list(widths, lengths):
@@ -122,27 +129,30 @@ def read_rows(path, columns, rows):
     return table[:, 1:]
 
 
-def combine(segments):
-    """Small-signal parameters of one device or of two equal segments in series (top, bottom).
-
-    The drain's capacitances of a stack are taken as its top segment's and the source's as its
-    bottom segment's, which neglects the charge of the middle node.
-    """
-    if len(segments) == 1:
-        return segments[0]
-    top, bottom = segments
+def stack(top, bottom):
+    """A piece placed on the drain of a device or chain, with the middle node solved."""
     loop = top["gm"] + top["gmbs"] + top["gds"] + bottom["gds"]
     return {
-        "id": bottom["id"],
         "gm": bottom["gm"] + bottom["gds"] * (top["gm"] - bottom["gm"]) / loop,
         "gds": bottom["gds"] * top["gds"] / loop,
         "gmbs": bottom["gmbs"] + bottom["gds"] * (top["gmbs"] - bottom["gmbs"]) / loop,
-        "cgg": top["cgg"] + bottom["cgg"],
-        "cdg": top["cdg"],
-        "cds": top["cds"],
-        "csg": bottom["csg"],
-        "css": bottom["css"],
     }
+
+
+def combine(pieces):
+    """Small-signal parameters of one device or of a chain of equal pieces, drain end first.
+
+    The chain's drain capacitances are its top piece's and its source's are its bottom
+    piece's, which neglects the charge of the inner nodes.
+    """
+    if len(pieces) == 1:
+        return pieces[0]
+    chain = pieces[-1]
+    for piece in reversed(pieces[:-1]):
+        chain = stack(piece, chain)
+    top, bottom = pieces[0], pieces[-1]
+    return {**chain, "id": bottom["id"], "cgg": sum(piece["cgg"] for piece in pieces),
+            "cdd": top["cdd"], "cdg": top["cdg"], "cds": top["cds"], "csg": bottom["csg"], "css": bottom["css"]}
 
 
 def build_tables(folder, device, widths, lengths, vgs_step, vsb):
@@ -277,7 +287,8 @@ class Table:
         except (ValueError, OSError):
             raise DesignError(f"{path}: not a gm/id table") from None
         needed = ("width_um", "length_um", "vgs", "vds", "vsb", "frequency", "gds0", "sid", "sid_thermal", "sid0",
-                  "device", "corner", "vds_noise") + QUANTITIES + ("gm_id", "gm_gds", "id_w", "cgg_area")
+                  "device", "corner", "vds_noise") + tuple(name for name in QUANTITIES if name not in LATER) \
+            + ("gm_id", "gm_gds", "id_w", "cgg_area")
         missing = [name for name in needed if name not in data.files]
         if missing:
             raise DesignError(f"{path}: table has no {missing[0]}")
@@ -296,7 +307,7 @@ class Table:
             return [(0, 1.0)]
         upper = int(np.clip(np.searchsorted(axis, value), 1, len(axis) - 1))
         low, high = axis[upper - 1], axis[upper]
-        if name == "length_um":
+        if name in ("width_um", "length_um"):
             fraction = math.log(value / low) / math.log(high / low)
         else:
             fraction = (value - low) / (high - low)
@@ -310,7 +321,7 @@ class Table:
         return [(upper - 1, 1 - fraction), (upper, fraction)]
 
     def _interpolate(self, name, coordinates):
-        """Multilinear interpolation of the logarithm over the leading axes, with length in log too.
+        """Multilinear interpolation of the logarithm over the leading axes, with width and length in log too.
 
         Every tabled quantity is a positive magnitude that changes exponentially below threshold,
         where a straight line between 50 mV steps would bend the curve and invent distortion.
@@ -345,6 +356,8 @@ class Table:
     def lookup(self, quantity, width, length, vgs, vds, vsb):
         if quantity not in QUANTITIES + ("gm_id", "gm_gds", "id_w", "cgg_area"):
             raise DesignError(f"no quantity {quantity} in a gm/id table")
+        if quantity not in self.data:
+            raise DesignError(f"{self.path}: table has no {quantity}; run docladder gmid sweep again")
         return float(self._interpolate(quantity, [("width_um", width), ("length_um", length), ("vgs", vgs),
                                                   ("vds", vds), ("vsb", vsb)]))
 

@@ -1,9 +1,10 @@
 import math
 from pathlib import Path
 
-from docladder import handcalc, ngspice, size, sizing
+from docladder import ngspice, size, sizing
+from docladder.cells import gm_unit
 from docladder.errors import DesignError
-from docladder.render import GM_UNIT_DEVICES
+from docladder.render import check_netlist
 from docladder.spec import read_spec
 
 NOISE_HZ = (100.0, 5000.0)
@@ -18,7 +19,7 @@ TOLERANCES = {
     "phase_deg_7k": ("abs", 0.015),
 }
 REASONS = {
-    "gm_us": "table interpolation and the bias replicas of the bench, each under 2 %",
+    "gm_us": "table interpolation and the narrow degeneration devices read from wider ones, each under 2 %",
     "idd_ua": "the prediction is twice IBIAS; the bench's mirrors copy it within about 1 %",
     "a_dc": "output resistance is a small difference of table conductances read 0.2 V apart in VDS",
     "phase_deg_7k": "junction and degeneration-channel charge are left out; 0.015 degrees is under half the "
@@ -60,15 +61,21 @@ def misses(predicted, simulated, groups_predicted, groups_simulated):
     return lines
 
 
-def simulated_groups(sizes_file, netlist, folder):
-    """Input-referred noise of each device group from ngspice's per-device contributions."""
-    op, rows, _ = handcalc.simulate("tt", sizes_file, netlist, folder, frequencies=NOISE_HZ, parts=("",))
+def simulated_groups(sizes, netlist, folder):
+    """Input-referred noise of each device group from ngspice's per-device contributions, and Gm,
+    at the nominal V_TUNE in the nominal band."""
+    from docladder import handcalc
+
+    op, rows, _ = handcalc.simulate("tt", sizes.path, netlist, folder, frequencies=NOISE_HZ, parts=("",))
+    devices = gm_unit.instances(sizes)
     gm = op["gm_sim"]
     out = {}
     for frequency, row in zip(NOISE_HZ, rows):
+        if len(row) != len(devices):
+            raise DesignError(f"{folder}: {len(row)} device noise values where gm_unit has {len(devices)} devices")
         power = {}
-        for (_, *_, group), value in zip(GM_UNIT_DEVICES, row):
-            power[group] = power.get(group, 0.0) + value**2 / gm**2
+        for device, value in zip(devices, row):
+            power[device.group] = power.get(device.group, 0.0) + value**2 / gm**2
         out[frequency] = power
     return out, gm
 
@@ -76,19 +83,24 @@ def simulated_groups(sizes_file, netlist, folder):
 def check(spec_file="spec/lpf5_8k.toml", sizes_file="design/lpf5_8k/gm_unit_adopted.toml", netlist="cells/gm_unit.spice",
           tables_folder="build/gmid", folder="build/predictions"):
     spec = read_spec(spec_file)
-    devices, tuning, bias = handcalc.check_inputs(["tt"], sizes_file, netlist)
+    sizes = gm_unit.read_sizes(sizes_file)
+    check_netlist(netlist)
     ngspice.check()
-    vtune_range = (tuning["bottom"], tuning["nominal"], tuning["top"])
     tables = sizing.Tables(tables_folder)
     folder = Path(folder)
 
-    predicted, point, _ = sizing.predict(tables, devices, "tt", bias["ibias"], bias["gm_target"], vtune_range,
-                                         spec.prototype, with_thd=False)
-    simulated = size.simulate(spec, sizes_file, folder / "bench", "tt")
-    groups_simulated, _ = simulated_groups(sizes_file, netlist, folder / "noise")
+    predicted, point, _ = sizing.predict(tables, sizes, "tt", spec.prototype, with_thd=False)
+    nominal = (sizes.vtune["nominal"], sizes.segments["nominal_band"])
+    bench = size.simulate(spec, sizes_file, folder / "bench", "tt")
+    groups_simulated, gm = simulated_groups(sizes, netlist, folder / "noise")
     groups_predicted = {frequency: {group: float(values[0]) for group, values in
-                                    sizing.noise_groups(point, tuning["nominal"], [frequency]).items()}
+                                    sizing.noise_groups(point, *nominal, [frequency]).items()}
                         for frequency in NOISE_HZ}
+
+    # gm_us is compared where the noise run measures it, at the nominal V_TUNE in the nominal
+    # band; the other figures are the bench's, at the tuned point
+    simulated = {name: bench[name] for name in TOLERANCES if name != "gm_us"}
+    simulated.update({"gm_us": 1e6 * gm, "vn_in_uvrms": bench["vn_in_uvrms"]})
 
     lines = []
     for name in list(TOLERANCES) + ["vn_in_uvrms"]:

@@ -4,20 +4,19 @@ from pathlib import Path
 
 import numpy as np
 
+from docladder.cells.gm_unit import BANDS
+from docladder.devices import VDD, Device
 from docladder.errors import DesignError, choice
 from docladder.gmid import Table
 from docladder.halfcircuit import into_source, noise_transfers, transconductance
 from docladder.ladder import Ladder
-from docladder.render import VDD, Device
 
 VCM = 1.65
-SOURCE_VSD = 0.9
 LOAD_F = 40e-12
 PHASE_HZ = 6.98e3
 SWING_V = 0.5
 NOISE_BAND = (100.0, 1e4)
 CORNER_TABLES = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
-TABLE_WIDTHS = (1.0, 10.0)
 
 
 class Tables:
@@ -49,14 +48,15 @@ class Operated:
         return self.values[name]
 
 
-def finger_width(device):
+def finger_width(table, device):
     """The table width a device is read at, and the factor that scales it to the whole device."""
-    width = min(max(device.w / device.nf, TABLE_WIDTHS[0]), TABLE_WIDTHS[1])
+    widths = table.data["width_um"]
+    width = min(max(device.w / device.nf, float(widths[0])), float(widths[-1]))
     return width, device.w / width
 
 
 def current(table, device, vgs, vds, vsb):
-    width, scale = finger_width(device)
+    width, scale = finger_width(table, device)
     return table.lookup("id", width, device.l, vgs, vds, vsb) * scale
 
 
@@ -76,7 +76,7 @@ def gate_voltage(table, device, target, vds, vsb):
 
 def bias(table, device, target, vds, vsb):
     vgs = gate_voltage(table, device, target, vds, vsb)
-    width, scale = finger_width(device)
+    width, scale = finger_width(table, device)
     values = {name: table.lookup(name, width, device.l, vgs, vds, vsb) * scale
               for name in ("id", "gm", "gds", "gmbs", "cgg", "cdg", "cds", "csg", "css")}
 
@@ -93,26 +93,33 @@ def loglog(frequencies, tabled, densities):
 @dataclass
 class CellPoint:
     corner: str
-    ibias: float
+    sizes: object
     devices: dict
     source_v: float
     table_n: Table
 
-    def degeneration(self, vtune):
+    def degeneration(self, vtune, band):
+        """Conductance and noise from one source to DM: the band's units in parallel, one device each."""
         device = self.devices["degen"]
-        width, scale = finger_width(device)
+        width, scale = finger_width(self.table_n, device)
+        scale *= self.sizes.units(band)
         vgs = vtune - self.source_v
         conductance = self.table_n.triode(width, device.l, vgs, self.source_v) * scale
         noise = [self.table_n.noise("sid0", width, device.l, vgs, self.source_v, frequency) * scale
                  for frequency in self.table_n.data["frequency"]]
         return conductance, noise
 
-    def gm(self, vtune):
-        return transconductance(self.devices["input_op"], self.degeneration(vtune)[0] + self.devices["tail_op"]["gds"])
+    def gm(self, vtune, band):
+        return transconductance(self.devices["input_op"],
+                                self.degeneration(vtune, band)[0] + self.devices["tail_op"]["gds"])
 
 
-def operating_point(tables, corner, devices, ibias):
+def operating_point(tables, corner, sizes):
+    """Every device's bias with the outputs held at VCM and the cascodes' sources cascode_head above it."""
     table_n, table_p = tables.get("nfet", corner), tables.get("pfet", corner)
+    devices, ibias = sizes.devices, sizes.bias["ibias"]
+    head = sizes.bias["cascode_head"]
+    source_vsd = VDD - VCM - head
     source_v = 0.6
     for _ in range(6):
         pair = bias(table_n, devices["input"], ibias, VCM - source_v, source_v)
@@ -120,38 +127,40 @@ def operating_point(tables, corner, devices, ibias):
     ops = {
         "input_op": pair,
         "tail_op": bias(table_n, devices["tail"], ibias, source_v, 0.0),
-        "source_op": bias(table_p, devices["source"], ibias, SOURCE_VSD, 0.0),
-        "cascode_op": bias(table_p, devices["cascode"], ibias, VDD - SOURCE_VSD - VCM, SOURCE_VSD),
+        "source_op": bias(table_p, devices["source"], ibias, source_vsd, 0.0),
+        "cascode_op": bias(table_p, devices["cascode"], ibias, head, source_vsd),
     }
-    return CellPoint(corner, ibias, {**devices, **ops}, source_v, table_n)
+    return CellPoint(corner, sizes, {**devices, **ops}, source_v, table_n)
 
 
 def tune(point, target, bottom, top):
-    """V_TUNE for the target Gm by bisection; returns (vtune, bracketed)."""
-    if point.gm(top) < target:
-        return top, False
-    if point.gm(bottom) > target:
-        return bottom, False
+    """The lowest band that reaches the target Gm inside the V_TUNE range, and V_TUNE there by
+    bisection; returns (band, vtune, bracketed)."""
+    band = next((band for band in BANDS if point.gm(top, band) >= target), None)
+    if band is None:
+        return BANDS[-1], top, False
+    if point.gm(bottom, band) > target:
+        return band, bottom, False
     low, high = bottom, top
     for _ in range(30):
         middle = 0.5 * (low + high)
-        if point.gm(middle) > target:
+        if point.gm(middle, band) > target:
             high = middle
         else:
             low = middle
-    return 0.5 * (low + high), True
+    return band, 0.5 * (low + high), True
 
 
-def noise_groups(point, vtune, frequencies):
+def noise_groups(point, vtune, band, frequencies):
     """Input-referred noise density (V2/Hz) of each device group at the given frequencies."""
     ops = point.devices
     pair, tail, source, cascode = ops["input_op"], ops["tail_op"], ops["source_op"], ops["cascode_op"]
-    conductance, degen_noise = point.degeneration(vtune)
+    conductance, degen_noise = point.degeneration(vtune, band)
     transfers = noise_transfers(pair, conductance + tail["gds"], source["gds"], cascode)
     tabled = point.table_n.data["frequency"]
     densities = {"input": pair["sid"], "tail": tail["sid"], "source": source["sid"], "cascode": cascode["sid"],
                  "degen": degen_noise}
-    gm = point.gm(vtune)
+    gm = point.gm(vtune, band)
     return {group: transfers[group] * loglog(frequencies, tabled, densities[group]) / gm**2 for group in transfers}
 
 
@@ -159,20 +168,35 @@ def band_rms(frequencies, density):
     return math.sqrt(np.trapezoid(density, frequencies))
 
 
-def gain_and_phase(point, vtune):
+def source_capacitance(point, vtune, band):
+    """Capacitance from one source node to AC ground besides the pair's: the tail's drain and the
+    band's degeneration devices, read at the table's lowest VDS because they sit at VDS = 0."""
+    table = point.table_n
+    tail = point.devices["tail_op"]
+    width, scale = finger_width(table, tail.device)
+    drain = table.lookup("cdd", width, tail.device.l, tail.vgs, tail.vds, tail.vsb) * scale
+    device = point.devices["degen"]
+    width, scale = finger_width(table, device)
+    channel = table.lookup("css", width, device.l, vtune - point.source_v, float(table.data["vds"][0]), point.source_v)
+    return drain + channel * scale * point.sizes.units(band)
+
+
+def gain_and_phase(point, vtune, band):
     ops = point.devices
     pair, tail, source, cascode = ops["input_op"], ops["tail_op"], ops["source_op"], ops["cascode_op"]
-    conductance, _ = point.degeneration(vtune)
+    conductance, _ = point.degeneration(vtune, band)
     to_ground = conductance + tail["gds"]
     pull_down = (1 + (pair["gm"] + pair["gmbs"]) / to_ground) / pair["gds"] + 1 / to_ground
     pull_up = (1 + (cascode["gm"] + cascode["gmbs"]) / source["gds"]) / cascode["gds"] + 1 / source["gds"]
-    gm = point.gm(vtune)
+    gm = point.gm(vtune, band)
     a_dc = 2 * gm * pull_down * pull_up / (pull_down + pull_up)
 
     # gm with the pair's charge: the gate reaches the drain directly (cdg) and through the
-    # source node, whose own capacitance (css) lags it; the tables give the magnitudes
+    # source node, which the pair's own source charge (css), the tail's drain and the
+    # degeneration channels load; the tables give the magnitudes
     omega = 2 * math.pi * PHASE_HZ
-    node = (pair["gm"] + 1j * omega * pair["csg"]) / (into_source(pair) + to_ground + 1j * omega * pair["css"])
+    loads = pair["css"] + source_capacitance(point, vtune, band)
+    node = (pair["gm"] + 1j * omega * pair["csg"]) / (into_source(pair) + to_ground + 1j * omega * loads)
     drain = pair["gm"] - into_source(pair) * node + 1j * omega * (-pair["cdg"] + pair["cds"] * node)
     lead_s = math.atan2(drain.imag, drain.real) / omega
 
@@ -185,23 +209,24 @@ def gain_and_phase(point, vtune):
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(8)
 
 
-def degeneration_current(point, vtune, high_v, low_v):
-    """Current through the two series degeneration devices from high_v to low_v.
+def degeneration_current(point, vtune, band, high_v, low_v):
+    """Current through the band's units, two devices in series each, from high_v to low_v.
 
     The channel is integrated from one end to the other with the VDS = 0 conductance
-    at each point's own gate and body bias, which is the gradual-channel picture.
+    at each point's own gate and body bias, which is the gradual-channel picture. A unit's
+    channel is twice one device's, so it takes half that device's conductance.
     """
     device = point.devices["degen"]
-    width, scale = finger_width(device)
+    width, scale = finger_width(point.table_n, device)
     middle, half = 0.5 * (high_v + low_v), 0.5 * (high_v - low_v)
     total = 0.0
     for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS):
         voltage = middle + half * node
-        total += weight * point.table_n.triode(width, 2 * device.l, vtune - voltage, voltage)
-    return total * half * scale
+        total += weight * point.table_n.triode(width, device.l, vtune - voltage, voltage)
+    return total * half * scale * 0.5 * point.sizes.units(band)
 
 
-def pair_currents(point, vtune, vin, guess):
+def pair_currents(point, vtune, band, vin, guess):
     """Drain currents of the pair for a differential input, outputs held at VCM, by Newton on the sources."""
     ops = point.devices
     table = point.table_n
@@ -212,7 +237,7 @@ def pair_currents(point, vtune, vin, guess):
         positive, negative = sources
         left = current(table, ops["input"], VCM + vin / 2 - positive, VCM - positive, positive)
         right = current(table, ops["input"], VCM - vin / 2 - negative, VCM - negative, negative)
-        across = degeneration_current(point, vtune, positive, negative)
+        across = degeneration_current(point, vtune, band, positive, negative)
         return np.array([left - current(table, ops["tail"], tail_vgs, positive, 0.0) - across,
                          right - current(table, ops["tail"], tail_vgs, negative, 0.0) + across]), (left, right)
 
@@ -229,13 +254,13 @@ def pair_currents(point, vtune, vin, guess):
     raise DesignError(f"{point.corner}: the pair's large-signal solution did not converge at vin = {vin:g} V")
 
 
-def thd(point, vtune, amplitude=SWING_V, points=32):
+def thd(point, vtune, band, amplitude=SWING_V, points=32):
     """THD of the held output current for a sine of the given differential amplitude (harmonics 2 to 9)."""
     angles = 2 * np.pi * np.arange(points) / points
     outputs = []
     guess = (point.source_v, point.source_v)
     for angle in angles:
-        (left, right), guess = pair_currents(point, vtune, amplitude * math.sin(angle), guess)
+        (left, right), guess = pair_currents(point, vtune, band, amplitude * math.sin(angle), guess)
         outputs.append(0.5 * (left - right))
     spectrum = np.abs(np.fft.rfft(outputs))
     return 100 * math.sqrt(np.sum(spectrum[2:10] ** 2)) / spectrum[1]
@@ -250,21 +275,23 @@ def ladder_noise_weight(prototype, frequencies):
     return np.sum(np.abs(gains) ** 2, axis=0)
 
 
-def predict(tables, devices, corner, ibias, gm_target, vtune_range, prototype, with_thd=True):
+def predict(tables, sizes, corner, prototype, with_thd=True):
     """The cell's figures at one corner from the tables, as the cell bench defines them."""
-    point = operating_point(tables, corner, devices, ibias)
-    bottom, nominal, top = vtune_range
-    vtune, bracketed = tune(point, gm_target, bottom, top)
-    a_dc, phase, lead_s = gain_and_phase(point, vtune)
-    groups = noise_groups(point, vtune, NOISE_POINTS)
+    point = operating_point(tables, corner, sizes)
+    vtune_range = sizes.vtune
+    nominal_band = sizes.segments["nominal_band"]
+    band, vtune, bracketed = tune(point, sizes.bias["gm_target"], vtune_range["bottom"], vtune_range["top"])
+    a_dc, phase, lead_s = gain_and_phase(point, vtune, band)
+    groups = noise_groups(point, vtune, band, NOISE_POINTS)
     density = sum(groups.values())
     at_1k = {group: float(loglog([1e3], NOISE_POINTS, values)[0]) for group, values in groups.items()}
     figures = {
-        "gm_us": 1e6 * point.gm(nominal),
-        "gm_tune_ratio": point.gm(top) / point.gm(bottom),
+        "gm_us": 1e6 * point.gm(vtune_range["nominal"], nominal_band),
+        "gm_tune_ratio": point.gm(vtune_range["top"], nominal_band) / point.gm(vtune_range["bottom"], nominal_band),
+        "band_v": float(band),
         "vtune_v": vtune,
         "tune_ok": 1.0 if bracketed else 0.0,
-        "idd_ua": 2e6 * ibias,
+        "idd_ua": 2e6 * sizes.bias["ibias"],
         "a_dc": a_dc,
         "phase_deg_7k": phase,
         "lead_ns": 1e9 * lead_s,
@@ -274,5 +301,5 @@ def predict(tables, devices, corner, ibias, gm_target, vtune_range, prototype, w
     }
     figures.update({f"vn_{group}_nv": 1e9 * math.sqrt(value) for group, value in at_1k.items()})
     if with_thd:
-        figures["thd_pct"] = thd(point, vtune)
-    return figures, point, vtune
+        figures["thd_pct"] = thd(point, vtune, band)
+    return figures, point, (band, vtune)

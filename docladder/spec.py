@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from docladder.devices import LENGTH
 from docladder.errors import DesignError, choice, read_toml
 from docladder.gmid import CORNERS as PROCESS_CORNERS
 from docladder.proto import parse_frequency, synthesise
@@ -131,6 +132,8 @@ def read_spec(path):
             raise DesignError(f"{path}: [search] {key} needs 0 < low < high")
         if pair[1] > SEARCH_MAX[unit]:
             raise DesignError(f"{path}: [search] {key} reaches {pair[1]:g} {unit}, beyond {SEARCH_MAX[unit]:g} {unit}")
+        if key.endswith("_l") and pair[0] < LENGTH[0]:
+            raise DesignError(f"{path}: [search] {key} starts at {pair[0]:g} um, below the kit's {LENGTH[0]:g} um")
         ranges[key] = (float(pair[0]), float(pair[1]))
 
     filter_ = parsed["filter"]

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from docladder import cli, gmid, ngspice
+from docladder.devices import Device
 from docladder.errors import DesignError
 
 CASE = "gmid_nfet_g5v0d10v5_tt.npz"
@@ -29,7 +30,7 @@ def test_source_to_body_bias_lowers_the_triode_conductance(table):
     lambda table: table.lookup("gm", 2.0, 1.0, 1.0, 1.1, 0.0),
     lambda table: table.lookup("gm", 1.0, 1.0, 3.4, 1.1, 0.0),
     lambda table: table.lookup("gm", 1.0, 1.0, 1.0, 1.1, 0.8),
-    lambda table: table.triode(1.0, 41.0, 1.0, 0.0),
+    lambda table: table.triode(1.0, 20.01, 1.0, 0.0),
 ])
 def test_a_point_off_the_table_is_refused(table, call):
     with pytest.raises(DesignError, match="outside the table"):
@@ -106,10 +107,47 @@ def test_wrdata_reader(tmp_path):
         gmid.read_rows(tmp_path / "absent.txt", 2, 2)
 
 
+def test_a_table_without_cdd_refuses_only_that_lookup(table):
+    assert table.lookup("css", 1.0, 20.0, 1.5, 1.1, 0.0) > 0
+    with pytest.raises(DesignError, match="table has no cdd; run docladder gmid sweep again"):
+        table.lookup("cdd", 1.0, 20.0, 1.5, 1.1, 0.0)
+
+
+@pytest.mark.parametrize("length, pieces, piece", [(0.5, 1, 0.5), (20.0, 1, 20.0), (20.01, 2, 10.005), (40.0, 2, 20.0),
+                                                   (40.01, 3, 13.3367), (100.0, 5, 20.0)])
+def test_a_long_channel_is_swept_as_the_netlist_draws_it(length, pieces, piece):
+    branch = gmid.Branch(1.0, length)
+    device = Device("tail", {"kind": "nfet", "w": 1.0, "l": length, "nf": 1})
+    assert (branch.pieces, branch.piece_length) == (pieces, piece)
+    assert (device.pieces, device.piece_l) == (branch.pieces, branch.piece_length)
+
+
+def test_the_deck_draws_a_chain_with_a_shared_gate():
+    lines = gmid.render_deck("nfet_g5v0d10v5", "tt", (1.0,), (20.0, 20.01)).splitlines()
+    devices = [line.split() for line in lines if line.startswith("x")]
+    assert [words[:5] for words in devices] == [["x1", "d1", "g", "0", "b"], ["x2a", "d2", "g", "m2_1", "b"],
+                                                ["x2b", "m2_1", "g", "0", "b"]]
+    assert [words[-1] for words in devices] == ["l=20.0", "l=10.005", "l=10.005"]
+    assert gmid.instance_names("nfet_g5v0d10v5", [gmid.Branch(1.0, 20.0), gmid.Branch(1.0, 20.01)]) == [
+        ["m.x1.msky130_fd_pr__nfet_g5v0d10v5"],
+        ["m.x2a.msky130_fd_pr__nfet_g5v0d10v5", "m.x2b.msky130_fd_pr__nfet_g5v0d10v5"]]
+
+
+@pytest.mark.parametrize("text, message", [("0.49,20", "between 0.5 and 100 um"), ("20,100.01", "between 0.5 and 100 um"),
+                                           ("20,x", "must be numbers")])
+def test_lengths_past_the_kit_are_refused(text, message):
+    with pytest.raises(DesignError, match=message):
+        gmid.parse_lengths(text)
+
+
+def test_lengths_at_the_kit_ends_are_taken():
+    assert gmid.parse_lengths("100,0.5,20") == (0.5, 20.0, 100.0)
+
+
 def test_series_segments_against_a_nodal_solution():
-    top = {"id": 1e-6, "gm": 21e-6, "gds": 3e-8, "gmbs": 5e-6, "cgg": 2e-13, "cdg": 3e-14, "cds": 4e-14,
+    top = {"id": 1e-6, "gm": 21e-6, "gds": 3e-8, "gmbs": 5e-6, "cgg": 2e-13, "cdd": 6e-14, "cdg": 3e-14, "cds": 4e-14,
            "csg": 5e-14, "css": 6e-14}
-    bottom = {"id": 1e-6, "gm": 19e-6, "gds": 9e-8, "gmbs": 4e-6, "cgg": 2e-13, "cdg": 2e-14, "cds": 3e-14,
+    bottom = {"id": 1e-6, "gm": 19e-6, "gds": 9e-8, "gmbs": 4e-6, "cgg": 2e-13, "cdd": 5e-14, "cdg": 2e-14, "cds": 3e-14,
               "csg": 4e-14, "css": 5e-14}
     combined = gmid.combine([top, bottom])
 
@@ -125,6 +163,39 @@ def test_series_segments_against_a_nodal_solution():
     assert combined["gmbs"] == pytest.approx(terminal_current(0, 0, 1))
     assert combined["gds"] < min(top["gds"], bottom["gds"])
     assert combined["cgg"] == pytest.approx(4e-13)
+
+
+PIECES = [
+    {"id": 1e-6, "gm": 21e-6, "gds": 3e-8, "gmbs": 5e-6, "cgg": 2e-13, "cdd": 7e-14, "cdg": 3e-14, "cds": 4e-14,
+     "csg": 5e-14, "css": 6e-14},
+    {"id": 1e-6, "gm": 15e-6, "gds": 4e-7, "gmbs": 3e-6, "cgg": 3e-13, "cdd": 8e-14, "cdg": 2e-14, "cds": 3e-14,
+     "csg": 4e-14, "css": 5e-14},
+    {"id": 1e-6, "gm": 9e-6, "gds": 2e-6, "gmbs": 2e-6, "cgg": 4e-13, "cdd": 9e-14, "cdg": 1e-14, "cds": 2e-14,
+     "csg": 3e-14, "css": 4e-14},
+]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_a_chain_of_three_against_a_nodal_solution(order):
+    pieces = [PIECES[index] for index in order]
+    combined = gmid.combine(pieces)
+
+    # the two inner nodes from Kirchhoff's law, drain end first
+    def terminal_current(vg, vd, vb):
+        top, middle, bottom = pieces
+        through = middle["gm"] + middle["gmbs"] + middle["gds"]
+        matrix = np.array([[top["gm"] + top["gmbs"] + top["gds"] + middle["gds"], -through],
+                           [-middle["gds"], through + bottom["gds"]]])
+        drive = np.array([(top["gm"] - middle["gm"]) * vg + (top["gmbs"] - middle["gmbs"]) * vb + top["gds"] * vd,
+                          (middle["gm"] - bottom["gm"]) * vg + (middle["gmbs"] - bottom["gmbs"]) * vb])
+        upper, lower = np.linalg.solve(matrix, drive)
+        return bottom["gm"] * vg + bottom["gmbs"] * vb + bottom["gds"] * lower
+
+    assert combined["gm"] == pytest.approx(terminal_current(1, 0, 0))
+    assert combined["gds"] == pytest.approx(terminal_current(0, 1, 0))
+    assert combined["gmbs"] == pytest.approx(terminal_current(0, 0, 1))
+    assert combined["cgg"] == pytest.approx(9e-13)
+    assert (combined["cdd"], combined["css"]) == (pieces[0]["cdd"], pieces[-1]["css"])
 
 
 SINGLE = """* one device
@@ -197,8 +268,75 @@ def test_a_failed_corner_keeps_the_finished_one(tmp_path, monkeypatch):
     assert not (tmp_path / "nfet_g5v0d10v5_sf.npz").exists()
 
 
-def test_a_fresh_sweep_repeats_the_committed_case(tmp_path, cases):
-    path, _ = gmid.sweep_corner("nfet_g5v0d10v5", "tt", tmp_path, (1.0,), (1.0, 20.0), 0.1, (0.0, 0.6))
-    fresh, committed = np.load(path), np.load(cases / CASE)
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """The committed case's sweep, with a 40 um chain added."""
+    path, _ = gmid.sweep_corner("nfet_g5v0d10v5", "tt", tmp_path_factory.mktemp("fresh"), (1.0,), (1.0, 20.0, 40.0), 0.1,
+                                (0.0, 0.6))
+    return gmid.Table(path)
+
+
+def test_a_fresh_sweep_repeats_the_committed_case(fresh, cases):
+    committed = np.load(cases / CASE)
     for name in ("gm", "gds", "id", "gds0", "sid", "sid0"):
-        assert np.allclose(fresh[name], committed[name], rtol=1e-5, equal_nan=True), name
+        assert np.allclose(fresh.data[name][:, :2], committed[name], rtol=1e-5, equal_nan=True), name
+
+
+CHAIN = """* two equal devices in series, gate shared
+.lib {models} tt
+.temp 27
+vg g 0 dc 0 ac 0
+vd d 0 dc 1.1 ac 0
+vb b 0 dc 0
+vm d dm 0
+x1a dm g mid b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20
+x1b mid g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20
+h1 out 0 vm 1
+.control
+foreach point {points}
+  alter vg dc = $point
+  op
+  let value = i(vm)
+  echo "id = $&value"
+  alter vg ac = 1
+  ac lin 1 1k 1k
+  let value = real(i(vm))
+  echo "gm = $&value"
+  alter vg ac = 0
+  alter vd ac = 1
+  ac lin 1 1k 1k
+  let value = real(i(vm))
+  echo "gds = $&value"
+  alter vd ac = 0
+  alter vd dc = 1.0
+  noise v(out) vg dec 1 10 10k 1
+  setplot previous
+  let value = onoise_spectrum[3]^2
+  echo "noise = $&value"
+  destroy all
+  alter vd dc = 1.1
+end
+.endc
+.end
+"""
+
+
+def test_a_swept_chain_agrees_with_its_two_devices_run_directly(tmp_path, fresh):
+    # VSB = 0.6 V through the body source, VGS of 1.5 V and 2.5 V on the swept grid
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = CHAIN.format(models=ngspice.models(), points="1.5 2.5").replace("vb b 0 dc 0", "vb b 0 dc -0.6")
+    (tmp_path / "chain.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("id", "gm", "gds", "noise"):
+            figures.setdefault(name, []).append(float(value))
+    assert all(len(figures.get(name, [])) == 2 for name in ("id", "gm", "gds", "noise")), result.stdout[-500:]
+    for point, vgs in enumerate((1.5, 2.5)):
+        assert fresh.lookup("id", 1.0, 40.0, vgs, 1.1, 0.6) == pytest.approx(figures["id"][point], rel=0.01)
+        assert fresh.lookup("gm", 1.0, 40.0, vgs, 1.1, 0.6) == pytest.approx(figures["gm"][point], rel=0.02)
+        assert fresh.lookup("gds", 1.0, 40.0, vgs, 1.1, 0.6) == pytest.approx(figures["gds"][point], rel=0.02)
+        assert fresh.noise("sid", 1.0, 40.0, vgs, 0.6, 1e4, vds=1.0) == pytest.approx(figures["noise"][point], rel=0.02)
+    assert fresh.triode(1.0, 40.0, 1.5, 0.6) == pytest.approx(0.5 * fresh.triode(1.0, 20.0, 1.5, 0.6), rel=0.01)

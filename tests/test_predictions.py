@@ -1,8 +1,11 @@
 import math
+import sys
+from types import SimpleNamespace
 
 import pytest
 
 from docladder import predictions
+from docladder.cells import gm_unit
 from docladder.errors import DesignError
 
 GROUPS = ("input", "degen", "tail", "source", "cascode")
@@ -149,3 +152,64 @@ def test_a_missing_or_nan_figure_fails():
     predicted["gm_us"] = math.nan
     with pytest.raises(DesignError, match="not finite"):
         predictions.misses(predicted, simulated, groups_predicted, groups_simulated)
+
+
+# ngspice's per-device noise gathered by group, with the noise run replaced by the test
+
+HAND_START = "design/gm_unit/hand_start.toml"
+
+
+def noise_run(monkeypatch, rows, gm=2e-6):
+    import docladder
+
+    def simulate(corner, sizes_file, netlist, folder, frequencies=(1000.0,), parts=(".id",), vtune=None):
+        assert (corner, frequencies, parts) == ("tt", predictions.NOISE_HZ, ("",))
+        return {"gm_sim": gm}, rows, 27.0
+
+    monkeypatch.setattr(docladder, "handcalc", SimpleNamespace(simulate=simulate), raising=False)
+    monkeypatch.setitem(sys.modules, "docladder.handcalc", docladder.handcalc)
+
+
+def test_every_device_of_the_cell_counts_in_its_group(monkeypatch, root):
+    sizes = gm_unit.read_sizes(root / HAND_START)
+    names = [device.name for device in gm_unit.instances(sizes)]
+    # device k carries k + 1 nV/rtHz of output noise at 100 Hz and twice that at 5 kHz
+    rows = [[1e-9 * (index + 1) for index in range(len(names))], [2e-9 * (index + 1) for index in range(len(names))]]
+    noise_run(monkeypatch, rows)
+    groups, gm = predictions.simulated_groups(sizes, root / "cells/gm_unit.spice", "unused")
+    assert gm == 2e-6
+
+    def expected(members, scale):
+        return sum((scale * 1e-9 * (names.index(name) + 1)) ** 2 for name in members) / 2e-6**2
+
+    degen = [name for name in names if name.startswith("MD")]
+    assert len(degen) == 8
+    for frequency, scale in zip(predictions.NOISE_HZ, (1, 2)):
+        assert groups[frequency]["degen"] == pytest.approx(expected(degen, scale))
+        assert groups[frequency]["tail"] == pytest.approx(expected(["MTPA", "MTPB", "MTNA", "MTNB"], scale))
+        assert groups[frequency]["input"] == pytest.approx(expected(["MIP", "MIN"], scale))
+        assert sum(groups[frequency].values()) == pytest.approx(expected(names, scale))
+
+
+def test_a_noise_run_that_does_not_match_the_cell_fails(monkeypatch, root):
+    sizes = gm_unit.read_sizes(root / HAND_START)
+    count = len(gm_unit.instances(sizes))
+    noise_run(monkeypatch, [[1e-9] * (count - 1), [1e-9] * (count - 1)])
+    with pytest.raises(DesignError, match=f"{count - 1} device noise values where gm_unit has {count} devices"):
+        predictions.simulated_groups(sizes, root / "cells/gm_unit.spice", "unused")
+
+
+def test_a_missing_table_fails_before_any_run(tmp_path, root, monkeypatch):
+    monkeypatch.chdir(root)
+    with pytest.raises(DesignError, match="no such gm/id table; run docladder gmid sweep"):
+        predictions.check(sizes_file=HAND_START, tables_folder=tmp_path / "absent", folder=tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_a_netlist_of_another_cell_fails_before_any_run(tmp_path, root, monkeypatch):
+    monkeypatch.chdir(root)
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A B\n.ends other\n")
+    with pytest.raises(DesignError, match="no .subckt gm_unit"):
+        predictions.check(sizes_file=HAND_START, netlist=netlist, folder=tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()

@@ -14,6 +14,7 @@ def test_the_project_specification_reads(root):
     assert spec.name == "lpf5_8k" and spec.prototype.fc == 8000.0 and spec.prototype.order == 5
     assert set(spec.corners) == {"tt", "ss_hot", "ff_cold"}
     assert spec.targets["noise_uvrms"] == 120.0
+    assert spec.search["degen_l"] == (4.0, 60.0) and spec.search["tail_l"] == (4.0, 80.0)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -32,6 +33,8 @@ def test_the_project_specification_reads(root):
     ("input_w = [8, 40]", "input_w = [nan, 40]", "two finite numbers"),
     ("input_w = [8, 40]", "input_w = [8, 100.1]", "beyond 100 um"),
     ("gm_target_us = [0.8, 2.0]", "gm_target_us = [0.8, 1000.1]", "beyond 1000 uS"),
+    ("tail_l = [4, 80]", "tail_l = [4, 100.1]", "tail_l reaches 100.1 um, beyond 100 um"),
+    ("degen_l = [4, 60]", "degen_l = [0.49, 60]", "degen_l starts at 0.49 um, below the kit's 0.5 um"),
     ("vdd_v = 3.3", "vdd_v = 5.51", "beyond the 5.5 V rating"),
     ("vcm_v = 1.65", "vcm_v = 3.3", "must lie below vdd_v"),
     ("temp_c = -40", "temp_c = -55.1", "outside the models' -55 to 150 C"),
@@ -54,7 +57,8 @@ def test_missing_or_garbled_file(tmp_path):
         read_spec(garbled)
 
 
-@pytest.mark.parametrize("old, new", [("input_w = [8, 40]", "input_w = [8, 100]"), ("vdd_v = 3.3", "vdd_v = 5.5"),
+@pytest.mark.parametrize("old, new", [("input_w = [8, 40]", "input_w = [8, 100]"), ("tail_l = [4, 80]", "tail_l = [4, 100]"),
+                                      ("degen_l = [4, 60]", "degen_l = [0.5, 60]"), ("vdd_v = 3.3", "vdd_v = 5.5"),
                                       ("temp_c = -40", "temp_c = -55"), ("temp_c = 85", "temp_c = 150")])
 def test_a_specification_at_the_end_of_a_range_reads(tmp_path, root, old, new):
     read_spec(edited(tmp_path, root, old, new))

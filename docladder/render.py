@@ -11,6 +11,8 @@ from docladder.proto import parse_frequency
 
 # the kit MIM unit whose capacitance the cell bench measures at its corner
 MIM_UNIT_UM = 20.0
+# outputs' distance from VCM where the loaded cell's DC gain is also measured
+OUTPUT_OFFSET_V = 0.25
 
 
 def check_netlist(path, cell="gm_unit", ports=gm_unit.PORTS):
@@ -41,15 +43,16 @@ def netlist(name, sizes_file):
 
 
 def range_ends(spec_file, limits_file):
-    """Cutoff and the tuning range's two ends in Hz, from the specification and its locked limits."""
+    """VCM, the cutoff and the tuning range's two ends in Hz, from the specification and its locked limits."""
     table = read_toml(spec_file, "specification")
     try:
         cutoff = parse_frequency(str(table["filter"]["fc"]))
-    except (KeyError, TypeError):
-        raise DesignError(f"{spec_file}: no [filter] fc") from None
+        vcm = float(table["supply"]["vcm_v"])
+    except (KeyError, TypeError, ValueError):
+        raise DesignError(f"{spec_file}: needs [filter] fc and [supply] vcm_v") from None
     rows = {row.get("name"): row for row in read_toml(limits_file, "limits file").get("spec", [])}
     try:
-        return cutoff, float(rows["fc_low_hz"]["max"]), float(rows["fc_high_hz"]["min"])
+        return vcm, cutoff, float(rows["fc_low_hz"]["max"]), float(rows["fc_high_hz"]["min"])
     except (KeyError, TypeError, ValueError):
         raise DesignError(f"{limits_file}: needs the rows fc_low_hz with a max and fc_high_hz with a min") from None
 
@@ -58,10 +61,10 @@ def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/
           spectrum=None):
     model = cell_model(name)
     sizes = model.read_sizes(sizes_file)
-    cutoff, low, high = range_ends(spec_file, limits_file)
+    vcm, cutoff, low, high = range_ends(spec_file, limits_file)
     template = environment().get_template(f"{name}_bench.sp.j2")
     return template.render(sizes=sizes, devices=sizes.devices, vtune=sizes.vtune, bias=sizes.bias,
-                           bands=model.BANDS, nominal_band=sizes.segments["nominal_band"],
+                           vcm=vcm, output_offset=OUTPUT_OFFSET_V, bands=model.BANDS, nominal_band=sizes.segments["nominal_band"],
                            mim_unit_um=MIM_UNIT_UM, mim_typical_ff=round(kit.mim_unit_ff(MIM_UNIT_UM, MIM_UNIT_UM), 4),
                            low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
                            sizes_file=Path(sizes_file).as_posix(), spectrum=spectrum)

@@ -20,29 +20,34 @@ def write(path, text, what):
 
 
 def cell_paths(args, out):
+    """The sizes file and output of a cell's command, both checked before anything is rendered or drawn."""
     from docladder.cells import cell, sizes_file
-    cell(args.cell)
-    return args.sizes or sizes_file(args.cell), args.out or out.format(cell=args.cell)
+    model = cell(args.cell)
+    sizes = args.sizes or sizes_file(args.cell)
+    model.read_sizes(sizes)
+    return sizes, args.out or out.format(cell=args.cell)
 
 
 def render(args):
     from docladder import render as views
     sizes, out = cell_paths(args, "cells/{cell}.spice")
+    new_file(out, "netlist")
     write(out, views.netlist(args.cell, sizes), "netlist")
 
 
 def bench(args):
     from docladder import render as views
     sizes, out = cell_paths(args, "benches/{cell}.sp")
+    new_file(out, "bench")
     write(out, views.bench(args.cell, sizes, args.spec, args.limits), "bench")
 
 
 def handcalc(args):
     from docladder import handcalc as hand
-    hand.check_inputs(args.corner, args.sizes, args.netlist, args.vtune)
+    hand.check_inputs(args.corner, args.sizes, args.netlist, args.vtune, args.tables)
     failed = False
     for corner in args.corner:
-        lines, misses = hand.check(corner, args.sizes, args.netlist, vtune=args.vtune)
+        lines, misses = hand.check(corner, args.sizes, args.netlist, vtune=args.vtune, tables=args.tables)
         print(f"corner {corner}")
         for line in lines:
             print(f"  {line}")
@@ -56,6 +61,7 @@ def handcalc(args):
 def layout(args):
     from docladder.layout import generator
     sizes, out = cell_paths(args, "build/{cell}")
+    new_folder(out, "layout")
     cell = generator(args.cell).build(sizes, out)
     print(f"wrote {cell['mag']} and {cell['gds']} ({cell['width_um']:.2f} x {cell['height_um']:.2f} um)")
 
@@ -169,11 +175,12 @@ def main(argv=None):
     cell_bench.add_argument("--out", default=None, help="default benches/CELL.sp")
     cell_bench.set_defaults(run=bench)
 
-    hand = commands.add_parser("handcalc", help="gm and thermal noise by hand against ngspice")
+    hand = commands.add_parser("handcalc", help="gm, thermal noise and gm_cm_pct by hand against ngspice")
     hand.add_argument("--corner", nargs="+", default=["tt"])
     hand.add_argument("--sizes", default="design/lpf5_8k/gm_unit_adopted.toml")
     hand.add_argument("--netlist", default="cells/gm_unit.spice")
     hand.add_argument("--vtune", type=float, help="V_TUNE in volts (default: the nominal of the sizes file)")
+    hand.add_argument("--tables", default="build/gmid", help="gm/id tables of nfet_g5v0d10v5 at each corner's process")
     hand.set_defaults(run=handcalc)
 
     cell_layout = commands.add_parser("layout", help="draw a cell's layout with Magic")

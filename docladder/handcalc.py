@@ -1,17 +1,25 @@
 import math
+import re
 from pathlib import Path
 
 from docladder import ngspice
+from docladder.cells import gm_unit
 from docladder.errors import DesignError, choice, number_in
 from docladder.figures import read_figures
-from docladder.halfcircuit import noise_transfers, transconductance
-from docladder.render import GM_UNIT_DEVICES, check_netlist, environment, read_sizes
+from docladder.gmid import Table
+from docladder.halfcircuit import into_source, noise_transfers, transconductance
+from docladder.render import check_netlist, environment
 
 BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3
 GM_TOLERANCE = 0.10
 NOISE_TOLERANCE = 0.20
+CM_TOLERANCE = 0.30
 QUANTITIES = ("gm", "gmbs", "gds", "id", "vds", "vbs")
+VCM = 1.65
+CM_STEP_V = 0.010
+TABLES = "build/gmid"
+TABLE_DEVICE = "nfet_g5v0d10v5"
 
 CORNERS = {
     "tt": ("tt", 27.0),
@@ -19,30 +27,66 @@ CORNERS = {
     "ff_cold": ("ff", -40.0),
 }
 
+# the P half of the cell, by the instance name of each group's device
+HALF = (("input", "MIP"), ("tail", "MTP"), ("source", "MPP"), ("cascode", "MCP"))
+
 
 def device_models(sizes):
-    kinds = {group: device.kind for group, device in sizes.items()}
-    return [(name, f"sky130_fd_pr__{kinds[group]}_g5v0d10v5") for name, *_, group in GM_UNIT_DEVICES]
+    return [(row.name, f"sky130_fd_pr__{row.device.kind}_g5v0d10v5") for row in gm_unit.instances(sizes)]
+
+
+def device_groups(sizes):
+    return [row.group for row in gm_unit.instances(sizes)]
 
 
 def device(op, name):
     return {quantity: op[f"{name}_{quantity}"] for quantity in ("gm", "gmbs", "gds")}
 
 
-def gm_hand(op):
-    """Differential gm of the degenerated pair, outputs held, from the small-signal parameters."""
-    return transconductance(device(op, "mip"), op["mdp_gds"] + op["mtp_gds"])
+def stacked(parts):
+    """One device's small-signal parameters for a chain of devices with a common gate, listed from the drain."""
+    bottom = parts[-1]
+    for top in reversed(parts[:-1]):
+        loop = into_source(top) + bottom["gds"]
+        bottom = {"gm": bottom["gm"] + bottom["gds"] * (top["gm"] - bottom["gm"]) / loop,
+                  "gmbs": bottom["gmbs"] + bottom["gds"] * (top["gmbs"] - bottom["gmbs"]) / loop,
+                  "gds": bottom["gds"] * top["gds"] / loop}
+    return bottom
 
 
-def thermal_hand(op, temp_c):
-    """Input-referred channel thermal noise density (V/rtHz), each device through its path to the output."""
+def pieces(sizes, name):
+    """Lower-case instance names of a device, or of the chain that draws it, from the drain down."""
+    return [row.name.lower() for row in gm_unit.instances(sizes) if re.fullmatch(rf"{name}[A-Z]?", row.name)]
+
+
+def on_units(sizes, band):
+    gates = gm_unit.gates_on(band)
+    return [unit for unit, gate in enumerate(gm_unit.unit_gates(sizes.segments)) if gate in gates]
+
+
+def half_circuit(op, sizes, band):
+    """Each group's device in the P half, and the conductance from SP to DM of the units on in a band."""
+    half = {group: stacked([device(op, piece) for piece in pieces(sizes, name)]) for group, name in HALF}
+    half["degen"] = sum(stacked([device(op, piece) for piece in pieces(sizes, f"MDP{unit}")])["gds"]
+                        for unit in on_units(sizes, band))
+    return half
+
+
+def gm_hand(half):
+    """Differential Gm of the degenerated pair, outputs held; DM is the virtual ground."""
+    return transconductance(half["input"], half["degen"] + half["tail"]["gds"])
+
+
+def thermal_hand(half, temp_c):
+    """Input-referred channel thermal noise density (V/rtHz), each group through its path to the output."""
     four_kt = 4 * BOLTZMANN * (temp_c + 273.15)
-    transfers = noise_transfers(device(op, "mip"), op["mdp_gds"] + op["mtp_gds"], op["mpp_gds"], device(op, "mcp"))
+    transfers = noise_transfers(half["input"], half["degen"] + half["tail"]["gds"], half["source"]["gds"],
+                                half["cascode"])
 
-    # channel noise of one device of each group, as 4kT times a conductance
-    conductance = {"input": GAMMA * op["mip_gm"], "tail": GAMMA * op["mtp_gm"], "source": GAMMA * op["mpp_gm"],
-                   "cascode": GAMMA * op["mcp_gm"], "degen": op["mdp_gds"]}
-    gm = gm_hand(op)
+    # channel noise of one side of each group, as 4kT times a conductance
+    conductance = {group: GAMMA * half[group]["gm"] for group, _ in HALF}
+    conductance["degen"] = half["degen"]
+    gm = gm_hand(half)
     return {group: math.sqrt(four_kt * conductance[group] * transfers[group]) / gm for group in transfers}
 
 
@@ -50,10 +94,10 @@ def total(groups):
     return math.sqrt(sum(value**2 for value in groups.values()))
 
 
-def simulated_groups(thermal, gm):
+def simulated_groups(thermal, gm, groups):
     """ngspice's channel thermal noise of each device group, referred to the input."""
     power = {}
-    for (name, *_, group), value in zip(GM_UNIT_DEVICES, thermal):
+    for group, value in zip(groups, thermal):
         power[group] = power.get(group, 0.0) + value**2
     return {group: math.sqrt(value) / gm for group, value in power.items()}
 
@@ -71,6 +115,61 @@ def compare(hand_gm, sim_gm, hand_noise, sim_noise):
         misses.append(f"thermal noise: hand {hand_noise:.4g} against ngspice {sim_noise:.4g} V/rtHz "
                       f"({100 * noise_error:+.1f} %)")
     return misses
+
+
+def compare_cm(hand_pct, sim_pct):
+    """A miss line when the two common-mode sensitivities differ by more than CM_TOLERANCE of ngspice's."""
+    if not (math.isfinite(hand_pct) and math.isfinite(sim_pct)) or sim_pct == 0:
+        return [f"gm_cm_pct: hand {hand_pct} against ngspice {sim_pct}; both must be finite and ngspice's non-zero"]
+    error = hand_pct / sim_pct - 1
+    if abs(error) > CM_TOLERANCE:
+        return [f"gm_cm_pct: hand {hand_pct:+.3f} % against ngspice {sim_pct:+.3f} % ({100 * error:+.1f} %)"]
+    return []
+
+
+def table_path(tables, corner):
+    return Path(tables) / f"{TABLE_DEVICE}_{CORNERS[corner][0]}.npz"
+
+
+def sweep_hint(tables, corner):
+    out = "" if Path(tables) == Path(TABLES) else f" --out {tables}"
+    return f"docladder gmid sweep --device {TABLE_DEVICE} --corners {CORNERS[corner][0]}{out}"
+
+
+def read_table(tables, corner, degen):
+    """The triode table of the corner's process, checked to hold the degeneration device's length."""
+    path = table_path(tables, corner)
+    if not path.is_file():
+        raise DesignError(f"{path}: no gm/id table for {corner}; run {sweep_hint(tables, corner)}")
+    table = Table(path)
+    process = CORNERS[corner][0]
+    if table.device != TABLE_DEVICE or table.corner != process:
+        raise DesignError(f"{path}: a table of {table.device} at {table.corner}, not of {TABLE_DEVICE} at {process}")
+    lengths = table.data["length_um"]
+    if not lengths[0] <= degen.l <= lengths[-1]:
+        raise DesignError(f"{path}: lengths {lengths[0]:g} to {lengths[-1]:g} um leave out the degeneration's "
+                          f"{degen.l:g} um")
+    return table
+
+
+def table_width(table, device):
+    """The tabled width a device is read at, and the factor that scales it to the whole device."""
+    widths = table.data["width_um"]
+    width = min(max(device.w / device.nf, float(widths[0])), float(widths[-1]))
+    return width, device.w / width
+
+
+def gm_cm_hand(half, table, degen, units, vtune, source_v, step=CM_STEP_V):
+    """Per cent change of Gm when the input common mode falls by step, and the sources' share of the fall."""
+    follow = half["input"]["gm"] / (into_source(half["input"]) + half["tail"]["gds"])
+    width, scale = table_width(table, degen)
+
+    def conductance(source):
+        return units * scale * table.triode(width, degen.l, vtune - source, source)
+
+    before = transconductance(half["input"], conductance(source_v) + half["tail"]["gds"])
+    after = transconductance(half["input"], conductance(source_v - follow * step) + half["tail"]["gds"])
+    return 100 * (after / before - 1), follow
 
 
 def read_noise(path, count, rows=1):
@@ -91,64 +190,100 @@ def read_noise(path, count, rows=1):
     return table[0] if rows == 1 else table
 
 
-def check_inputs(corners, sizes_file, netlist, vtune=None):
-    """Every corner, the sizes, the netlist and V_TUNE, before any run."""
+def check_inputs(corners, sizes_file, netlist, vtune=None, tables=None):
+    """Every corner, the sizes, the netlist, V_TUNE and, when asked for, each corner's table, before any run."""
     for corner in corners:
         choice(corner, CORNERS, "corner")
-    sizes, tuning, bias = read_sizes(sizes_file)
+    sizes = gm_unit.read_sizes(sizes_file)
     check_netlist(netlist)
     if vtune is not None:
-        number_in(vtune, tuning["bottom"], tuning["top"], "V_TUNE", "V")
-    return sizes, tuning, bias
+        number_in(vtune, sizes.vtune["bottom"], sizes.vtune["top"], "V_TUNE", "V")
+    if tables is not None:
+        for corner in corners:
+            if not table_path(tables, corner).is_file():
+                raise DesignError(f"{table_path(tables, corner)}: no gm/id table for {corner}; "
+                                  f"run {sweep_hint(tables, corner)}")
+    return sizes
+
+
+def replicas(sizes):
+    """Diode-connected bias replicas of the tail, source and cascode, each drawn as the cell draws its device."""
+    devices = sizes.devices
+    return (gm_unit.chain("MBN", "VBN", "VBN", "0", "0", "tail", devices["tail"])
+            + gm_unit.chain("MBP", "VBP", "VBP", "VDD", "VDD", "source", devices["source"])
+            + gm_unit.chain("MBC", "VCP", "VCP", "HEAD", "VDD", "cascode", devices["cascode"]))
 
 
 def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.0,), parts=(".id",)):
-    sizes, tuning, bias = check_inputs([corner], sizes_file, netlist, vtune)
+    sizes = check_inputs([corner], sizes_file, netlist, vtune)
     models = ngspice.check()
     process, temp = CORNERS[corner]
     devices = device_models(sizes)
+    vtune = sizes.vtune["nominal"] if vtune is None else vtune
+    gates = gm_unit.gates_on(sizes.segments["nominal_band"])
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = environment().get_template("gm_unit_op.sp.j2").render(
         sizes_file=Path(sizes_file).as_posix(), models=models, process=process, temp=temp,
-        netlist=Path(netlist).resolve(), bias=bias, tail=sizes["tail"], source=sizes["source"],
-        vtune=tuning["nominal"] if vtune is None else vtune, devices=devices, noise_file="noise.txt",
+        netlist=Path(netlist).resolve(), bias=sizes.bias, vcm=VCM, vcm_low=round(VCM - CM_STEP_V, 6),
+        vtune=vtune, band=sizes.segments["nominal_band"],
+        vseg0=vtune if "VSEG0" in gates else 0.0, vseg1=vtune if "VSEG1" in gates else 0.0,
+        replicas=replicas(sizes), devices=devices, noise_file="noise.txt",
         frequencies=[f"{frequency:g}" for frequency in frequencies], parts=parts)
     (folder / "op.sp").write_text(deck)
     noise = folder / "noise.txt"
     noise.unlink(missing_ok=True)
     output = ngspice.run(folder, "op.sp")
-    names = [f"{name.lower()}_{quantity}" for name, _ in devices for quantity in QUANTITIES] + ["gm_sim"]
+    names = [f"{name.lower()}_{quantity}" for name, _ in devices for quantity in QUANTITIES] + ["gm_sim", "gm_cm_sim"]
     op = read_figures(output, names, source=str(folder / "op.out"))
     thermal = read_noise(noise, len(devices) * len(parts), len(frequencies))
     return op, thermal, temp
 
 
-def degen_noise_ratio(op, thermal, temp_c):
-    """ngspice's channel noise power of one degeneration device over 4kT gds, at the output."""
-    transfers = noise_transfers(device(op, "mip"), op["mdp_gds"] + op["mtp_gds"], op["mpp_gds"], device(op, "mcp"))
-    expected = 4 * BOLTZMANN * (temp_c + 273.15) * op["mdp_gds"] * transfers["degen"] / 2
-    position = [name for name, *_ in GM_UNIT_DEVICES].index("MDP")
-    return thermal[position] ** 2 / expected
+def degen_noise_ratio(op, thermal, temp_c, sizes, half):
+    """ngspice's channel noise power of the first unit's SP side over 4kT times its conductance, at the output."""
+    unit = on_units(sizes, sizes.segments["nominal_band"])[0]
+    names = pieces(sizes, f"MDP{unit}")
+    conductance = stacked([device(op, name) for name in names])["gds"]
+    transfers = noise_transfers(half["input"], half["degen"] + half["tail"]["gds"], half["source"]["gds"],
+                                half["cascode"])
+    expected = 4 * BOLTZMANN * (temp_c + 273.15) * conductance * transfers["degen"] / 2
+    order = [name.lower() for name, _ in device_models(sizes)]
+    return sum(thermal[order.index(name)] ** 2 for name in names) / expected
 
 
 def check(corner="tt", sizes_file="design/lpf5_8k/gm_unit_adopted.toml", netlist="cells/gm_unit.spice",
-          folder="build/handcalc", vtune=None):
+          folder="build/handcalc", vtune=None, tables=TABLES):
+    choice(corner, CORNERS, "corner")
+    sizes = gm_unit.read_sizes(sizes_file)
+    table = read_table(tables, corner, sizes.devices["degen"])
     op, thermal, temp = simulate(corner, sizes_file, netlist, Path(folder) / corner, vtune)
+    vtune = sizes.vtune["nominal"] if vtune is None else vtune
+    band = sizes.segments["nominal_band"]
+    half = half_circuit(op, sizes, band)
+
     sim_gm = op["gm_sim"]
     sim_noise = math.sqrt(sum(value**2 for value in thermal)) / sim_gm
-    groups = thermal_hand(op, temp)
+    groups = thermal_hand(half, temp)
     hand_noise = total(groups)
     lines = [
-        f"gm_hand_us = {1e6 * gm_hand(op):.4f}",
+        f"gm_hand_us = {1e6 * gm_hand(half):.4f}",
         f"gm_sim_us = {1e6 * sim_gm:.4f}",
         f"vn_thermal_hand_nv = {1e9 * hand_noise:.2f}",
         f"vn_thermal_sim_nv = {1e9 * sim_noise:.2f}",
     ]
-    simulated = simulated_groups(thermal, sim_gm)
+    simulated = simulated_groups(thermal, sim_gm, device_groups(sizes))
     for group, value in groups.items():
         lines += [f"vn_thermal_hand_{group}_nv = {1e9 * value:.2f}",
                   f"vn_thermal_sim_{group}_nv = {1e9 * simulated[group]:.2f}"]
-    lines += [f"degen_vbs = {op['mdp_vbs']:.4f}", f"degen_gds_us = {1e6 * op['mdp_gds']:.4f}",
-              f"degen_noise_ratio = {degen_noise_ratio(op, thermal, temp):.3f}"]
-    return lines, compare(gm_hand(op), sim_gm, hand_noise, sim_noise)
+
+    # common-mode sensitivity, by the triode table and by a second ac run
+    units = on_units(sizes, band)
+    source_v = -op[f"{pieces(sizes, f'MDP{units[0]}')[-1]}_vbs"]
+    hand_cm, follow = gm_cm_hand(half, table, sizes.devices["degen"], len(units), vtune, source_v)
+    sim_cm = 100 * (op["gm_cm_sim"] / sim_gm - 1)
+    lines += [f"degen_vbs = {-source_v:.4f}", f"degen_gds_us = {1e6 * half['degen']:.4f}",
+              f"degen_noise_ratio = {degen_noise_ratio(op, thermal, temp, sizes, half):.3f}",
+              f"source_follower_gain = {follow:.4f}",
+              f"gm_cm_pct_hand = {hand_cm:.4f}", f"gm_cm_pct_sim = {sim_cm:.4f}"]
+    return lines, compare(gm_hand(half), sim_gm, hand_noise, sim_noise) + compare_cm(hand_cm, sim_cm)

@@ -2,7 +2,7 @@ import os
 import re
 from pathlib import Path
 
-from docladder.errors import DesignError, read_text
+from docladder.errors import DesignError, choice, read_text
 
 COMBINED = "sky130A/libs.tech/combined"
 RESCAP = {"typical": "res_typical__cap_typical__lin.spice", "low": "res_low__cap_low__lin.spice",
@@ -35,7 +35,7 @@ def mim_unit_ff(width_um, length_um):
 
 def mim_unit_lin_ff(width_um, length_um, corner):
     """Capacitance of a unit from the kit's area and perimeter coefficients of a capacitor corner."""
-    path = combined(f"rescap/{RESCAP[corner]}")
+    path = combined(f"rescap/{RESCAP[choice(corner, RESCAP, 'capacitor corner')]}")
     text = read_text(path, "kit parameter file")
     area = parameter(text, "camimc", path)
     perimeter = parameter(text, "cpmimc", path)

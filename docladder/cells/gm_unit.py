@@ -9,6 +9,7 @@ TITLE = "gm_unit: degenerated NMOS transconductor with band-switched degeneratio
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VTUNE", "VSEG0", "VSEG1", "VBN", "VCP", "CMFB", "VDD", "VSS")
 GROUPS = ("input", "degen", "tail", "source", "cascode")
 KINDS = {"input": "nfet", "degen": "nfet", "tail": "nfet", "source": "pfet", "cascode": "pfet"}
+ARTICLES = {"nfet": "an nfet", "pfet": "a pfet"}
 
 # degeneration segments and the gate that each one takes
 SEGMENTS = {"base": "VTUNE", "band0": "VSEG0", "band1": "VSEG1"}
@@ -69,7 +70,8 @@ def read_sizes(path):
     devices = {group: Device(group, devices[group], f"{path}: device") for group in GROUPS}
     for group, kind in KINDS.items():
         if devices[group].kind != kind:
-            raise DesignError(f"{path}: device {group}: gm_unit draws it as an {kind}, not a {devices[group].kind}")
+            raise DesignError(f"{path}: device {group}: gm_unit draws it as {ARTICLES[kind]}, "
+                              f"not {ARTICLES[devices[group].kind]}")
 
     vtune = section(table, "vtune", path)
     unknown(vtune, VTUNE_KEYS, f"{path}: [vtune]")
@@ -101,6 +103,11 @@ def read_sizes(path):
 
 def unit_gates(segments):
     return [gate for key, gate in SEGMENTS.items() for _ in range(segments[key])]
+
+
+def gates_on(band):
+    """The degeneration gates that tune_bias drives to V_TUNE in a band; the others sit at VSS."""
+    return {"VTUNE"} | ({"VSEG0"} if band & 1 else set()) | ({"VSEG1"} if band >> 1 else set())
 
 
 def chain(name, drain, gate, source, body, group, device):

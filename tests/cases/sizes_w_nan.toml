@@ -1,9 +1,17 @@
-# gm_unit device sizes in um; w is the total width of all fingers
+# gm_unit hand start design, sizes in um; w is the total width of all fingers, and a channel
+# longer than 20 um is drawn as a chain of equal devices
 
 [vtune]
-bottom = 1.7
-nominal = 2.0
+bottom = 2.0
+nominal = 2.4
 top = 2.95
+
+# degeneration units (one device from each source to the middle node) on each gate
+[segments]
+base = 1
+band0 = 1
+band1 = 2
+nominal_band = 1
 
 [device.input]
 kind = "nfet"
@@ -13,14 +21,14 @@ nf = 4
 
 [device.degen]
 kind = "nfet"
-w = 1
-l = 10
+w = 0.42
+l = 20
 nf = 1
 
 [device.tail]
 kind = "nfet"
 w = 3
-l = 20
+l = 40
 nf = 1
 
 [device.source]
@@ -35,9 +43,9 @@ w = 16
 l = 4
 nf = 2
 
-# bench bias: tail and source replicas and a diode that sets VCP
+# bench bias: tail and source replicas, and a cascode replica whose source sits
+# cascode_head above VCM
 [bias]
 ibias = 1.25e-6
 gm_target = 1.25e-6
-cascode_diode_w = 1
-cascode_diode_l = 15
+cascode_head = 0.75

@@ -138,42 +138,91 @@ signoff/pending.
 Hand calculation
 ----------------
 
-`docladder handcalc --corner tt ss_hot ff_cold` simulates the schematic at
-V_TUNE = 2.0 V and prints each device's gm, gmbs, gds, ID, VDS and VBS. From
-these it computes Gm of the degenerated half circuit,
+`docladder handcalc --corner tt ss_hot ff_cold` simulates the schematic at the
+nominal V_TUNE of the sizes file in its nominal band, and prints each device's
+gm, gmbs, gds, ID, VDS and VBS. The segments that the band turns on take
+V_TUNE at their gates and the others 0 V. IBIAS flows through diode-connected
+replicas of the tail, the source and the cascode. The tail replica is a chain
+like the tails, and the source of the cascode replica sits cascode_head above
+VCM. From the operating point, Gm of the degenerated half circuit is
 
-    Gm = 0.5 gm1 Ys / (gm1 + gmb1 + gds1 + Ys),   Ys = gds_degen + gds_tail
+    Gm = 0.5 gm1 Ys / (gm1 + gmb1 + gds1 + Ys),   Ys = sum(gds_degen) + gds_tail
 
-with gds_degen taken at the device's real source-to-body bias. The
-input-referred channel thermal noise adds each group's 4kT gamma gm
-(gamma = 2/3, and 4kT gds for the two degeneration devices in series)
-through its current division to the output. ngspice's figure is the sum of
-the devices' channel thermal contributions of the same run, divided by its
-Gm. The check fails when Gm differs by more than 10 % or the total noise by
-more than 20 % in rms, which catches a factor of 2 in either.
+where the sum runs over the SP side of every unit that is on. Each of these
+devices conducts from SP to DM, the virtual ground of the differential half
+circuit, at its real source-to-body bias. gds_tail is the output conductance
+of the tail chain, gds_a gds_b / (gm_a + gmb_a + gds_a + gds_b) for the upper
+piece a and the lower piece b. A chain enters the noise sum as one device with
+the chain's gm. The input-referred channel thermal noise adds each group's 4kT
+gamma gm (gamma = 2/3, and 4kT gds for every degeneration device that is on)
+through its current division to the output. ngspice's figure is the root sum of
+squares of all devices' channel thermal contributions at 1 kHz in the same run, divided by
+its Gm. The check fails when Gm differs by more than 10 % or the total noise
+by more than 20 % in rms, which catches a factor of 2 in either.
+
+The table gives the hand start at V_TUNE = 2.4 V in band 1 (two units on) from
+`docladder handcalc --corner tt ss_hot ff_cold --sizes
+design/gm_unit/hand_start.toml --netlist build/hand_start.spice`, with the
+netlist rendered by `docladder netlist gm_unit --sizes
+design/gm_unit/hand_start.toml --out build/hand_start.spice`.
 
 =======  ===========  ==============  ===============  ==================
 corner   Gm by hand   Gm by ngspice   thermal by hand  thermal by ngspice
 =======  ===========  ==============  ===============  ==================
-tt       1.4223 uS    1.4215 uS       183.9 nV/rtHz    202.3 nV/rtHz
-ss_hot   1.0733 uS    1.0729 uS       242.9 nV/rtHz    269.1 nV/rtHz
-ff_cold  2.0779 uS    2.0762 uS       126.0 nV/rtHz    137.4 nV/rtHz
+tt       1.2120 uS    1.2112 uS       199.4 nV/rtHz    203.9 nV/rtHz
+ss_hot   0.8945 uS    0.8941 uS       264.7 nV/rtHz    273.2 nV/rtHz
+ff_cold  1.8444 uS    1.8425 uS       133.3 nV/rtHz    135.5 nV/rtHz
 =======  ===========  ==============  ===============  ==================
 
-Gm on the extracted netlist (the table above) is within 0.4 % of the hand
-figure at each corner.
+The total thermal noise agrees within 4 %, but the device groups do not. At tt
+they read (hand against ngspice, nV/rtHz) 37.1 against 54.2 for the input
+pair, 100.7 against 126.0 for the tails, 121.0 against 110.0 for the
+degeneration and 116.6 against 103.4 for the sources. In power, the kit gives
+the input pair about 2.1 times 4kT (2/3) gm, the tail chains about 1.6 times,
+the PMOS sources about 0.8 times, and each degeneration device 0.82 of 4kT gds
+(degen_noise_ratio), so the errors partly cancel in the total. A single gamma
+of 2/3 is therefore not a good enough hand model for a per-group comparison.
 
-The total thermal noise agrees within 10 %, but the device groups do not.
-`docladder handcalc` prints both per group, and at tt they read (hand against
-ngspice, nV/rtHz) 37.0 against 54.1 for the input pair, 100.4 against 142.4
-for the tails, 111.9 against 100.2 for the degeneration and 99.2 against 87.6
-for the sources. The kit's saturated NMOS devices give about twice
-4kT (2/3) gm, its PMOS sources about 0.8 of it, and its degeneration devices
-0.8 of 4kT gds, so the errors partly cancel in the total. A single gamma of
-2/3 is therefore not a good enough hand model for the per-group comparison
-that the sizing step needs. The gamma of each group must come from the noise
-tables of `docladder gmid sweep`, and this is listed on signoff/pending.
+Common-mode sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1 kHz the thermal part is about a quarter of the bench's vn_in_nv in power
-terms, and the rest is flicker noise of the tails, the input pair and the
-sources.
+gm_cm_pct is the change of Gm, in per cent, when the input common mode falls
+by 10 mV at the tuned point. The op deck of `docladder handcalc` runs its AC
+Gm a second time with only the inputs moved to VCM - 10 mV. The held outputs,
+the cascode reference and the other biases stay at VCM. By hand, the pair's
+sources follow the fall with the source-follower gain
+
+    a = gm1 / (gm1 + gmb1 + gds1 + gds_tail)
+
+so every degeneration device that is on sees VG - VS rise by a times 10 mV and
+its VSB fall by as much. The degeneration conductance before and after this
+move is read from the triode table (gds0) of `docladder gmid sweep` for
+nfet_g5v0d10v5 at the corner's process. A device narrower than the narrowest
+tabled width (1 um in the default sweep) is read there and scaled by its own
+width. The two conductances are carried to Gm through the half circuit above,
+with the pair and gds_tail held. The hand and ngspice figures must agree
+within 30 % of ngspice's, which still catches a factor of 2 or a wrong sign. A
+missing table stops the command with the sweep to run.
+
+The figures are from the same run as the table above, with the tables of
+`docladder gmid sweep --device nfet_g5v0d10v5 --corners tt,ss,ff` at the
+sweep's default widths and lengths.
+
+=======  =================  =====================  ===================
+corner   gm_cm_pct by hand  gm_cm_pct by ngspice   source-follower a
+=======  =================  =====================  ===================
+tt       +0.945             +1.229                 0.7445
+ss_hot   +0.890             +1.514                 0.7388
+ff_cold  +0.968             +0.992                 0.7480
+=======  =================  =====================  ===================
+
+The check fails at ss_hot, where the hand figure is 41 % low, and passes at tt
+(23 % low) and ff_cold (2 % low). The hand figure leaves out the tail chains.
+A probe outside the flow printed the operating point of a scratch copy of the
+op deck again at VCM - 10 mV. The degeneration conductance rose by 1.1 to
+1.2 %, in line with the table. The output conductance of the tail chains rose
+by 8 to 9 %, because their upper pieces sit at VDS = 0.39 to 0.41 V, near
+the edge of saturation. Through the half circuit, the tails add 0.40, 0.75 and 0.15
+points to gm_cm_pct at tt, ss_hot and ff_cold, and the pair's own change takes
+0.08 off. With all three changes, the half circuit gives ngspice's figure
+within 0.002 points.

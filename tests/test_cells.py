@@ -21,10 +21,10 @@ def test_hand_start_reads(root):
     sizes = gm_unit.read_sizes(root / HAND_START)
     assert sizes.segments == {"base": 1, "band0": 1, "band1": 2, "nominal_band": 1}
     assert sizes.vtune == {"bottom": 2.0, "nominal": 2.4, "top": 2.95}
-    assert sizes.bias == {"ibias": 1.25e-6, "gm_target": 1.25e-6, "cascode_head": 0.75}
+    assert sizes.bias == {"ibias": 1.28e-6, "gm_target": 1.25e-6, "cascode_head": 0.65}
     degen = sizes.devices["degen"]
     assert (degen.kind, degen.w, degen.l, degen.nf, degen.pieces) == ("nfet", 0.42, 20.0, 1, 1)
-    assert (sizes.devices["tail"].pieces, sizes.devices["tail"].piece_l) == (2, 20.0)
+    assert (sizes.devices["tail"].pieces, sizes.devices["tail"].piece_l) == (3, 20.0)
 
 
 def test_registry_knows_gm_unit_and_refuses_others():
@@ -134,16 +134,17 @@ def test_instances_of_the_hand_start_in_netlist_order(root):
     assert [row.name for row in rows] == [
         "MIP", "MIN",
         "MDP0", "MDN0", "MDP1", "MDN1", "MDP2", "MDN2", "MDP3", "MDN3",
-        "MTPA", "MTPB", "MTNA", "MTNB", "MPP", "MPN", "MCP", "MCN"]
+        "MTPA", "MTPB", "MTPC", "MTNA", "MTNB", "MTNC", "MPP", "MPN", "MCP", "MCN"]
     degen = [row for row in rows if row.group == "degen"]
     assert [row.gate for row in degen] == ["VTUNE", "VTUNE", "VSEG0", "VSEG0"] + ["VSEG1"] * 4
     assert {(row.drain, row.source) for row in degen[0::2]} == {("SP", "DM")}
     assert {(row.drain, row.source) for row in degen[1::2]} == {("DM", "SN")}
-    assert [(row.drain, row.source) for row in rows if row.name.startswith("MTN")] == [("SN", "TN_1"), ("TN_1", "VSS")]
+    assert [(row.drain, row.source) for row in rows if row.name.startswith("MTN")] == [("SN", "TN_1"), ("TN_1", "TN_2"),
+                                                                                     ("TN_2", "VSS")]
 
 
 def test_instance_count_follows_the_segments(tmp_path, root):
     sizes = gm_unit.read_sizes(with_segments(tmp_path, root, segments(base=2, band0=3, band1=4)))
     rows = gm_unit.instances(sizes)
-    assert len(rows) == 2 + 2 * 9 + 4 + 4
+    assert len(rows) == 2 + 2 * 9 + 6 + 4
     assert sum(row.group == "degen" for row in rows) == 18

@@ -3,7 +3,6 @@ import tomllib
 
 import pytest
 from conftest import edited_copy
-from jinja2 import UndefinedError
 
 from docladder import cli, render
 from docladder.cells import gm_unit
@@ -32,22 +31,20 @@ def test_netlist_has_every_instance_with_junctions(root):
 
 def test_each_piece_of_a_chain_is_20_um_long(root):
     lines = instance_lines(render.netlist("gm_unit", root / HAND_START))
-    chained = [name for name in lines if re.fullmatch(r"M(TP|TN)[AB]", name)]
-    assert chained == ["MTPA", "MTPB", "MTNA", "MTNB"]
+    chained = [name for name in lines if re.fullmatch(r"M(TP|TN)[A-Z]", name)]
+    assert chained == ["MTPA", "MTPB", "MTPC", "MTNA", "MTNB", "MTNC"]
     for name in chained:
         assert " l=20.0 " in lines[name], name
     assert " l=14.0 " in lines["MIP"]
 
 
 def test_a_longer_chain_splits_into_equal_pieces(tmp_path, root):
-    path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", "w = 3\nl = 40\n", "w = 3\nl = 50\n")
+    path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", "w = 6\nl = 60\n", "w = 6\nl = 70\n")
     lines = instance_lines(render.netlist("gm_unit", path))
-    assert [name for name in lines if name.startswith("MTP")] == ["MTPA", "MTPB", "MTPC"]
-    assert all(" l=16.6667 " in lines[name] for name in ("MTPA", "MTPB", "MTPC"))
+    assert [name for name in lines if name.startswith("MTP")] == ["MTPA", "MTPB", "MTPC", "MTPD"]
+    assert all(" l=17.5 " in lines[name] for name in ("MTPA", "MTPB", "MTPC", "MTPD"))
 
 
-@pytest.mark.xfail(raises=UndefinedError, strict=True,
-                   reason="the bench template still takes the cell model of before issue 10 and is being rewritten")
 def test_bench_prints_every_figure_the_configuration_judges(root):
     config = tomllib.loads((root / "signoff/lpf5_8k.toml").read_text())
     bench = render.bench("gm_unit", root / HAND_START, root / "spec/lpf5_8k.toml", root / "signoff/lpf5_8k.limits.toml")
@@ -137,13 +134,13 @@ def test_cli_gives_one_line_and_exit_2(tmp_path, capsys):
     ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = 4\nm = 2", "unknown key m"),
     ("top = 2.95", "top = 3.31", r"\[vtune\] top = 3.31 V lies outside 0 to 3.3 V"),
     ("bottom = 2.0", "bottom = -0.01", r"\[vtune\] bottom = -0.01 V lies outside"),
-    ("ibias = 1.25e-6", "ibias = 1.1e-3", r"\[bias\] ibias = 0.0011 A lies outside"),
-    ("ibias = 1.25e-6", "ibias = nan", r"\[bias\] ibias = nan is not finite"),
+    ("ibias = 1.28e-6", "ibias = 1.1e-3", r"\[bias\] ibias = 0.0011 A lies outside"),
+    ("ibias = 1.28e-6", "ibias = nan", r"\[bias\] ibias = nan is not finite"),
     ("gm_target = 1.25e-6", "gm_target = 0", r"\[bias\] gm_target = 0 S lies outside"),
-    ("cascode_head = 0.75", "cascode_head = 1.51", r"\[bias\] cascode_head = 1.51 V lies outside 0.2 to 1.5 V"),
-    ("cascode_head = 0.75", "cascode_head = 0.19", r"\[bias\] cascode_head = 0.19 V lies outside 0.2 to 1.5 V"),
-    ("cascode_head = 0.75", "", r"\[bias\] needs a positive cascode_head"),
-    ("cascode_head = 0.75", "cascode_diode_l = 15", r"\[bias\]: unknown key cascode_diode_l"),
+    ("cascode_head = 0.65", "cascode_head = 1.51", r"\[bias\] cascode_head = 1.51 V lies outside 0.2 to 1.5 V"),
+    ("cascode_head = 0.65", "cascode_head = 0.19", r"\[bias\] cascode_head = 0.19 V lies outside 0.2 to 1.5 V"),
+    ("cascode_head = 0.65", "", r"\[bias\] needs a positive cascode_head"),
+    ("cascode_head = 0.65", "cascode_diode_l = 15", r"\[bias\]: unknown key cascode_diode_l"),
     ("[bias]", "[bias]\nvcm = 1.65", r"\[bias\]: unknown key vcm"),
     ("[vtune]", "[tuning]\nstep = 1\n\n[vtune]", "unknown key tuning"),
 ])
@@ -155,8 +152,8 @@ def test_a_size_out_of_range_or_unknown_fails(tmp_path, root, old, new, message)
 @pytest.mark.parametrize("old, new", [("w = 20\nl = 14\nnf = 4", "w = 400\nl = 0.5\nnf = 4"),
                                       ("w = 20\nl = 14\nnf = 4", "w = 1.68\nl = 100\nnf = 4"),
                                       ("top = 2.95", "top = 3.3"),
-                                      ("cascode_head = 0.75", "cascode_head = 1.5"),
-                                      ("cascode_head = 0.75", "cascode_head = 0.2")])
+                                      ("cascode_head = 0.65", "cascode_head = 1.5"),
+                                      ("cascode_head = 0.65", "cascode_head = 0.2")])
 def test_a_size_at_the_end_of_its_range_reads(tmp_path, root, old, new):
     gm_unit.read_sizes(sizes_with(tmp_path, root, old, new))
 

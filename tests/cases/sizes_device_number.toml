@@ -17,6 +17,6 @@ nominal_band = 1
 # bench bias: tail and source replicas, and a cascode replica whose source sits
 # cascode_head above VCM
 [bias]
-ibias = 1.25e-6
+ibias = 1.28e-6
 gm_target = 1.25e-6
-cascode_head = 0.75
+cascode_head = 0.65

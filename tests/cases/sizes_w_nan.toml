@@ -27,13 +27,13 @@ nf = 1
 
 [device.tail]
 kind = "nfet"
-w = 3
-l = 40
+w = 6
+l = 60
 nf = 1
 
 [device.source]
 kind = "pfet"
-w = 4
+w = 8
 l = 20
 nf = 1
 
@@ -46,6 +46,6 @@ nf = 2
 # bench bias: tail and source replicas, and a cascode replica whose source sits
 # cascode_head above VCM
 [bias]
-ibias = 1.25e-6
+ibias = 1.28e-6
 gm_target = 1.25e-6
-cascode_head = 0.75
+cascode_head = 0.65

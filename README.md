@@ -25,7 +25,8 @@ project:
     python3 -m pip install -e ".[test]"
 
 The main job builds the gm/ID tables that the sign-off's prediction check
-reads, the gm_unit netlist, bench and layout from source, and runs the
+reads, renders the gm_unit netlist and bench into build/rendered/ for the
+sign-off's comparison with the committed ones, draws the layout, and runs the
 sign-off:
 
     make gmid-reduced signoff
@@ -54,9 +55,9 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7` | sizes gm_unit for the least filter noise at ff_cold; writes build/lpf5_8k/ |
 | `docladder check-predictions` | the sizing equations against ngspice on the committed gm_unit at tt |
 | `make check-guard-rings` | checks/guard_rings.py on the gm_unit layout, with KLayout's Python module |
-| `docladder netlist` | renders cells/gm_unit.spice from design/lpf5_8k/gm_unit_sizes.toml, the sizes that `docladder size` chose |
-| `docladder bench` | renders the cell bench benches/gm_unit.sp |
-| `docladder layout` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
+| `docladder netlist gm_unit` | renders cells/gm_unit.spice from design/lpf5_8k/gm_unit_adopted.toml, the sizes the filter adopts |
+| `docladder bench gm_unit` | renders the cell bench benches/gm_unit.sp |
+| `docladder layout gm_unit` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
 | `docladder handcalc --corner tt` | Gm and thermal noise from the operating point against ngspice |
 
 A bad input gives one line starting `docladder:` and exit status 2, and is
@@ -65,6 +66,15 @@ from a sizes or specification file must be finite and inside its range: a
 finger of 0.42 to 100 um, a length of 0.5 to 100 um, V_TUNE within the
 supply, and `--vtune` of `docladder handcalc` within the sizes file's V_TUNE
 range (tests/test_inputs.py).
+
+## Cells
+
+Each cell has one sizes file, design/lpf5_8k/CELL_adopted.toml, one device
+table in docladder/cells/, one netlist template in docladder/templates/ and
+one layout generator in docladder/layout/. `docladder netlist`, `bench` and
+`layout` take the cell's name. Today gm_unit is the only cell. Its hand start
+design, design/gm_unit/hand_start.toml, starts `docladder size`, and `make
+adopt` copies the chosen design to design/lpf5_8k/gm_unit_adopted.toml.
 
 ## Documents
 

@@ -1,10 +1,10 @@
 from dataclasses import dataclass
-from pathlib import Path
 
+from docladder.cells import gm_unit as model
+from docladder.cells import sizes_file
 from docladder.errors import DesignError, new_folder
 from docladder.layout import magic
 from docladder.layout.geometry import island_fingers
-from docladder.render import GM_UNIT_DEVICES, read_sizes
 
 # lengths in nm on the 5 nm grid
 STRIP = 290
@@ -16,8 +16,6 @@ ROW_PITCH = (600, 500)
 ISLAND_GAP = 500
 DEVICE_GAP = 700
 COLUMN_GAP = 2700
-DEGEN_GAP = 1500
-ROW_GAP = 700
 CLEAR = 500
 RING_CLEAR = 1100
 RING_GAP = 2200
@@ -25,11 +23,14 @@ TAP = 290
 RING_METAL = 320
 CONTACT_INSET = 400
 WELL_OVER_TAP = 400
+TRACK_GAP = 200
+
+# turned devices of the bottom row: poly to poly, and the metal1 that joins two strips of a chain
+TURNED_GAP = 600
+LINK = 400
 
 # vertical nets in the centre column
 LINES = {"OUTN": -900, "SP": -300, "SN": 300, "OUTP": 900}
-
-KINDS = {"input": "nfet", "degen": "nfet", "tail": "nfet", "source": "pfet", "cascode": "pfet"}
 
 # gate contact bar above and below the diffusion, as drawn by the kit generator
 BAR = {"nfet": (160, 390), "pfet": (205, 435)}
@@ -52,6 +53,7 @@ class Mos:
     source: str
     x: int = 0
     y: int = 0
+    flip: bool = False
 
     @property
     def width(self):
@@ -73,8 +75,14 @@ class Mos:
         return self.x + index * (self.length + STRIP) + STRIP // 2
 
     def strips(self, net):
+        # a flipped device has its drain strip first; with an even finger count both ends are sources anyway
         nets = [self.source if index % 2 == 0 else self.drain for index in range(self.fingers + 1)]
+        if self.flip:
+            nets.reverse()
         return [self.strip(index) for index, name in enumerate(nets) if name == net]
+
+    def nets(self):
+        return [self.source, self.drain]
 
     def bar(self, side):
         low, high = BAR[self.kind]
@@ -89,6 +97,52 @@ class Mos:
 
 
 @dataclass
+class Turned:
+    """A single-finger nfet turned by 90 degrees: its strips lie above and below the channel, its gate contacts
+    at the sides."""
+    instance: str
+    finger: int
+    length: int
+    top: str
+    bottom: str
+    gate: str
+    side: int
+    x: int = 0
+    y: int = 0
+    kind = "nfet"
+
+    @property
+    def half(self):
+        return self.finger // 2 + REACH[self.kind]
+
+    @property
+    def reach(self):
+        return self.length // 2 + STRIP // 2 + LINK
+
+    def net(self, end):
+        return self.top if end > 0 else self.bottom
+
+    def strip_y(self, end):
+        return self.y + end * (self.length // 2 + STRIP // 2)
+
+    def bar(self):
+        """x span of the gate contact that is carried down to the gate channel."""
+        low, high = BAR[self.kind]
+        half = self.finger // 2
+        if self.side > 0:
+            return self.x + half + low, self.x + half + high
+        return self.x - half - high, self.x - half - low
+
+    @property
+    def bar_centre(self):
+        return sum(self.bar()) // 2
+
+    @property
+    def dummy(self):
+        return self.gate == "VSS"
+
+
+@dataclass
 class Segment:
     net: str
     points: list
@@ -98,17 +152,104 @@ class Segment:
         return min(self.points) - HALF - OVERHANG, max(self.points) + HALF + OVERHANG
 
 
-def device(name, size, drain, gate, source, fingers=None):
-    fingers = fingers or size.nf
-    finger = snap(size.w / size.nf)
-    length = snap(size.l)
-    return Mos(name, size.kind, finger, length, fingers, drain, gate, source)
+def pack(segments):
+    """Share a track between segments whose spans do not overlap."""
+    slots = []
+    for segment in sorted(segments, key=lambda s: (s.span[0], s.net)):
+        start, end = segment.span
+        for slot in slots:
+            if all(start > other.span[1] + TRACK_GAP or end < other.span[0] - TRACK_GAP for other in slot):
+                slot.append(segment)
+                break
+        else:
+            slots.append([segment])
+    return slots
 
 
-def schematic_device(name, sizes, unit=None, fingers=None):
-    """A device, or one unit of it, with the nets and size that the netlist gives it."""
-    _, drain, gate, source, _, group = next(entry for entry in GM_UNIT_DEVICES if entry[0] == name)
-    return device(name if unit is None else f"{name}_{unit}", sizes[group], drain, gate, source, fingers)
+def chains(rows):
+    """Pieces of each schematic device in chain order, by the device's name."""
+    found = {}
+    for row in rows:
+        name = row.name[:-1] if row.device.pieces > 1 else row.name
+        found.setdefault(name, []).append(row)
+    return found
+
+
+def upright(piece, name=None, fingers=None, flip=False):
+    size = piece.device
+    return Mos(name or piece.name, size.kind, snap(size.w / size.nf), snap(size.piece_l), fingers or size.nf,
+               piece.drain, piece.gate, piece.source, flip=flip)
+
+
+def free_ends(columns, links):
+    """(column, end) of every strip that is not joined to the next piece of its chain."""
+    joined = {(id(column), end) for left, right, end in links for column in (left, right)}
+    return [(column, end) for column in columns for end in (1, -1) if (id(column), end) not in joined]
+
+
+def turned_chain(pieces, x, step, reverse=False):
+    """Turned pieces of one chain side by side, from x in steps of step, its drain end first unless reversed.
+
+    Consecutive pieces share their inner net at alternate ends, so each inner net is joined across one gap. Each
+    piece carries its gate down on the side where that gap holds no joint at the bottom.
+    """
+    nets = [pieces[0].drain] + [piece.source for piece in pieces]
+    if reverse:
+        pieces, nets = pieces[::-1], nets[::-1]
+    direction = 1 if step > 0 else -1
+    columns = []
+    for index, piece in enumerate(pieces):
+        size = piece.device
+        ends = (nets[index], nets[index + 1])
+        top, bottom = ends if index % 2 == 0 else ends[::-1]
+        side = -direction if index % 2 == 0 else direction
+        columns.append(Turned(piece.name, snap(size.w), snap(size.piece_l), top, bottom, piece.gate, side,
+                              x + index * step))
+    links = [(columns[index], columns[index + 1], -1 if index % 2 == 0 else 1) for index in range(len(pieces) - 1)]
+    return columns, links
+
+
+def degen_slots(segments):
+    """Degeneration unit halves from left to right, as (half, unit) with half "P" (SP to DM) or "N" (DM to SN).
+
+    Every mirror pair about the centre belongs to one segment, so each segment is centred on the row. A segment
+    places its units as a pair of P halves and a pair of N halves; the odd unit of a segment is split into a P
+    and an N half of one mirror pair next to the centre, turned so that the P and N centroids stay closest.
+    """
+    units = {key: [] for key in model.SEGMENTS}
+    gate_of = {gate: key for key, gate in model.SEGMENTS.items()}
+    for unit, gate in enumerate(model.unit_gates(segments)):
+        units[gate_of[gate]].append(unit)
+
+    odd, even = [], {}
+    for key, numbers in units.items():
+        if len(numbers) % 2:
+            odd.append(numbers[0])
+            numbers = numbers[1:]
+        even[key] = []
+        for first, second in zip(numbers[::2], numbers[1::2]):
+            even[key] += [(("P", first), ("P", second)), (("N", first), ("N", second))]
+
+    pairs, balance = [], 0.0
+    for unit in odd:
+        offset = len(pairs) + 0.5
+        if abs(balance - offset) <= abs(balance + offset):
+            pairs.append((("P", unit), ("N", unit)))
+            balance -= offset
+        else:
+            pairs.append((("N", unit), ("P", unit)))
+            balance += offset
+    while any(even.values()):
+        for key in model.SEGMENTS:
+            if even[key]:
+                pairs.append(even[key].pop(0))
+
+    count = len(pairs)
+    slots = [None] * (2 * count)
+    for index, (left, right) in enumerate(pairs):
+        slots[count - 1 - index] = left
+        slots[count + index] = right
+    return slots
 
 
 def place_row(devices, gap, left_end=None, right_start=None):
@@ -128,11 +269,17 @@ def place_row(devices, gap, left_end=None, right_start=None):
 class GmUnit:
     def __init__(self, sizes):
         self.sizes = sizes
+        self.rows = model.instances(sizes)
+        self.chains = chains(self.rows)
         self.canvas = magic.Canvas("gm_unit")
-        for group, kind in KINDS.items():
-            if sizes[group].kind != kind:
-                raise DesignError(f"device {group}: the gm_unit layout draws it as an {kind}, "
-                                  f"not a {sizes[group].kind}")
+        for group in ("input", "source", "cascode"):
+            if sizes.devices[group].pieces > 1:
+                raise DesignError(f"device {group}: the gm_unit layout draws no chain of it; "
+                                  f"l = {sizes.devices[group].l:g} um is longer than one device")
+        for group in ("degen", "tail"):
+            if sizes.devices[group].nf != 1:
+                raise DesignError(f"device {group}: the bottom row of gm_unit turns single-finger devices, "
+                                  f"not nf = {sizes.devices[group].nf}")
 
     # primitives
 
@@ -171,23 +318,26 @@ class GmUnit:
             self.canvas.rect(contact, bx0 - 85, by0 - 85, bx1 + 85, by1 + 85)
             self.canvas.rect("mcon", bx0 - 85, by0 - 85, bx1 + 85, by1 + 85)
 
+    def tap_bar(self, x0, x1, y, tap, contact):
+        """A tap across a ring, without metal1, so that the strips' stubs can cross it."""
+        self.canvas.rect(tap, x0, y - TAP // 2, x1, y + TAP // 2)
+        self.canvas.rect("locali", x0, y - 85, x1, y + 85)
+        self.canvas.rect(contact, x0 + CONTACT_INSET, y - 85, x1 - CONTACT_INSET, y + 85)
+
     # rows
 
     def draw_devices(self, row):
         for mos in row:
             self.canvas.device(mos.instance, mos.kind, mos.finger, mos.length, mos.fingers, mos.centre, mos.y)
 
+    def draw_turned(self, columns):
+        for column in columns:
+            self.canvas.device(column.instance, column.kind, column.finger, column.length, 1, column.x, column.y,
+                               turned=True)
+
     def row_tracks(self, row, segments, where):
         """Pack the row's horizontal segments into m2 tracks over the diffusion, one via a strip."""
-        slots = []
-        for segment in sorted(segments, key=lambda s: s.span[0]):
-            start, end = segment.span
-            for slot in slots:
-                if all(start > other.span[1] + 200 or end < other.span[0] - 200 for other in slot):
-                    slot.append(segment)
-                    break
-            else:
-                slots.append([segment])
+        slots = pack(segments)
         finger = min(mos.finger for mos in row)
         for pitch in ROW_PITCH:
             if (len(slots) - 1) * pitch + VIA + 60 <= finger:
@@ -212,12 +362,84 @@ class GmUnit:
     def channel_height(self, count):
         return (count - 1) * PITCH + VIA
 
+    # bottom row: degeneration units and tail chains, turned
+
+    def bottom_row(self):
+        """Columns of the bottom row placed in x, with their joints, the strips that go to a channel track and
+        the segments of the channels above (1) and below (-1) the row."""
+        sizes = self.sizes
+        degen = sizes.devices["degen"]
+        tail = sizes.devices["tail"]
+
+        # degeneration units between two dummies, at one pitch; N halves start from SN, so SP and SN are on top
+        step = snap(degen.w) + 2 * REACH["nfet"] + TURNED_GAP
+        slots = degen_slots(sizes.segments)
+        count = len(slots) * degen.pieces + 2
+        first = -(count - 1) * step // 2
+        columns, links = [], []
+        dummy = dict(finger=snap(degen.w), length=snap(degen.piece_l), top="VSS", bottom="VSS", gate="VSS", side=-1)
+        dummies = [Turned("DUMMY_DL", x=first, **dummy), Turned("DUMMY_DR", x=first + (count - 1) * step, **dummy)]
+        for index, (half, unit) in enumerate(slots):
+            placed, joints = turned_chain(self.chains[f"MD{half}{unit}"], first + (1 + index * degen.pieces) * step,
+                                          step, reverse=half == "N")
+            columns += placed
+            links += joints
+        row_half = dummies[1].x + dummies[1].half
+
+        # tail chains outside, their first piece facing the degeneration
+        tail_step = snap(tail.w) + 2 * REACH["nfet"] + TURNED_GAP
+        tail_x = row_half + CLEAR + snap(tail.w) // 2 + REACH["nfet"]
+        for name, direction in (("MTP", -1), ("MTN", 1)):
+            placed, joints = turned_chain(self.chains[name], direction * tail_x, direction * tail_step)
+            columns += placed
+            links += joints
+
+        # strips that go to a channel track; the tails' VSS ends go straight to the ring
+        stubs = [(column, end) for column, end in free_ends(columns, links) if column.net(end) != "VSS"]
+        points = {1: {}, -1: {}}
+        for column, end in stubs:
+            points[end].setdefault(column.net(end), []).append(column.x)
+        for net in ("SP", "SN"):
+            points[1].setdefault(net, []).append(LINES[net])
+        segments = {end: [Segment(net, xs) for net, xs in sorted(nets.items())] for end, nets in points.items()}
+        return {"columns": columns + dummies, "links": links, "stubs": stubs, "segments": segments}
+
+    def draw_bottom_row(self, row, tracks, gates, ring_x):
+        canvas = self.canvas
+        self.draw_turned(row["columns"])
+
+        for left, right, end in row["links"]:
+            y = left.strip_y(end)
+            canvas.rect("metal1", left.x, y, right.x, y + end * LINK)
+
+        for column in row["columns"]:
+            x0, x1 = column.bar()
+            if column.dummy:
+                # both strips join the gate contact, which runs down to the p+ ring
+                for end in (1, -1):
+                    canvas.rect("metal1", x0, column.y + end * (column.length // 2 - 300),
+                                column.x, column.y + end * (column.length // 2 + STRIP - 30))
+                canvas.rect("metal1", x0, 0, x1, column.y)
+                continue
+            y_gate = gates[column.gate]
+            canvas.rect("metal1", x0, y_gate, x1, column.y)
+            self.via(column.bar_centre, y_gate)
+            for end in (1, -1):
+                if column.net(end) == "VSS":
+                    y = column.strip_y(end)
+                    canvas.rect("metal1", ring_x if column.x > 0 else -ring_x, y, column.x, y + end * LINK)
+
+        for column, end in row["stubs"]:
+            y_track = tracks[(column.net(end), end)]
+            canvas.rect("metal1", column.x - HALF, column.strip_y(end), column.x + HALF, y_track)
+            self.via(column.x, y_track)
+
     # floorplan
 
     def build(self):
         sizes = self.sizes
         canvas = self.canvas
-        input_size = sizes["input"]
+        input_size = sizes.devices["input"]
         per_island = island_fingers("input", input_size.nf)
         units = input_size.nf // per_island
 
@@ -229,10 +451,9 @@ class GmUnit:
             row = []
             counts = {"A": 0, "B": 0}
             for letter in sequence:
-                name = "MIP" if letter == "A" else "MIN"
-                mos = schematic_device(name, sizes, f"{row_index}{counts[letter]}", per_island)
+                piece = self.chains["MIP" if letter == "A" else "MIN"][0]
+                row.append(upright(piece, f"{piece.name}_{row_index}{counts[letter]}", per_island))
                 counts[letter] += 1
-                row.append(mos)
             rows.append(row)
         upper, lower = rows
         for row in rows:
@@ -244,46 +465,68 @@ class GmUnit:
                 raise DesignError("input pair: a gate of l < 1.1 um leaves no room for two gate stubs")
         dummies = {}
         for row_index, row in enumerate(rows):
-            left = device(f"DUMMY_{row_index}L", input_size, "VSS", "VSS", "VSS", 1)
-            right = device(f"DUMMY_{row_index}R", input_size, "VSS", "VSS", "VSS", 1)
+            piece = self.chains["MIP"][0]
+            left = upright(piece, f"DUMMY_{row_index}L", 1)
+            right = upright(piece, f"DUMMY_{row_index}R", 1)
+            for dummy in (left, right):
+                dummy.drain = dummy.gate = dummy.source = "VSS"
             left.x = row[0].x - ISLAND_GAP - left.width
             right.x = max(row[-1].right + ISLAND_GAP, COLUMN_GAP // 2)
             dummies[row_index] = (left, right)
 
-        # tail and degeneration row
-        bottom = [schematic_device(name, sizes) for name in ("MTP", "MDP", "MDN", "MTN")]
-        tail, degen = [bottom[0], bottom[3]], [bottom[1], bottom[2]]
-        place_row(bottom[:2], DEVICE_GAP, left_end=-DEGEN_GAP // 2)
-        place_row(bottom[2:], DEVICE_GAP, right_start=DEGEN_GAP // 2)
+        # bottom row
+        bottom_row = self.bottom_row()
+        bottom = bottom_row["columns"]
 
-        # pmos row
-        top = [schematic_device(name, sizes) for name in ("MPP", "MCP", "MCN", "MPN")]
-        source, cascode = [top[0], top[3]], [top[1], top[2]]
-        place_row(top[:2], DEVICE_GAP, left_end=-COLUMN_GAP // 2)
-        place_row(top[2:], DEVICE_GAP, right_start=COLUMN_GAP // 2)
+        # pmos row: sources outside, cascodes next to the centre column, the right half mirrored
+        left_side = [upright(piece) for name in ("MPP", "MCP") for piece in reversed(self.chains[name])]
+        right_side = [upright(piece, flip=True) for name in ("MCN", "MPN") for piece in self.chains[name]]
+        top = left_side + right_side
+        place_row(left_side, DEVICE_GAP, left_end=-COLUMN_GAP // 2)
+        place_row(right_side, DEVICE_GAP, right_start=COLUMN_GAP // 2)
 
-        nmos_rows = [bottom, lower + list(dummies[1]), upper + list(dummies[0])]
-        nmos_half = max(max(-mos.x, mos.right) for row in nmos_rows for mos in row)
+        input_rows = [lower + list(dummies[1]), upper + list(dummies[0])]
+        nmos_half = max([max(-mos.x, mos.right) for row in input_rows for mos in row]
+                        + [abs(column.x) + column.half for column in bottom])
         pmos_half = max(max(-mos.x, mos.right) for mos in top)
         p_ring_x = nmos_half + RING_CLEAR + TAP // 2
         n_ring_x = pmos_half + RING_CLEAR + TAP // 2
 
+        # channels of the bottom row
+        gate_nets = ["VBN", *dict.fromkeys(model.unit_gates(sizes.segments))]
+        top_slots = pack(bottom_row["segments"][1])
+        bottom_slots = pack(bottom_row["segments"][-1])
+
         # vertical stack from the bottom of the p+ ring
-        y = 0
-        p_ring_bottom = y
-        bottom_channel = self.channel(p_ring_bottom + RING_METAL // 2 + CLEAR, ["VBN", "VTUNE"])
-        y = p_ring_bottom + RING_METAL // 2 + CLEAR + self.channel_height(2) + CLEAR
-        y_bottom = y + max(mos.reach for mos in bottom)
-        for mos in bottom:
-            mos.y = y_bottom
-        y = y_bottom + max(mos.reach for mos in bottom) + ROW_GAP
+        p_ring_bottom = 0
+        y = p_ring_bottom + RING_METAL // 2 + CLEAR
+        gate_channel = self.channel(y, gate_nets)
+        y += self.channel_height(len(gate_nets)) + CLEAR
+        tracks, spans = {}, {}
+        if bottom_slots:
+            for index, slot in enumerate(reversed(bottom_slots)):
+                for segment in slot:
+                    tracks[(segment.net, -1)] = y + HALF + index * PITCH
+                    spans[(segment.net, -1)] = segment.span
+            y += self.channel_height(len(bottom_slots)) + CLEAR
+        row_reach = max(column.reach for column in bottom)
+        y_bottom = y + row_reach
+        for column in bottom:
+            column.y = y_bottom
+        y_tap = y_bottom + row_reach + CLEAR + TAP // 2
+        y = y_tap + TAP // 2 + CLEAR
+        for index, slot in enumerate(top_slots):
+            for segment in slot:
+                tracks[(segment.net, 1)] = y + HALF + index * PITCH
+                spans[(segment.net, 1)] = segment.span
+        y += self.channel_height(len(top_slots)) + CLEAR
         y_lower = y + lower[0].reach
-        for mos in nmos_rows[1]:
+        for mos in input_rows[0]:
             mos.y = y_lower
         middle_channel = self.channel(y_lower + lower[0].reach + CLEAR, ["INP", "INN"])
         y = y_lower + lower[0].reach + CLEAR + self.channel_height(2) + CLEAR
         y_upper = y + upper[0].reach
-        for mos in nmos_rows[2]:
+        for mos in input_rows[1]:
             mos.y = y_upper
         y_turn = y_upper + upper[0].reach + CLEAR + HALF
         p_ring_top = y_turn + HALF + OVERHANG + 300 + RING_METAL // 2
@@ -295,17 +538,26 @@ class GmUnit:
         n_ring_top = y_top + max(mos.reach for mos in top) + CLEAR + self.channel_height(2) + CLEAR \
             + RING_METAL // 2
 
-        for row in nmos_rows + [top]:
+        for row in input_rows + [top]:
             self.draw_devices(row)
 
         # rings and well
         self.ring(-p_ring_x, p_ring_bottom, p_ring_x, p_ring_top, "mvpsd", "mvpsc")
         self.ring(-n_ring_x, n_ring_bottom, n_ring_x, n_ring_top, "mvnsd", "mvnsc")
+        self.tap_bar(-p_ring_x, p_ring_x, y_tap, "mvpsd", "mvpsc")
         well = TAP // 2 + WELL_OVER_TAP
         canvas.rect("nwell", -n_ring_x - well, n_ring_bottom - well, n_ring_x + well, n_ring_top + well)
 
-        # diffusion wiring of the input rows
+        # bottom row: strips to the channels above and below it, gates to the gate channel
         heights = {}
+        for key, y_track in tracks.items():
+            self.track(*spans[key], y_track)
+        self.draw_bottom_row(bottom_row, tracks, gate_channel, p_ring_x)
+        for net in ("SP", "SN"):
+            self.via(LINES[net], tracks[(net, 1)])
+            heights[net] = [tracks[(net, 1)]]
+
+        # diffusion wiring of the input rows
         for row in (lower, upper):
             segments = []
             for net in ("SP", "SN", "OUTN", "OUTP"):
@@ -314,26 +566,16 @@ class GmUnit:
             for net, ys in self.row_tracks(row, segments, "input pair").items():
                 heights.setdefault(net, []).extend(ys)
 
-        # diffusion wiring of the tail and degeneration row
-        segments = [
-            Segment("SP", tail[0].strips("SP") + degen[0].strips("SP") + [LINES["SP"]]),
-            Segment("SN", degen[1].strips("SN") + tail[1].strips("SN") + [LINES["SN"]]),
-            Segment("DM", degen[0].strips("DM") + degen[1].strips("DM")),
-            Segment("VSS", tail[0].strips("VSS") + [-p_ring_x]),
-            Segment("VSS", tail[1].strips("VSS") + [p_ring_x]),
-        ]
-        for net, ys in self.row_tracks(bottom, segments, "tail and degeneration").items():
-            heights.setdefault(net, []).extend(ys)
-
         # diffusion wiring of the pmos row
-        segments = [
-            Segment("XP", source[0].strips("XP") + cascode[0].strips("XP")),
-            Segment("XN", cascode[1].strips("XN") + source[1].strips("XN")),
-            Segment("OUTN", cascode[0].strips("OUTN") + [LINES["OUTN"]]),
-            Segment("OUTP", cascode[1].strips("OUTP") + [LINES["OUTP"]]),
-            Segment("VDD", source[0].strips("VDD") + [-n_ring_x]),
-            Segment("VDD", source[1].strips("VDD") + [n_ring_x]),
-        ]
+        segments = []
+        for side, ring_x in ((left_side, -n_ring_x), (right_side, n_ring_x)):
+            for net in dict.fromkeys(net for mos in side for net in mos.nets()):
+                points = [x for mos in side for x in mos.strips(net)]
+                if net == "VDD":
+                    points.append(ring_x)
+                elif net in LINES:
+                    points.append(LINES[net])
+                segments.append(Segment(net, points))
         pmos_heights = self.row_tracks(top, segments, "pmos")
 
         # centre column: m1 through the nmos rows, m2 across the rings
@@ -354,15 +596,14 @@ class GmUnit:
                 canvas.rect("metal1", *strap)
                 self.stub(mos.centre + offset, strap, middle_channel[mos.gate])
 
-        # gates of the tail, degeneration and pmos devices
-        for row, side, channel in ((bottom, -1, bottom_channel), (top, 1, top_channel)):
-            for mos in row:
-                strap = mos.strap(side)
-                canvas.rect("metal1", *strap)
-                self.stub(mos.centre, strap, channel[mos.gate])
+        # gates of the pmos devices
+        for mos in top:
+            strap = mos.strap(1)
+            canvas.rect("metal1", *strap)
+            self.stub(mos.centre, strap, top_channel[mos.gate])
 
         # gate tracks reach both sides of the cell
-        for channel, ring_x in ((bottom_channel, p_ring_x), (middle_channel, p_ring_x), (top_channel, n_ring_x)):
+        for channel, ring_x in ((gate_channel, p_ring_x), (middle_channel, p_ring_x), (top_channel, n_ring_x)):
             for net, y in channel.items():
                 self.track(-ring_x - TAP // 2, ring_x + TAP // 2, y)
 
@@ -374,27 +615,32 @@ class GmUnit:
                 canvas.rect("metal1", dummy.strip(0) - 115, top_y - 400, dummy.strip(1) + 115, top_y + high)
                 canvas.rect("metal1", ring_x, dummy.y - 150, outer, dummy.y + 150)
 
-        # ports
+        # ports, numbered in the schematic's order
         left_p, left_n = -p_ring_x, -n_ring_x
         y_gap = (p_ring_top + n_ring_bottom) // 2
-        canvas.label("INP", "metal2", left_p, middle_channel["INP"])
-        canvas.label("INN", "metal2", -left_p, middle_channel["INN"])
-        canvas.label("OUTP", "metal2", LINES["OUTP"], y_gap)
-        canvas.label("OUTN", "metal2", LINES["OUTN"], y_gap)
-        canvas.label("VTUNE", "metal2", left_p, bottom_channel["VTUNE"])
-        canvas.label("VBN", "metal2", -left_p, bottom_channel["VBN"])
-        canvas.label("VCP", "metal2", left_n, top_channel["VCP"])
-        canvas.label("CMFB", "metal2", -left_n, top_channel["CMFB"])
-        canvas.label("VDD", "metal1", left_n, (n_ring_bottom + n_ring_top) // 2)
-        canvas.label("VSS", "metal1", left_p, (p_ring_bottom + p_ring_top) // 2)
+        places = {
+            "INP": ("metal2", left_p, middle_channel["INP"]),
+            "INN": ("metal2", -left_p, middle_channel["INN"]),
+            "OUTP": ("metal2", LINES["OUTP"], y_gap),
+            "OUTN": ("metal2", LINES["OUTN"], y_gap),
+            "VBN": ("metal2", -left_p, gate_channel["VBN"]),
+            "VCP": ("metal2", left_n, top_channel["VCP"]),
+            "CMFB": ("metal2", -left_n, top_channel["CMFB"]),
+            "VDD": ("metal1", left_n, (n_ring_bottom + n_ring_top) // 2),
+            "VSS": ("metal1", left_p, (p_ring_bottom + p_ring_top) // 2),
+        }
+        for gate in gate_nets[1:]:
+            places[gate] = ("metal2", left_p, gate_channel[gate])
+        for port in model.PORTS:
+            canvas.label(port, *places[port])
 
         x0, y0, _, _ = canvas.bounds()
         canvas.shift(-x0, -y0)
         return canvas
 
 
-def build(sizes_file="design/lpf5_8k/gm_unit_adopted.toml", out_dir="build/gm_unit"):
-    sizes = read_sizes(sizes_file)[0]
+def build(sizes_file=sizes_file("gm_unit"), out_dir="build/gm_unit"):
+    sizes = model.read_sizes(sizes_file)
     canvas = GmUnit(sizes).build()
     out = new_folder(out_dir, "layout")
     magic.check()

@@ -34,8 +34,8 @@ class Canvas:
             raise ValueError(f"unknown layer {layer}")
         self.rects.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def device(self, instance, kind, finger, length, fingers, x, y):
-        self.devices.append((instance, kind, finger, length, fingers, x, y))
+    def device(self, instance, kind, finger, length, fingers, x, y, turned=False):
+        self.devices.append((instance, kind, finger, length, fingers, x, y, turned))
 
     def label(self, text, layer, x, y, half=130):
         self.labels.append((text, layer, x - half, y - half, x + half, y + half))
@@ -47,7 +47,8 @@ class Canvas:
 
     def shift(self, dx, dy):
         self.rects = [(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy) for layer, x0, y0, x1, y1 in self.rects]
-        self.devices = [(name, kind, w, l, nf, x + dx, y + dy) for name, kind, w, l, nf, x, y in self.devices]
+        self.devices = [(name, kind, w, l, nf, x + dx, y + dy, turned)
+                        for name, kind, w, l, nf, x, y, turned in self.devices]
         self.labels = [(text, layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
                        for text, layer, x0, y0, x1, y1 in self.labels]
 
@@ -56,7 +57,7 @@ class Canvas:
 
         lines.append("# kit device generators, one cell per size")
         cells = {}
-        for _, kind, w, l, nf, _, _ in self.devices:
+        for _, kind, w, l, nf, _, _, _ in self.devices:
             key = (kind, w, l, nf)
             if key in cells:
                 continue
@@ -65,9 +66,10 @@ class Canvas:
                          f"w {w / 1000:.3f} l {l / 1000:.3f} nf {nf} m 1 guard 0]")
         lines += ["", f"load {self.name}", "box values 0 0 0 0"]
 
-        lines.append("# placement at the device centre")
-        for instance, kind, w, l, nf, x, y in self.devices:
-            lines.append(f"getcell ${cells[(kind, w, l, nf)]} child 0 0 parent {um(x)} {um(y)}")
+        lines.append("# placement at the device centre; a turned device has its channel vertical")
+        for instance, kind, w, l, nf, x, y, turned in self.devices:
+            orientation = " 90" if turned else ""
+            lines.append(f"getcell ${cells[(kind, w, l, nf)]}{orientation} child 0 0 parent {um(x)} {um(y)}")
             lines.append(f"identify {instance}")
 
         lines.append("")

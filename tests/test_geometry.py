@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from docladder.devices import Device
 from docladder.layout.geometry import END_STRIP, SHARED_STRIP, diffusion, island_fingers
 
 
@@ -93,3 +94,34 @@ def test_strips_match_the_kit_generator(tmp_path, kind):
     assert area == pytest.approx(expected.ad + expected.as_, rel=1e-3)
     perimeter = sum(finger["pd"] + finger["ps"] for finger in fingers["m0"])
     assert perimeter == pytest.approx(expected.pd + expected.ps, rel=1e-3)
+
+
+def test_turned_degeneration_unit_matches_the_netlist(tmp_path):
+    """The degeneration unit of the hand start as the layout places it, turned by 90 degrees."""
+    script = tmp_path / "unit.tcl"
+    script.write_text("""load unit
+set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 0.420 l 20.000 nf 1 m 1 guard 0]
+load unit
+box values 0 0 0 0
+getcell $unit 90 child 0 0 parent 0um 0um
+extract all
+ext2spice lvs
+ext2spice -o unit.spice
+quit -noprompt
+""")
+    assert MAGICRC.is_file(), f"no Magic start-up file of the kit at {MAGICRC}"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=tmp_path,
+                   stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
+    lines = [line for line in (tmp_path / "unit.spice").read_text().splitlines()
+             if line.startswith("X") and "_g5v0d10v5 " in line]
+    assert len(lines) == 1
+    fields = {key: float(value) for key, value in (item.split("=") for item in lines[0].split() if "=" in item)}
+    assert (fields["w"], fields["l"]) == (0.42, 20)
+
+    expected = diffusion(0.42, 20, 1)
+    unit = Device("degen", {"kind": "nfet", "w": 0.42, "l": 20, "nf": 1})
+    assert (unit.ad, unit.as_, unit.pd, unit.ps) == (expected.ad, expected.as_, expected.pd, expected.ps)
+    assert fields["ad"] == pytest.approx(expected.ad, rel=1e-3)
+    assert fields["as"] == pytest.approx(expected.as_, rel=1e-3)
+    assert fields["pd"] == pytest.approx(expected.pd, rel=1e-3)
+    assert fields["ps"] == pytest.approx(expected.ps, rel=1e-3)

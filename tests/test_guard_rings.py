@@ -20,7 +20,7 @@ def rings(root):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory, root):
     folder = tmp_path_factory.mktemp("gm_unit")
-    return gm_unit.build(root / "design/gm_unit/sizes.toml", folder)["gds"]
+    return gm_unit.build(root / "design/gm_unit/hand_start.toml", folder)["gds"]
 
 
 def edited(source, target, change):
@@ -44,15 +44,19 @@ def remove_tap(kind):
     return change
 
 
-def cut_ring(layout, cell):
-    tap = layout.find_layer(65, 44)
-    doped = db.Region(cell.begin_shapes_rec(layout.find_layer(94, 20)))
-    ring = db.Region(cell.shapes(tap)).interacting(doped).merged()
-    box = ring.bbox()
-    gap = db.Region(db.Box(box.left - 1000, box.center().y - 500, box.left + 1000, box.center().y + 500))
-    cut = db.Region(cell.shapes(tap)) - gap
-    cell.shapes(tap).clear()
-    cell.shapes(tap).insert(cut)
+def cut_ring(height=0.5):
+    """A gap in the left side of the p+ ring, at a height given as a share of the ring's."""
+    def change(layout, cell):
+        tap = layout.find_layer(65, 44)
+        doped = db.Region(cell.begin_shapes_rec(layout.find_layer(94, 20)))
+        ring = db.Region(cell.shapes(tap)).interacting(doped).merged()
+        box = ring.bbox()
+        y = round(box.bottom + height * box.height())
+        gap = db.Region(db.Box(box.left - 1000, y - 500, box.left + 1000, y + 500))
+        cut = db.Region(cell.shapes(tap)) - gap
+        cell.shapes(tap).clear()
+        cell.shapes(tap).insert(cut)
+    return change
 
 
 def drop_label(name):
@@ -66,7 +70,7 @@ def drop_label(name):
 
 def test_the_drawn_cell_passes(rings, drawn):
     misses, count = rings.check(drawn)
-    assert misses == [] and count == 22
+    assert misses == [] and count == 32
 
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
@@ -76,8 +80,20 @@ def test_a_removed_ring_fails_its_own_devices_only(rings, drawn, tmp_path, kind)
 
 
 def test_a_ring_with_a_gap_fails(rings, drawn, tmp_path):
-    misses, _ = rings.check(edited(drawn, tmp_path / "gap.gds", cut_ring))
+    misses, _ = rings.check(edited(drawn, tmp_path / "gap.gds", cut_ring()))
     assert misses and all(line.startswith("nmos") for line in misses)
+
+
+def test_the_tap_bar_splits_the_p_ring(rings, drawn, tmp_path):
+    # the bar above the bottom row closes two holes, so a gap opens one of them only
+    heights = {}
+    for name, height in (("low", 0.2), ("high", 0.85)):
+        misses, _ = rings.check(edited(drawn, tmp_path / f"{name}.gds", cut_ring(height)))
+        heights[name] = [float(line.split(", ")[1].split(")")[0]) for line in misses]
+    # the bottom row: 8 degeneration devices, 2 dummies, 4 tail pieces; the input rows: 8 fingers, 4 dummies
+    assert len(heights["low"]) == 14 and len(set(heights["low"])) == 1
+    assert len(heights["high"]) == 12 and len(set(heights["high"])) == 2
+    assert max(heights["low"]) < min(heights["high"])
 
 
 @pytest.mark.parametrize("supply, kind", [("VSS", "nmos"), ("VDD", "pmos")])

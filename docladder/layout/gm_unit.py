@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from itertools import product
 
 from docladder.cells import gm_unit as model
 from docladder.cells import sizes_file
@@ -213,8 +214,8 @@ def degen_slots(segments):
     """Degeneration unit halves from left to right, as (half, unit) with half "P" (SP to DM) or "N" (DM to SN).
 
     Every mirror pair about the centre belongs to one segment, so each segment is centred on the row. A segment
-    places its units as a pair of P halves and a pair of N halves; the odd unit of a segment is split into a P
-    and an N half of one mirror pair next to the centre, turned so that the P and N centroids stay closest.
+    places its units as pairs of P halves and pairs of N halves; the odd unit of a segment is split into a P
+    and an N half of one mirror pair next to the centre, on the sides that bring the P and N centroids closest.
     """
     units = {key: [] for key in model.SEGMENTS}
     gate_of = {gate: key for key, gate in model.SEGMENTS.items()}
@@ -230,15 +231,10 @@ def degen_slots(segments):
         for first, second in zip(numbers[::2], numbers[1::2]):
             even[key] += [(("P", first), ("P", second)), (("N", first), ("N", second))]
 
-    pairs, balance = [], 0.0
-    for unit in odd:
-        offset = len(pairs) + 0.5
-        if abs(balance - offset) <= abs(balance + offset):
-            pairs.append((("P", unit), ("N", unit)))
-            balance -= offset
-        else:
-            pairs.append((("N", unit), ("P", unit)))
-            balance += offset
+    # sides of the split units: P on the left (-1) or the right (+1), the first best sum wins
+    sides = min(product((-1, 1), repeat=len(odd)),
+                key=lambda signs: abs(sum(sign * (index + 0.5) for index, sign in enumerate(signs))))
+    pairs = [(("P", unit), ("N", unit)) if sign < 0 else (("N", unit), ("P", unit)) for unit, sign in zip(odd, sides)]
     while any(even.values()):
         for key in model.SEGMENTS:
             if even[key]:
@@ -513,6 +509,8 @@ class GmUnit:
         y_bottom = y + row_reach
         for column in bottom:
             column.y = y_bottom
+        # a turned device is too long for the ring alone to keep its diffusion within 15 um of a p+ tap (LU.2),
+        # so a tap bar crosses the ring above the row
         y_tap = y_bottom + row_reach + CLEAR + TAP // 2
         y = y_tap + TAP // 2 + CLEAR
         for index, slot in enumerate(top_slots):

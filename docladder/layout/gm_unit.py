@@ -26,7 +26,7 @@ CONTACT_INSET = 400
 WELL_OVER_TAP = 400
 TRACK_GAP = 200
 
-# turned devices of the bottom row: poly to poly, and the metal1 that joins two strips of a chain
+# bottom row: poly gap of turned devices, joint between the pieces of a chain
 TURNED_GAP = 600
 LINK = 400
 
@@ -76,7 +76,7 @@ class Mos:
         return self.x + index * (self.length + STRIP) + STRIP // 2
 
     def strips(self, net):
-        # a flipped device has its drain strip first; with an even finger count both ends are sources anyway
+        # a flipped device starts with its drain strip; an even finger count keeps sources at both ends
         nets = [self.source if index % 2 == 0 else self.drain for index in range(self.fingers + 1)]
         if self.flip:
             nets.reverse()
@@ -367,7 +367,7 @@ class GmUnit:
         degen = sizes.devices["degen"]
         tail = sizes.devices["tail"]
 
-        # degeneration units between two dummies, at one pitch; N halves start from SN, so SP and SN are on top
+        # degeneration halves between two dummies; N halves are drawn from SN, so SP and SN leave upwards
         step = snap(degen.w) + 2 * REACH["nfet"] + TURNED_GAP
         slots = degen_slots(sizes.segments)
         count = len(slots) * degen.pieces + 2
@@ -390,7 +390,7 @@ class GmUnit:
             columns += placed
             links += joints
 
-        # strips that go to a channel track; the tails' VSS ends go straight to the ring
+        # strips to channel tracks; the tails' VSS ends go to the ring
         stubs = [(column, end) for column, end in free_ends(columns, links) if column.net(end) != "VSS"]
         points = {1: {}, -1: {}}
         for column, end in stubs:
@@ -605,7 +605,7 @@ class GmUnit:
             for net, y in channel.items():
                 self.track(-ring_x - TAP // 2, ring_x + TAP // 2, y)
 
-        # dummies: drain, source and gate joined over the top bar and tied to the ring
+        # input dummies: drain, source and gate joined over the top bar and tied to the ring
         for left, right in dummies.values():
             for dummy, ring_x, outer in ((left, -p_ring_x, left.strip(0)), (right, p_ring_x, right.strip(1))):
                 _, high = BAR[dummy.kind]

@@ -3,137 +3,133 @@ gm_unit
 
 gm_unit is the unit transconductor of the leapfrog ladder. Twelve identical
 cells realise the five integrators of lpf5_8k. An nfet_g5v0d10v5 pair with
-split tails drives the two outputs, and two triode degeneration devices in
-series between the pair's sources set Gm. Their gates take V_TUNE, so Gm rises
-with V_TUNE. Cascoded pfet_g5v0d10v5 sources load the outputs, and their gates
-are the CMFB input. The cell holds no bias generator. VBN, VCP and CMFB come
-from tune_bias and the cmfb cell of the filter, and from ideal currents
-through diode-connected replicas in the testbench.
+split tails drives the two outputs, and a triode degeneration between the
+pair's sources sets Gm. The degeneration is built from identical units, each
+two devices in series from SP to the shared middle node DM and from DM to SN.
+The units form three segments. The base segment's gates take V_TUNE, and the
+gates of the two band segments take VSEG0 and VSEG1, which tune_bias will
+switch between V_TUNE and VSS by BAND0 and BAND1. Gm rises with V_TUNE within
+a band and with the band. Cascoded pfet_g5v0d10v5 sources load the outputs,
+and their gates are the CMFB input. The cell holds no bias generator. VBN,
+VCP and CMFB come from tune_bias and the cmfb cell of the filter, and from
+ideal currents through diode-connected replicas in the testbench.
 
-The netlist cells/gm_unit.spice is rendered by `docladder netlist` from
-design/lpf5_8k/gm_unit_sizes.toml, the design that `docladder size` chose.
-That is the hand design of design/gm_unit/sizes.toml, which started the
-study and was not beaten in it (doc/size.rst). Its junction areas and perimeters follow the
-layout generator's diffusion geometry (doc/layout.rst), so the schematic and
-the extracted netlist see the same source and drain junctions.
+The netlist cells/gm_unit.spice is rendered by `docladder netlist gm_unit`
+from design/lpf5_8k/gm_unit_adopted.toml, the sizes that the filter adopts.
+They are the hand start design of design/gm_unit/hand_start.toml. A channel
+longer than 20 um, where the kit's models stop, is drawn as a chain of equal
+devices in series, so the tails (60 um) are chains of three. The junction
+areas and perimeters follow the layout generator's diffusion geometry
+(doc/layout.rst), so the schematic and the extracted netlist see the same
+source and drain junctions.
 
 Ports
 -----
 
-=======  =========  ==================================================
-port     direction  use
-=======  =========  ==================================================
-INP INN  input      differential input, common mode at VCM (1.65 V)
-OUTP     output     sources current for a positive INP minus INN
-OUTN     output     complement of OUTP
-VTUNE    input      gate of the degeneration devices
-VBN      input      gate of the tails, from an NMOS replica at 1.25 uA
-VCP      input      gate of the PMOS cascodes
-CMFB     input      gate of the PMOS sources
-VDD VSS  supply     3.3 V and the substrate ground
-=======  =========  ==================================================
+=========  =========  ====================================================
+port       direction  use
+=========  =========  ====================================================
+INP INN    input      differential input, common mode at VCM (1.65 V)
+OUTP       output     sources current for a positive INP minus INN
+OUTN       output     complement of OUTP
+VTUNE      input      gate of the base segment
+VSEG0      input      gate of the band0 segment, V_TUNE in bands 1 and 3
+VSEG1      input      gate of the band1 segment, V_TUNE in bands 2 and 3
+VBN        input      gate of the tails, from an NMOS replica chain at IBIAS
+VCP        input      gate of the PMOS cascodes, referred to VCM
+CMFB       input      gate of the PMOS sources
+VDD VSS    supply     3.3 V and the substrate ground
+=========  =========  ====================================================
 
 Devices
 -------
 
-The sizes are hand choices from first-order equations and schematic sweeps
-at three corners. `docladder size` kept them (doc/size.rst).
+===============  ====================  ================  ===  ==========================
+group            instances             W / L (um)        nf   bias at tt
+===============  ====================  ================  ===  ==========================
+input pair       MIP MIN               20 / 14           4    1.27 uA
+degeneration     MDP0-3 MDN0-3         0.42 / 20 a unit  1    VDS = 0, VSB 0.54 V
+tails            MTPA-C MTNA-C         6 / 60 (3 x 20)   1    1.27 uA
+sources          MPP MPN               8 / 20            1    1.27 uA
+cascodes         MCP MCN               16 / 4            2    1.27 uA
+===============  ====================  ================  ===  ==========================
 
-===========  ==========  ===========  ======  =============================
-group        instances   W / L (um)   nf      bias at tt
-===========  ==========  ===========  ======  =============================
-input pair   MIP MIN     20 / 14      4       1.24 uA, gm/ID about 14
-degeneration MDP MDN     1 / 10       1       VDS = 0, VSB about 0.54 V
-tails        MTP MTN     3 / 20       1       1.24 uA
-sources      MPP MPN     4 / 20       1       1.24 uA, gm/ID about 2.5
-cascodes     MCP MCN     16 / 4       2       1.24 uA
-===========  ==========  ===========  ======  =============================
+The segments hold one (base), one (band0) and two (band1) units, so the four
+bands turn on 1, 2, 3 and 4 units. V_TUNE runs from 2.0 V to 2.95 V in every
+band. At tt the degeneration's overdrive (VGS minus VTH of MDP0, with its
+source-to-body bias of 0.54 V) spans 0.47 V to 1.42 V over that range. The
+tuning takes the lowest band that reaches its target, so the tuned point sits
+high in its band. The overdrive there is 0.93 V at tt (band 1), 1.10 V at
+ss_hot (band 2) and 0.94 V at ff_cold (band 0), against about 0.31 V at the
+ff_cold tuned point of the first cell, whose single degeneration device had to
+span the corners with V_TUNE alone. These overdrives are from an operating
+point of a scratch copy of the schematic bench at the bench's tuned V_TUNE.
 
-Every channel is long. The tails and sources are kept at low gm/ID because
-each adds 4kT gamma gm to the output current, which is referred to the input
-by Gm squared. The tails' drain sits only 0.55 V above VSS at rest and about
-0.3 V at the peak of a 1.0 Vpp differential input, which fixes their gm/ID
-near 8. The input pair is long for its flicker noise and for the drain
-resistance that sets the DC gain. It cannot be made much longer, because its
-gate-drain transcapacitance gives Gm a phase lag that grows with W times L.
-The cascodes are 4 um long because, in schematic sweeps with a scratch copy
-of the bench during the hand sizing, 2 um cascodes limited the DC gain at
-ss_hot to about 500 through their low intrinsic gain. The kit's g5v0d10v5 models stop at
-L = 20 um.
-
-The degeneration devices carry no DC current. At V_TUNE = 2.0 V each one
-conducts about 4.5 uS at tt with its source-to-body bias of 0.54 V. Their
-simulated channel noise is 0.80 to 0.83 of 4kT gds from V_TUNE = 2.0 V to
-3.3 V at all three corners, with no negative density (second review, C4), as
-printed by `docladder handcalc --corner tt ss_hot ff_cold --vtune V` for V of
-2.0, 2.95 and 3.3.
+The tails are long chains for their noise. At the tuned point of tt the chain
+of three 20 um devices brings the input-referred density at 1 kHz to 264
+nV/rtHz, where one 20 um device of the same current read 386 nV/rtHz. The
+chains' own capacitance also cancels most of the lag of Gm that the input
+pair's gate-drain transcapacitance causes. IBIAS is 1.28 uA, the most that
+keeps the cell under its 2.6 uA supply row with margin (2.54 uA). The cascode
+bias is referred to VCM: in the bench the replica's source sits 0.65 V above
+VCM, so the cascodes' sources sit near VCM + 0.65 V whatever VDD is. The
+sources are 8 um wide so that at ff 85 C and VDD = 3.0 V their drain-source
+voltage of about 0.35 V still keeps them saturated (Corner crossings).
 
 Cell bench
 ----------
 
-benches/gm_unit.sp is rendered by `docladder bench`. It instantiates two
-cells. The first has its outputs held at VCM through 0 V ammeters, and its
+benches/gm_unit.sp is rendered by `docladder bench gm_unit`. It instantiates
+two cells. The first has its outputs held at VCM through 0 V ammeters, and its
 differential output current is the Gm, noise and THD output. The second
-drives 40 pF on each output with an ideal common-mode loop and is measured as
-an integrator. V_TUNE is first bisected, in 16 AC steps, to the design Gm of
-1.25 uS, and every figure but gm_us and gm_tune_ratio is taken there.
+drives 40 pF on each output with an ideal common-mode loop to a reference
+(VCM, or VCM +- 0.25 V) and is measured as an integrator. The segment gates
+follow V_TUNE through controlled sources whose gain (0 or 1) selects the band.
+A kit MIM unit of 20 um by 20 um is measured at 1 kHz, and its capacitance at
+the corner over the typical capacitance of the kit's model (812.045 fF, from
+the kit's nominal parameters) is c_ratio. The tuned Gm is the design Gm times
+c_ratio, because the filter holds Gm over C.
 
-==============  ==============================================================
-figure          definition
-==============  ==============================================================
-gm_us           Gm at 1 kHz at the nominal V_TUNE of 2.0 V
-gm_tune_ratio   Gm at V_TUNE = 2.95 V over Gm at 1.7 V
-vtune_v         V_TUNE that gives the design Gm; tune_ok is 0 when it is not
-                bracketed by 1.7 V and 2.95 V
-thd_pct         harmonics 2 to 9 of the output current over four periods of a
-                1 kHz, 1.0 Vpp differential input, after 1 ms
-vn_in_nv        input-referred noise density at 1 kHz
-vn_in_uvrms     input-referred noise integrated from 100 Hz to 10 kHz
-idd_ua          current through the 0 V ammeter in the cell's VDD, positive
-a_dc            differential gain of the loaded cell at 1 mHz
-phase_deg_7k    phase of the loaded cell at 6.98 kHz plus 90 degrees; positive
-                is lead
-lead_ns         phase of Gm at 6.98 kHz as a time constant; positive is lead
-==============  ==============================================================
+Every tuning picks the lowest band whose Gm at the top of the V_TUNE range
+reaches the target, and then bisects V_TUNE in 16 AC steps. A target that no
+band reaches, or that the bisection leaves within 1 mV of a range end, prints
+its ok figure as 0. The existing rows are taken at the design Gm of 1.25 uS,
+and the new rows at the tuned Gm. The range ends are the specification's
+tuning range for its 8 kHz cutoff: 6 kHz (0.75 of the tuned Gm) must be
+reachable at the bottom of the lowest band, and 10 kHz (1.25 times) at the
+top of the highest. Their distortion is taken where the tuning would sit.
 
-Results
--------
+================  ============================================================
+figure            definition
+================  ============================================================
+idd_ua            current through the 0 V ammeter in the cell's VDD, positive
+c_ratio           MIM unit capacitance at the corner over the typical one
+gm_us             Gm at 1 kHz at the nominal V_TUNE (2.4 V) in band 1
+gm_tune_ratio     Gm at the top of V_TUNE over Gm at its bottom, band 1
+band_v, vtune_v   band and V_TUNE of the design Gm; tune_ok is 0 when it is not
+                  reached inside the range
+thd_pct           harmonics 2 to 9 of the output current over four periods of a
+                  1 kHz, 1.0 Vpp differential input, after 1 ms, design Gm
+vn_in_nv          input-referred noise density at 1 kHz, design Gm
+vn_in_uvrms       input-referred noise from 100 Hz to 10 kHz, design Gm
+a_dc              differential gain of the loaded cell at 1 mHz, design Gm
+phase_deg_7k      phase of the loaded cell at 6.98 kHz plus 90 degrees; positive
+                  is lead
+lead_ns           phase of Gm at 6.98 kHz as a time constant; positive is lead
+gm_tuned_us       the tuned Gm; band_tuned, vtune_tuned_v and tuned_ok as above
+thd_tuned_pct     thd_pct at the tuned point; thd_tuned_15_pct at 1.5 Vpp
+vn_tuned_nv       vn_in_nv and vn_in_uvrms at the tuned point
+a_dc_tuned        a_dc at the tuned point; a_dc_low and a_dc_high with the
+                  outputs held at VCM - 0.25 V and VCM + 0.25 V
+gm_cm_pct         change of Gm in per cent when the input common mode falls by
+                  10 mV at the tuned point
+range_low_ok      1 when Gm at the bottom of band 0 is at most 0.75 times the
+                  tuned Gm; range_high_ok when band 3 at the top reaches 1.25
+thd_low_pct       thd_pct at 0.75 and 1.25 times the tuned Gm, in the band the
+thd_high_pct      tuning picks (band_low, band_high, vtune_low_v, vtune_high_v)
+================  ============================================================
 
-The table gives the extracted netlist (parasitics "rc") at each corner from
-`make signoff`, which runs `signoff run signoff/lpf5_8k.toml`. The GDS of the
-cell spans 93.93 um by 36.94 um (3469 um2, signoff's gm_unit.area_um2) and
-carries 307.9 fF of extracted wiring.
-
-=============  =============  ======  ======  =======
-figure         row            tt      ss_hot  ff_cold
-=============  =============  ======  ======  =======
-gm_us          1 to 2 at tt   1.420   1.074   2.070
-vtune_v        1.7 to 2.95    1.937   2.093   1.808
-gm_tune_ratio  at least 2     5.90    5.61    6.17
-thd_pct        at most 0.5    0.314   0.430   0.230
-vn_in_nv       at most 450    386.3   369.8   413.2
-vn_in_uvrms    at most 40     31.10   30.37   32.41
-idd_ua         at most 2.6    2.476   2.482   2.467
-a_dc           at least 2000  2330    2067    2612
-phase_deg_7k   -0.05 to 0.05  -0.023  -0.029  -0.014
-lead_ns        stretch, 10    -23.2   -27.3   -18.0
-=============  =============  ======  ======  =======
-
-The limits are the cell's share of the filter's budgets. The 2.6 uA, 2000
-and 1.0 Vpp come from the filter's current budget and its DC-gain study. The
-noise limits assume that about eight cells' worth of input noise reaches the
-output, which keeps the filter under 120 uVrms. The THD limit is the filter's
-target.
-
-Gm lags by 18 to 27 ns because the input pair's gate-drain transcapacitance
-feeds the input straight to the outputs, past the degeneration. The finite DC
-gain adds a lead of about 0.035 degrees, so the integrator's excess phase is
-a lag of only 0.014 to 0.029 degrees. A probe outside the flow, with ideal
-cross-coupled capacitors (INP to OUTP and INN to OUTN) added to a scratch
-copy of the schematic bench, moved the lag by 4 ns for every 10 fF, so about 55 fF would bring lead_ns inside 10 ns at every
-corner. Whether to neutralise, or to shorten the pair at the cost of DC gain
-and flicker noise, is left to the sizing step. It is listed on
-signoff/pending.
+RESULTS_PLACEHOLDER
 
 Hand calculation
 ----------------

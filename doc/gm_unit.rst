@@ -58,23 +58,23 @@ The segments hold one (base), one (band0) and two (band1) units, so the four
 bands turn on 1, 2, 3 and 4 units. V_TUNE runs from 2.0 V to 2.95 V in every
 band. At tt the degeneration's overdrive (VGS minus VTH of MDP0, with its
 source-to-body bias of 0.54 V) spans 0.47 V to 1.42 V over that range. The
-tuning takes the lowest band that reaches its target, so the tuned point sits
-high in its band. The overdrive there is 0.93 V at tt (band 1), 1.10 V at
-ss_hot (band 2) and 0.94 V at ff_cold (band 0), against about 0.31 V at the
+overdrive at the tuned point is 0.93 V at tt (band 1), 1.10 V at ss_hot
+(band 2) and 0.94 V at ff_cold (band 0), against about 0.31 V at the
 ff_cold tuned point of the first cell, whose single degeneration device had to
 span the corners with V_TUNE alone. These overdrives are from an operating
 point of a scratch copy of the schematic bench at the bench's tuned V_TUNE.
 
-The tails are long chains for their noise. At the tuned point of tt the chain
-of three 20 um devices brings the input-referred density at 1 kHz to 264
-nV/rtHz, where one 20 um device of the same current read 386 nV/rtHz. The
-chains' own capacitance also cancels most of the lag of Gm that the input
-pair's gate-drain transcapacitance causes. IBIAS is 1.28 uA, the most that
-keeps the cell under its 2.6 uA supply row with margin (2.54 uA). The cascode
+The tails are long chains for their noise. With a chain of three 20 um
+devices the input-referred density at 1 kHz reads 270.8 nV/rtHz at tt
+(Results), where the first cell, with one 20 um tail device, read 386.3. With
+the chains the lag of Gm (lead_ns) also fell from 18 to 27 ns in the first
+cell to about 2 ns. IBIAS is 1.28 uA, which keeps the cell at 2.54 uA, under
+its 2.6 uA supply row. The cascode
 bias is referred to VCM: in the bench the replica's source sits 0.65 V above
 VCM, so the cascodes' sources sit near VCM + 0.65 V whatever VDD is. The
-sources are 8 um wide so that at ff 85 C and VDD = 3.0 V their drain-source
-voltage of about 0.35 V still keeps them saturated (Corner crossings).
+sources are 8 um wide, which lowers their saturation voltage, so that at
+ff 85 C and VDD = 3.0 V, with about 0.7 V across them, the DC gain holds
+(Corner crossings).
 
 Cell bench
 ----------
@@ -129,7 +129,114 @@ thd_low_pct       thd_pct at 0.75 and 1.25 times the tuned Gm, in the band the
 thd_high_pct      tuning picks (band_low, band_high, vtune_low_v, vtune_high_v)
 ================  ============================================================
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+The tables give the extracted netlist (parasitics "rc") at each corner from
+`signoff run signoff/lpf5_8k.toml --only spec` on the layout of `make layout`.
+The GDS of the cell spans 93.93 um by 58.06 um (5453 um2, signoff's
+gm_unit.area_um2) and carries 394.7 fF of extracted wiring. The first table
+holds the rows at the design Gm of 1.25 uS, as the first cell was judged.
+
+=============  ==============  ======  ======  =======
+figure         row             tt      ss_hot  ff_cold
+=============  ==============  ======  ======  =======
+gm_us          1 to 2 at tt    1.187   0.852   1.832
+band_v         (printed)       1       2       0
+vtune_v        (printed)       2.457   2.460   2.636
+gm_tune_ratio  at least 2      2.50    2.43    2.50
+thd_pct        at most 0.5     0.078   0.202   0.010
+vn_in_nv       at most 450     270.8   275.8   266.1
+vn_in_uvrms    at most 40      24.36   25.03   23.59
+idd_ua         at most 2.6     2.545   2.546   2.541
+a_dc           at least 2000   2341    2063    2675
+phase_deg_7k   -0.05 to 0.05   0.029   0.034   0.026
+lead_ns        stretch, 10     -2.17   -2.23   -1.65
+=============  ==============  ======  ======  =======
+
+The second table holds the rows at each corner's tuned point and the range
+ends. Rows marked stretch are printed and gate nothing.
+
+================  ==================  ======  ======  =======
+figure            row                 tt      ss_hot  ff_cold
+================  ==================  ======  ======  =======
+c_ratio           (printed)           1       1.1255  0.8816
+gm_tuned_us       (printed)           1.250   1.407   1.102
+band_tuned        (printed)           1       2       0
+vtune_tuned_v     (printed)           2.457   2.619   2.486
+tuned_ok          at least 1          1       1       1
+thd_tuned_pct     stretch, 0.3        0.078   0.445   0.183
+thd_tuned_15_pct  stretch, 1          0.736   1.785   0.293
+vn_tuned_nv       at most 450         270.8   249.4   299.1
+vn_tuned_uvrms    at most 40          24.36   22.61   26.49
+a_dc_tuned        at least 2000       2341    2071    2657
+a_dc_low          at least 1000       1712    1404    2104
+a_dc_high         at least 1000       2717    2499    2955
+gm_cm_pct         (printed)           0.99    0.83    0.98
+range_low_ok      at least 1          1       1       1
+range_high_ok     at least 1          1       1       1
+thd_low_pct       (printed)           0.423   0.145   0.596
+thd_high_pct      (printed)           0.542   1.137   0.149
+================  ==================  ======  ======  =======
+
+The limits are the cell's share of the filter's budgets. The 2.6 uA, 2000
+and 1.0 Vpp come from the filter's current budget and its DC-gain study, the
+1000 at VCM +- 0.25 V from the half-budget figure of that study, and the 0.3
+% and 1 % from the filter's THD budget. The noise limits assume that about
+eight cells' worth of input noise reaches the output, which keeps the filter
+under 120 uVrms.
+
+Operating points
+----------------
+
+The first cell, with one degeneration device and V_TUNE alone, read THD of
+0.75 % and 0.66 % at the ff_cold and ss_hot tuned points, 2.36 % at the 6 kHz
+end at ff_cold, 1.32 % at 1.5 Vpp at tt, 467 nV/rtHz at the ff_cold tuned
+point, and a DC gain of 1711 at VCM - 0.25 V at tt. The segmented
+degeneration keeps the overdrive near 1 V at every tuned point, and the
+figures above are the result. Gm's sensitivity to its input common mode fell
+from about 4 % to 0.8 to 1.0 % for 10 mV.
+
+THD at the ss_hot tuned point misses both of its targets. There the filter
+needs 1.41 uS from a pair with 1.28 uA a side, so I_tail/Gm is 0.91 V and each
+device's current swings by 55 % of its bias at 1.0 Vpp. The input pair alone,
+in a scratch copy of the bench with an ideal resistor for the degeneration and
+ideal current sources for the tails and the PMOS loads, reads 0.39 % at 1.0
+Vpp and 1.20 % at 1.5 Vpp at ss_hot, and 0.19 % and 0.52 % with 1.6 uA a side.
+A wider pair (40 um, nf = 8) did not lower it (0.55 % with the 20 um tails of
+the time) and pushed phase_deg_7k to -0.065 degrees. A longer tail chain and
+1.28 uA in place of 1.25 uA took it from 0.63 % to 0.44 %. The cell current is
+held by the 2.6 uA row, so the remedy is at the filter level: a lower nominal
+Gm, with larger capacitors, or more current per cell. It stays on
+signoff/pending for the filter's sizing step. At ss_hot the 10 kHz end sits in
+band 3 with 1.14 % THD.
+
+Corner crossings
+----------------
+
+The bench was run once outside CI at the crossings, on a scratch copy of the
+committed schematic and bench with the kit's corner files, on the hand start.
+The supply is 3.3 V unless given.
+
+====================  ======  ==========  ==========  ======  =====  ======  ======
+crossing              band    thd 1.0     thd 1.5     vn nV   a_dc   a_dc    a_dc
+                      tuned   Vpp %       Vpp %       /rtHz   tuned  low     high
+====================  ======  ==========  ==========  ======  =====  ======  ======
+ss -40 C, RC high     1       0.161       1.183       236.9   2780   2228    3088
+ff 85 C, RC low       1       0.044       0.378       311.1   1976   1304    2402
+ff 85 C, RC low, 3 V  1       0.044       0.378       309.4   1945   1293    2332
+ss 85 C, RC low       1       0.076       0.367       308.3   2059   1398    2470
+ff -40 C, RC high     0       0.181       0.961       239.0   2701   2131    3023
+====================  ======  ==========  ==========  ======  =====  ======  ======
+
+At ff 85 C the DC gain at the tuned point is 1976 at 3.3 V and 1945 at 3.0 V,
+under the 2000 that the rows ask at the specification's corners. The first
+cell read 1974 and 1949 there. The NMOS side limits it, as a_dc_low shows, so
+the cascode bias referred to VCM keeps the range above VCM (a_dc_high of 2332
+at 3.0 V) but does not mend the gain. The case is listed on signoff/pending.
+At ss -40 C the tuned Gm of 1.41 uS sits in band 1, and THD at 1.5 Vpp reads
+1.18 %. The supply current, the phase and the lead stay inside their rows at
+every crossing (2.54 to 2.55 uA, 0.016 to 0.041 degrees, -10.0 to 4.7 ns).
 
 Hand calculation
 ----------------

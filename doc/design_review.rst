@@ -180,6 +180,100 @@ issue that raised them.
        is not built yet and is the pending row
        docladder:command:verify:device_noise. See the C4 note below.
 
+The cell at the filter's operating points
+-----------------------------------------
+
+These are the cases of the filter-step review (G1 to G4, D1, D2 and D4) that
+gm_unit itself answers. G5, D3 and D5 belong to the CMFB, the lock and the
+noise budget, and come with those parts. Each figure names its run: "spec run"
+is `signoff run signoff/lpf5_8k.toml --only spec` on the extracted cell of
+`make layout`, and "crossings" the run recorded in the gm_unit document,
+section Corner crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - G1
+     - high
+     - The cell bench tuned to a fixed 1.25 uS while the filter holds Gm
+       over C. At the capacitance-corrected points THD read 0.75 % (ff_cold)
+       and 0.66 % (ss_hot), the noise 467 nV/rtHz at ff_cold, and THD 2.36 %
+       at the 6 kHz end.
+     - The bench measures a kit MIM unit at its corner and tunes to the
+       design Gm times its capacitance over the typical one, in the lowest
+       band that reaches it. It measures the range ends at 0.75 and 1.25
+       times that Gm. New rows stand beside the old ones.
+     - Rows gm_unit_tuned, gm_unit_noise_density_tuned, gm_unit_noise_tuned,
+       gm_unit_range_low and gm_unit_range_high, met at every corner (spec
+       run: 249 to 299 nV/rtHz). tests/test_cell_bench.py runs the bench on
+       a stand-in cell of known Gm per band: the band picked, V_TUNE, and
+       each range end just either side of its limit.
+   * - G2
+     - high
+     - I_tail/Gm was 1.0 V, so THD read 1.32 % at 1.5 Vpp.
+     - Cell targets of 0.3 % at 1.0 Vpp and 1 % at 1.5 Vpp at each tuned
+       point.
+     - Stretch rows gm_unit_thd_tuned and gm_unit_thd_tuned_15: 0.078 and
+       0.736 % at tt, 0.183 and 0.293 % at ff_cold, 0.445 and 1.785 % at
+       ss_hot (spec run). The ss_hot miss stays on signoff/pending as
+       docladder:command:size:thd_tuned: the pair alone reads 0.39 % there
+       with 1.28 uA a side under the 2.6 uA row.
+   * - G3
+     - medium
+     - The DC gain of 2330 at VCM fell to 1711 at VCM - 0.25 V (tt) and 1406
+       (ss_hot).
+     - The DC gain is also held at VCM +- 0.25 V, at least 1000.
+     - Rows gm_unit_gain_low and gm_unit_gain_high: 1404 to 2104 and 2499
+       to 2955 (spec run).
+   * - G4
+     - medium
+     - At ff 85 C and 3.0 V the range above VCM shrank to 0.35 V and the DC
+       gain read 1949, because VCP was referred to VDD.
+     - The bench's cascode replica sits 0.65 V above VCM, and the sources
+       are 8 um wide.
+     - Crossings: at ff 85 C and 3.0 V a_dc_high reads 2332 and a_dc 1957.
+       The DC gain stays under 2000 at ff 85 C (1976 at 3.3 V), limited by
+       the NMOS side, and is listed on signoff/pending as
+       docladder:study:crossings:gm_unit_gain.
+   * - D1
+     - critical
+     - The degeneration's conductance at a fixed gate is 2.28 times higher at
+       ff_cold than at ss_hot, so V_TUNE alone left 0.31 V of overdrive at
+       the ff_cold tuned point.
+     - Four matched units in three segments (1, 1 and 2 units) give bands of
+       1 to 4 units, with V_TUNE from 2.0 to 2.95 V in each.
+     - The overdrive at the tuned points is 0.93, 1.10 and 0.94 V at tt,
+       ss_hot and ff_cold (operating point of a scratch copy of the
+       schematic bench, gm_unit document, section Devices). The filter's
+       THD at ff_cold comes with the tran bench.
+   * - D2
+     - medium
+     - The operating-point table used 0.89 and 1.115 for the tuned Gm.
+     - The bench measures the kit's MIM unit at its corner: 0.8816 at
+       ff_cold and 1.1255 at ss_hot (spec run), against the plan's 0.879
+       and 1.124. The kit's area and perimeter coefficients give 0.8754
+       and 1.1291, and its simulation model, which the filter will see,
+       gives the bench's figures.
+     - tests/test_cell_bench.py runs the bench's own MIM lines under the
+       kit's low, typical and high libraries and compares the ratio with
+       the coefficients within 1 %, and with 1 at the typical corner within
+       1e-5.
+   * - D4
+     - high
+     - A node 10 mV below VCM raised Gm by 4.19 % at ff_cold.
+     - The overdrive of the bands lowers the sensitivity. The bench prints
+       gm_cm_pct, and `docladder handcalc` compares it with a hand figure
+       from the triode table.
+     - gm_cm_pct of 0.99, 0.83 and 0.98 % at tt, ss_hot and ff_cold (spec
+       run). The second opinion is in the gm_unit document, section Hand
+       calculation. The node's common-mode error comes with the CMFB.
+
 Review of the landed tool steps
 -------------------------------
 
@@ -298,7 +392,10 @@ tests/test_inputs.py that asserts exit status 2, a single line starting
      - The GDS spans 93.93 x 36.94 um (3469 um2) where the generator's
        outline is 93.45 x 36.675 um (3427 um2), because the kit's device
        generators add hvi and the p+ implant 0.24 um beyond it at both sides
-       and 0.26 um below. The sizing study's cell area is 1.2 % low.
+       and 0.26 um below. The sizing study's cell area is 1.2 % low. The
+       segmented cell of issue 10 spans 93.93 x 58.055 um in the GDS and
+       93.41 x 57.795 um in the generator, with hvi 0.26 um beyond it at both
+       sides and below.
      - Not fixed. It is about 500 um2 of the filter's 350000 um2, and the
        sign-off's area row reads the GDS itself.
      - Strict xfails in tests/test_layout.py and tests/test_size.py
@@ -428,8 +525,11 @@ R12
   0.05 degrees. Gm itself shows no lead. It lags by 23.2, 27.3 and 18.0 ns,
   because the input pair's gate-drain transcapacitance passes the input to
   the outputs around the degeneration, and the finite DC gain's lead of about
-  0.035 degrees partly cancels it. The lag is the stretch row gm_unit_lead and
-  the pending row docladder:command:size:neutralize.
+  0.035 degrees partly cancels it. The lag is the stretch row gm_unit_lead.
+  The segmented cell of issue 10, with its tails as chains of three 20 um
+  devices, lags by 2.2, 2.2 and 1.7 ns on the extracted netlist and reads
+  0.029, 0.034 and 0.026 degrees, so the stretch row is met and its pending
+  row is gone.
 
 C4
   For gm_unit the case does not arise. The degeneration devices' channel

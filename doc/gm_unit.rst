@@ -3,177 +3,329 @@ gm_unit
 
 gm_unit is the unit transconductor of the leapfrog ladder. Twelve identical
 cells realise the five integrators of lpf5_8k. An nfet_g5v0d10v5 pair with
-split tails drives the two outputs, and two triode degeneration devices in
-series between the pair's sources set Gm. Their gates take V_TUNE, so Gm rises
-with V_TUNE. Cascoded pfet_g5v0d10v5 sources load the outputs, and their gates
-are the CMFB input. The cell holds no bias generator. VBN, VCP and CMFB come
-from tune_bias and the cmfb cell of the filter, and from ideal currents
-through diode-connected replicas in the testbench.
+split tails drives the two outputs, and a triode degeneration between the
+pair's sources sets Gm. The degeneration is built from identical units, each
+two devices in series from SP to the shared middle node DM and from DM to SN.
+The units form three segments. The base segment's gates take V_TUNE, and the
+gates of the two band segments take VSEG0 and VSEG1, which tune_bias will
+switch between V_TUNE and VSS by BAND0 and BAND1. Gm rises with V_TUNE within
+a band and with the band. Cascoded pfet_g5v0d10v5 sources load the outputs,
+and their gates are the CMFB input. The cell holds no bias generator. VBN,
+VCP and CMFB come from tune_bias and the cmfb cell of the filter, and from
+ideal currents through diode-connected replicas in the testbench.
 
-The netlist cells/gm_unit.spice is rendered by `docladder netlist` from
-design/lpf5_8k/gm_unit_sizes.toml, the design that `docladder size` chose.
-That is the hand design of design/gm_unit/sizes.toml, which started the
-study and was not beaten in it (doc/size.rst). Its junction areas and perimeters follow the
-layout generator's diffusion geometry (doc/layout.rst), so the schematic and
-the extracted netlist see the same source and drain junctions.
+The netlist cells/gm_unit.spice is rendered by `docladder netlist gm_unit`
+from design/lpf5_8k/gm_unit_adopted.toml, the sizes that the filter adopts.
+They are the hand start design of design/gm_unit/hand_start.toml. A channel
+longer than 20 um, where the kit's models stop, is drawn as a chain of equal
+devices in series, so the tails (60 um) are chains of three. The junction
+areas and perimeters follow the layout generator's diffusion geometry
+(doc/layout.rst), so the schematic and the extracted netlist see the same
+source and drain junctions.
 
 Ports
 -----
 
-=======  =========  ==================================================
-port     direction  use
-=======  =========  ==================================================
-INP INN  input      differential input, common mode at VCM (1.65 V)
-OUTP     output     sources current for a positive INP minus INN
-OUTN     output     complement of OUTP
-VTUNE    input      gate of the degeneration devices
-VBN      input      gate of the tails, from an NMOS replica at 1.25 uA
-VCP      input      gate of the PMOS cascodes
-CMFB     input      gate of the PMOS sources
-VDD VSS  supply     3.3 V and the substrate ground
-=======  =========  ==================================================
+=========  =========  ====================================================
+port       direction  use
+=========  =========  ====================================================
+INP INN    input      differential input, common mode at VCM (1.65 V)
+OUTP       output     sources current for a positive INP minus INN
+OUTN       output     complement of OUTP
+VTUNE      input      gate of the base segment
+VSEG0      input      gate of the band0 segment, V_TUNE in bands 1 and 3
+VSEG1      input      gate of the band1 segment, V_TUNE in bands 2 and 3
+VBN        input      gate of the tails, from an NMOS replica chain at IBIAS
+VCP        input      gate of the PMOS cascodes, referred to VCM
+CMFB       input      gate of the PMOS sources
+VDD VSS    supply     3.3 V and the substrate ground
+=========  =========  ====================================================
 
 Devices
 -------
 
-The sizes are hand choices from first-order equations and schematic sweeps
-at three corners. `docladder size` kept them (doc/size.rst).
+===============  ====================  ================  ===  ==========================
+group            instances             W / L (um)        nf   bias at tt
+===============  ====================  ================  ===  ==========================
+input pair       MIP MIN               20 / 14           4    1.27 uA
+degeneration     MDP0-3 MDN0-3         0.42 / 20 a unit  1    VDS = 0, VSB 0.54 V
+tails            MTPA-C MTNA-C         6 / 60 (3 x 20)   1    1.27 uA
+sources          MPP MPN               8 / 20            1    1.27 uA
+cascodes         MCP MCN               16 / 4            2    1.27 uA
+===============  ====================  ================  ===  ==========================
 
-===========  ==========  ===========  ======  =============================
-group        instances   W / L (um)   nf      bias at tt
-===========  ==========  ===========  ======  =============================
-input pair   MIP MIN     20 / 14      4       1.24 uA, gm/ID about 14
-degeneration MDP MDN     1 / 10       1       VDS = 0, VSB about 0.54 V
-tails        MTP MTN     3 / 20       1       1.24 uA
-sources      MPP MPN     4 / 20       1       1.24 uA, gm/ID about 2.5
-cascodes     MCP MCN     16 / 4       2       1.24 uA
-===========  ==========  ===========  ======  =============================
+The segments hold one (base), one (band0) and two (band1) units, so the four
+bands turn on 1, 2, 3 and 4 units. V_TUNE runs from 2.0 V to 2.95 V in every
+band. At tt the degeneration's overdrive (VGS minus VTH of MDP0, with its
+source-to-body bias of 0.54 V) spans 0.47 V to 1.42 V over that range. The
+overdrive at the tuned point is 0.93 V at tt (band 1), 1.10 V at ss_hot
+(band 2) and 0.94 V at ff_cold (band 0), against about 0.31 V at the
+ff_cold tuned point of the first cell, whose single degeneration device had to
+span the corners with V_TUNE alone. These overdrives are from an operating
+point of a scratch copy of the schematic bench at the bench's tuned V_TUNE.
 
-Every channel is long. The tails and sources are kept at low gm/ID because
-each adds 4kT gamma gm to the output current, which is referred to the input
-by Gm squared. The tails' drain sits only 0.55 V above VSS at rest and about
-0.3 V at the peak of a 1.0 Vpp differential input, which fixes their gm/ID
-near 8. The input pair is long for its flicker noise and for the drain
-resistance that sets the DC gain. It cannot be made much longer, because its
-gate-drain transcapacitance gives Gm a phase lag that grows with W times L.
-The cascodes are 4 um long because, in schematic sweeps with a scratch copy
-of the bench during the hand sizing, 2 um cascodes limited the DC gain at
-ss_hot to about 500 through their low intrinsic gain. The kit's g5v0d10v5 models stop at
-L = 20 um.
-
-The degeneration devices carry no DC current. At V_TUNE = 2.0 V each one
-conducts about 4.5 uS at tt with its source-to-body bias of 0.54 V. Their
-simulated channel noise is 0.80 to 0.83 of 4kT gds from V_TUNE = 2.0 V to
-3.3 V at all three corners, with no negative density (second review, C4), as
-printed by `docladder handcalc --corner tt ss_hot ff_cold --vtune V` for V of
-2.0, 2.95 and 3.3.
+The tails are long chains for their noise. With a chain of three 20 um
+devices the input-referred density at 1 kHz reads 270.8 nV/rtHz at tt
+(Results), where the first cell, with one 20 um tail device, read 386.3. With
+the chains the lag of Gm (lead_ns) also fell from 18 to 27 ns in the first
+cell to about 2 ns. IBIAS is 1.28 uA, which keeps the cell at 2.54 uA, under
+its 2.6 uA supply row. The cascode
+bias is referred to VCM: in the bench the replica's source sits 0.65 V above
+VCM, so the cascodes' sources sit near VCM + 0.65 V whatever VDD is. The
+sources are 8 um wide, which lowers their saturation voltage, so that at
+ff 85 C and VDD = 3.0 V, with about 0.7 V across them, the DC gain holds
+(Corner crossings).
 
 Cell bench
 ----------
 
-benches/gm_unit.sp is rendered by `docladder bench`. It instantiates two
-cells. The first has its outputs held at VCM through 0 V ammeters, and its
+benches/gm_unit.sp is rendered by `docladder bench gm_unit`. It instantiates
+two cells. The first has its outputs held at VCM through 0 V ammeters, and its
 differential output current is the Gm, noise and THD output. The second
-drives 40 pF on each output with an ideal common-mode loop and is measured as
-an integrator. V_TUNE is first bisected, in 16 AC steps, to the design Gm of
-1.25 uS, and every figure but gm_us and gm_tune_ratio is taken there.
+drives 40 pF on each output with an ideal common-mode loop to a reference
+(VCM, or VCM +- 0.25 V) and is measured as an integrator. The segment gates
+follow V_TUNE through controlled sources whose gain (0 or 1) selects the band.
+A kit MIM unit of 20 um by 20 um is measured at 1 kHz, and its capacitance at
+the corner over the typical capacitance of the kit's model (812.045 fF, from
+the kit's nominal parameters) is c_ratio. The tuned Gm is the design Gm times
+c_ratio, because the filter holds Gm over C.
 
-==============  ==============================================================
-figure          definition
-==============  ==============================================================
-gm_us           Gm at 1 kHz at the nominal V_TUNE of 2.0 V
-gm_tune_ratio   Gm at V_TUNE = 2.95 V over Gm at 1.7 V
-vtune_v         V_TUNE that gives the design Gm; tune_ok is 0 when it is not
-                bracketed by 1.7 V and 2.95 V
-thd_pct         harmonics 2 to 9 of the output current over four periods of a
-                1 kHz, 1.0 Vpp differential input, after 1 ms
-vn_in_nv        input-referred noise density at 1 kHz
-vn_in_uvrms     input-referred noise integrated from 100 Hz to 10 kHz
-idd_ua          current through the 0 V ammeter in the cell's VDD, positive
-a_dc            differential gain of the loaded cell at 1 mHz
-phase_deg_7k    phase of the loaded cell at 6.98 kHz plus 90 degrees; positive
-                is lead
-lead_ns         phase of Gm at 6.98 kHz as a time constant; positive is lead
-==============  ==============================================================
+Every tuning picks the lowest band whose Gm at the top of the V_TUNE range
+reaches the target, and then bisects V_TUNE in 16 AC steps. A target that no
+band reaches, or that the bisection leaves within 1 mV of a range end, prints
+its ok figure as 0. The existing rows are taken at the design Gm of 1.25 uS,
+and the new rows at the tuned Gm. The range ends are the specification's
+tuning range for its 8 kHz cutoff: 6 kHz (0.75 of the tuned Gm) must be
+reachable at the bottom of the lowest band, and 10 kHz (1.25 times) at the
+top of the highest. Their distortion is taken where the tuning would sit.
+
+================  ============================================================
+figure            definition
+================  ============================================================
+idd_ua            current through the 0 V ammeter in the cell's VDD, positive
+c_ratio           MIM unit capacitance at the corner over the typical one
+gm_us             Gm at 1 kHz at the nominal V_TUNE (2.4 V) in band 1
+gm_tune_ratio     Gm at the top of V_TUNE over Gm at its bottom, band 1
+band_v, vtune_v   band and V_TUNE of the design Gm; tune_ok is 0 when it is not
+                  reached inside the range
+thd_pct           harmonics 2 to 9 of the output current over four periods of a
+                  1 kHz, 1.0 Vpp differential input, after 1 ms, design Gm
+vn_in_nv          input-referred noise density at 1 kHz, design Gm
+vn_in_uvrms       input-referred noise from 100 Hz to 10 kHz, design Gm
+a_dc              differential gain of the loaded cell at 1 mHz, design Gm
+phase_deg_7k      phase of the loaded cell at 6.98 kHz plus 90 degrees; positive
+                  is lead
+lead_ns           phase of Gm at 6.98 kHz as a time constant; positive is lead
+gm_tuned_us       the tuned Gm; band_tuned, vtune_tuned_v and tuned_ok as above
+thd_tuned_pct     thd_pct at the tuned point; thd_tuned_15_pct at 1.5 Vpp
+vn_tuned_nv       vn_in_nv and vn_in_uvrms at the tuned point
+a_dc_tuned        a_dc at the tuned point; a_dc_low and a_dc_high with the
+                  outputs held at VCM - 0.25 V and VCM + 0.25 V
+gm_cm_pct         change of Gm in per cent when the input common mode falls by
+                  10 mV at the tuned point
+range_low_ok      1 when Gm at the bottom of band 0 is at most 0.75 times the
+                  tuned Gm; range_high_ok when band 3 at the top reaches 1.25
+thd_low_pct       thd_pct at 0.75 and 1.25 times the tuned Gm, in the band the
+thd_high_pct      tuning picks (band_low, band_high, vtune_low_v, vtune_high_v)
+================  ============================================================
 
 Results
 -------
 
-The table gives the extracted netlist (parasitics "rc") at each corner from
-`make signoff`, which runs `signoff run signoff/lpf5_8k.toml`. The GDS of the
-cell spans 93.93 um by 36.94 um (3469 um2, signoff's gm_unit.area_um2) and
-carries 307.9 fF of extracted wiring.
+The tables give the extracted netlist (parasitics "rc") at each corner from
+`signoff run signoff/lpf5_8k.toml --only spec` on the layout of `make layout`.
+The GDS of the cell spans 93.93 um by 58.06 um (5453 um2, signoff's
+gm_unit.area_um2) and carries 394.7 fF of extracted wiring. The first table
+holds the rows at the design Gm of 1.25 uS, as the first cell was judged.
 
-=============  =============  ======  ======  =======
-figure         row            tt      ss_hot  ff_cold
-=============  =============  ======  ======  =======
-gm_us          1 to 2 at tt   1.420   1.074   2.070
-vtune_v        1.7 to 2.95    1.937   2.093   1.808
-gm_tune_ratio  at least 2     5.90    5.61    6.17
-thd_pct        at most 0.5    0.314   0.430   0.230
-vn_in_nv       at most 450    386.3   369.8   413.2
-vn_in_uvrms    at most 40     31.10   30.37   32.41
-idd_ua         at most 2.6    2.476   2.482   2.467
-a_dc           at least 2000  2330    2067    2612
-phase_deg_7k   -0.05 to 0.05  -0.023  -0.029  -0.014
-lead_ns        stretch, 10    -23.2   -27.3   -18.0
-=============  =============  ======  ======  =======
+=============  ==============  ======  ======  =======
+figure         row             tt      ss_hot  ff_cold
+=============  ==============  ======  ======  =======
+gm_us          1 to 2 at tt    1.187   0.852   1.832
+band_v         (printed)       1       2       0
+vtune_v        (printed)       2.457   2.460   2.636
+gm_tune_ratio  at least 2      2.50    2.43    2.50
+thd_pct        at most 0.5     0.078   0.202   0.010
+vn_in_nv       at most 450     270.8   275.8   266.1
+vn_in_uvrms    at most 40      24.36   25.03   23.59
+idd_ua         at most 2.6     2.545   2.546   2.541
+a_dc           at least 2000   2341    2063    2675
+phase_deg_7k   -0.05 to 0.05   0.029   0.034   0.026
+lead_ns        stretch, 10     -2.17   -2.23   -1.65
+=============  ==============  ======  ======  =======
+
+The second table holds the rows at each corner's tuned point and the range
+ends. Rows marked stretch are printed and gate nothing.
+
+================  ==================  ======  ======  =======
+figure            row                 tt      ss_hot  ff_cold
+================  ==================  ======  ======  =======
+c_ratio           (printed)           1       1.1255  0.8816
+gm_tuned_us       (printed)           1.250   1.407   1.102
+band_tuned        (printed)           1       2       0
+vtune_tuned_v     (printed)           2.457   2.619   2.486
+tuned_ok          at least 1          1       1       1
+thd_tuned_pct     stretch, 0.3        0.078   0.445   0.183
+thd_tuned_15_pct  stretch, 1          0.736   1.785   0.293
+vn_tuned_nv       at most 450         270.8   249.4   299.1
+vn_tuned_uvrms    at most 40          24.36   22.61   26.49
+a_dc_tuned        at least 2000       2341    2071    2657
+a_dc_low          at least 1000       1712    1404    2104
+a_dc_high         at least 1000       2717    2499    2955
+gm_cm_pct         (printed)           0.99    0.83    0.98
+range_low_ok      at least 1          1       1       1
+range_high_ok     at least 1          1       1       1
+thd_low_pct       (printed)           0.423   0.145   0.596
+thd_high_pct      (printed)           0.542   1.137   0.149
+================  ==================  ======  ======  =======
 
 The limits are the cell's share of the filter's budgets. The 2.6 uA, 2000
-and 1.0 Vpp come from the filter's current budget and its DC-gain study. The
-noise limits assume that about eight cells' worth of input noise reaches the
-output, which keeps the filter under 120 uVrms. The THD limit is the filter's
-target.
+and 1.0 Vpp come from the filter's current budget and its DC-gain study, the
+1000 at VCM +- 0.25 V from the half-budget figure of that study, and the 0.3
+% and 1 % from the filter's THD budget. The noise limits assume that about
+eight cells' worth of input noise reaches the output, which keeps the filter
+under 120 uVrms.
 
-Gm lags by 18 to 27 ns because the input pair's gate-drain transcapacitance
-feeds the input straight to the outputs, past the degeneration. The finite DC
-gain adds a lead of about 0.035 degrees, so the integrator's excess phase is
-a lag of only 0.014 to 0.029 degrees. A probe outside the flow, with ideal
-cross-coupled capacitors (INP to OUTP and INN to OUTN) added to a scratch
-copy of the schematic bench, moved the lag by 4 ns for every 10 fF, so about 55 fF would bring lead_ns inside 10 ns at every
-corner. Whether to neutralise, or to shorten the pair at the cost of DC gain
-and flicker noise, is left to the sizing step. It is listed on
-signoff/pending.
+Operating points
+----------------
+
+The first cell, with one degeneration device and V_TUNE alone, read THD of
+0.75 % and 0.66 % at the ff_cold and ss_hot tuned points, 2.36 % at the 6 kHz
+end at ff_cold, 1.32 % at 1.5 Vpp at tt, 467 nV/rtHz at the ff_cold tuned
+point, and a DC gain of 1711 at VCM - 0.25 V at tt. The segmented
+degeneration keeps the overdrive near 1 V at every tuned point, and the
+figures above are the result. Gm's sensitivity to its input common mode fell
+from about 4 % to 0.8 to 1.0 % for 10 mV.
+
+THD at the ss_hot tuned point misses both of its targets. There the filter
+needs 1.41 uS from a pair with 1.28 uA a side, so I_tail/Gm is 0.91 V and each
+device's current swings by 55 % of its bias at 1.0 Vpp. The input pair alone,
+in a scratch copy of the bench with an ideal resistor for the degeneration and
+ideal current sources for the tails and the PMOS loads, reads 0.39 % at 1.0
+Vpp and 1.20 % at 1.5 Vpp at ss_hot, and 0.19 % and 0.52 % with 1.6 uA a side.
+A wider pair (40 um, nf = 8) did not lower it (0.55 % with the 20 um tails of
+the time) and pushed phase_deg_7k to -0.065 degrees. A longer tail chain and
+1.28 uA in place of 1.25 uA took it from 0.63 % to 0.44 %. The cell current is
+held by the 2.6 uA row, so the remedy is at the filter level: a lower nominal
+Gm, with larger capacitors, or more current per cell. It stays on
+signoff/pending for the filter's sizing step. At ss_hot the 10 kHz end sits in
+band 3 with 1.14 % THD.
+
+Corner crossings
+----------------
+
+The bench was run once outside CI at the crossings, on a scratch copy of the
+committed schematic and bench with the kit's corner files, on the hand start.
+The supply is 3.3 V unless given.
+
+====================  ======  ==========  ==========  ======  =====  ======  ======
+crossing              band    thd 1.0     thd 1.5     vn nV   a_dc   a_dc    a_dc
+                      tuned   Vpp %       Vpp %       /rtHz   tuned  low     high
+====================  ======  ==========  ==========  ======  =====  ======  ======
+ss -40 C, RC high     1       0.161       1.183       236.9   2780   2228    3088
+ff 85 C, RC low       1       0.044       0.378       311.1   1976   1304    2402
+ff 85 C, RC low, 3 V  1       0.044       0.378       309.4   1945   1293    2332
+ss 85 C, RC low       1       0.076       0.367       308.3   2059   1398    2470
+ff -40 C, RC high     0       0.181       0.961       239.0   2701   2131    3023
+====================  ======  ==========  ==========  ======  =====  ======  ======
+
+At ff 85 C the DC gain at the tuned point is 1976 at 3.3 V and 1945 at 3.0 V,
+under the 2000 that the rows ask at the specification's corners. The first
+cell read 1974 and 1949 there. The NMOS side limits it, as a_dc_low shows, so
+the cascode bias referred to VCM keeps the range above VCM (a_dc_high of 2332
+at 3.0 V) but does not mend the gain. The case is listed on signoff/pending.
+At ss -40 C the tuned Gm of 1.41 uS sits in band 1, and THD at 1.5 Vpp reads
+1.18 %. The supply current, the phase and the lead stay inside their rows at
+every crossing (2.54 to 2.55 uA, 0.016 to 0.041 degrees, -10.0 to 4.7 ns).
 
 Hand calculation
 ----------------
 
-`docladder handcalc --corner tt ss_hot ff_cold` simulates the schematic at
-V_TUNE = 2.0 V and prints each device's gm, gmbs, gds, ID, VDS and VBS. From
-these it computes Gm of the degenerated half circuit,
+`docladder handcalc --corner tt ss_hot ff_cold` simulates the schematic at the
+nominal V_TUNE of the sizes file in its nominal band, and prints each device's
+gm, gmbs, gds, ID, VDS and VBS. The segments that the band turns on take
+V_TUNE at their gates and the others 0 V. IBIAS flows through diode-connected
+replicas of the tail, the source and the cascode. The tail replica is a chain
+like the tails, and the source of the cascode replica sits cascode_head above
+VCM. From the operating point, Gm of the degenerated half circuit is
 
-    Gm = 0.5 gm1 Ys / (gm1 + gmb1 + gds1 + Ys),   Ys = gds_degen + gds_tail
+    Gm = 0.5 gm1 Ys / (gm1 + gmb1 + gds1 + Ys),   Ys = sum(gds_degen) + gds_tail
 
-with gds_degen taken at the device's real source-to-body bias. The
-input-referred channel thermal noise adds each group's 4kT gamma gm
-(gamma = 2/3, and 4kT gds for the two degeneration devices in series)
-through its current division to the output. ngspice's figure is the sum of
-the devices' channel thermal contributions of the same run, divided by its
-Gm. The check fails when Gm differs by more than 10 % or the total noise by
-more than 20 % in rms, which catches a factor of 2 in either.
+where the sum runs over the SP side of every unit that is on. Each of these
+devices conducts from SP to DM, the virtual ground of the differential half
+circuit, at its real source-to-body bias. gds_tail is the output conductance
+of the tail chain, gds_a gds_b / (gm_a + gmb_a + gds_a + gds_b) for the upper
+piece a and the lower piece b. A chain enters the noise sum as one device with
+the chain's gm. The input-referred channel thermal noise adds each group's 4kT
+gamma gm (gamma = 2/3, and 4kT gds for every degeneration device that is on)
+through its current division to the output. ngspice's figure is the root sum of
+squares of all devices' channel thermal contributions at 1 kHz in the same run, divided by
+its Gm. The check fails when Gm differs by more than 10 % or the total noise
+by more than 20 % in rms, which catches a factor of 2 in either.
+
+The table gives the hand start at V_TUNE = 2.4 V in band 1 (two units on) from
+`docladder handcalc --corner tt ss_hot ff_cold --sizes
+design/gm_unit/hand_start.toml --netlist build/hand_start.spice`, with the
+netlist rendered by `docladder netlist gm_unit --sizes
+design/gm_unit/hand_start.toml --out build/hand_start.spice`.
 
 =======  ===========  ==============  ===============  ==================
 corner   Gm by hand   Gm by ngspice   thermal by hand  thermal by ngspice
 =======  ===========  ==============  ===============  ==================
-tt       1.4223 uS    1.4215 uS       183.9 nV/rtHz    202.3 nV/rtHz
-ss_hot   1.0733 uS    1.0729 uS       242.9 nV/rtHz    269.1 nV/rtHz
-ff_cold  2.0779 uS    2.0762 uS       126.0 nV/rtHz    137.4 nV/rtHz
+tt       1.2120 uS    1.2112 uS       199.4 nV/rtHz    203.9 nV/rtHz
+ss_hot   0.8945 uS    0.8941 uS       264.7 nV/rtHz    273.2 nV/rtHz
+ff_cold  1.8444 uS    1.8425 uS       133.3 nV/rtHz    135.5 nV/rtHz
 =======  ===========  ==============  ===============  ==================
 
-Gm on the extracted netlist (the table above) is within 0.4 % of the hand
-figure at each corner.
+The total thermal noise agrees within 4 %, but the device groups do not. At tt
+they read (hand against ngspice, nV/rtHz) 37.1 against 54.2 for the input
+pair, 100.7 against 126.0 for the tails, 121.0 against 110.0 for the
+degeneration and 116.6 against 103.4 for the sources. In power, the kit gives
+the input pair about 2.1 times 4kT (2/3) gm, the tail chains about 1.6 times,
+the PMOS sources about 0.8 times, and each degeneration device 0.82 of 4kT gds
+(degen_noise_ratio), so the errors partly cancel in the total. A single gamma
+of 2/3 is therefore not a good enough hand model for a per-group comparison.
 
-The total thermal noise agrees within 10 %, but the device groups do not.
-`docladder handcalc` prints both per group, and at tt they read (hand against
-ngspice, nV/rtHz) 37.0 against 54.1 for the input pair, 100.4 against 142.4
-for the tails, 111.9 against 100.2 for the degeneration and 99.2 against 87.6
-for the sources. The kit's saturated NMOS devices give about twice
-4kT (2/3) gm, its PMOS sources about 0.8 of it, and its degeneration devices
-0.8 of 4kT gds, so the errors partly cancel in the total. A single gamma of
-2/3 is therefore not a good enough hand model for the per-group comparison
-that the sizing step needs. The gamma of each group must come from the noise
-tables of `docladder gmid sweep`, and this is listed on signoff/pending.
+Common-mode sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1 kHz the thermal part is about a quarter of the bench's vn_in_nv in power
-terms, and the rest is flicker noise of the tails, the input pair and the
-sources.
+gm_cm_pct is the change of Gm, in per cent, when the input common mode falls
+by 10 mV at the tuned point. The op deck of `docladder handcalc` runs its AC
+Gm a second time with only the inputs moved to VCM - 10 mV. The held outputs,
+the cascode reference and the other biases stay at VCM. By hand, the pair's
+sources follow the fall with the source-follower gain
+
+    a = gm1 / (gm1 + gmb1 + gds1 + gds_tail)
+
+so every degeneration device that is on sees VG - VS rise by a times 10 mV and
+its VSB fall by as much. The degeneration conductance before and after this
+move is read from the triode table (gds0) of `docladder gmid sweep` for
+nfet_g5v0d10v5 at the corner's process. A device narrower than the narrowest
+tabled width (1 um in the default sweep) is read there and scaled by its own
+width. The two conductances are carried to Gm through the half circuit above,
+with the pair and gds_tail held. The hand and ngspice figures must agree
+within 30 % of ngspice's, which still catches a factor of 2 or a wrong sign. A
+missing table stops the command with the sweep to run.
+
+The figures are from the same run as the table above, with the tables of
+`docladder gmid sweep --device nfet_g5v0d10v5 --corners tt,ss,ff` at the
+sweep's default widths and lengths.
+
+=======  =================  =====================  ===================
+corner   gm_cm_pct by hand  gm_cm_pct by ngspice   source-follower a
+=======  =================  =====================  ===================
+tt       +0.945             +1.229                 0.7445
+ss_hot   +0.890             +1.514                 0.7388
+ff_cold  +0.968             +0.992                 0.7480
+=======  =================  =====================  ===================
+
+The check fails at ss_hot, where the hand figure is 41 % low, and passes at tt
+(23 % low) and ff_cold (2 % low). The hand figure leaves out the tail chains.
+A probe outside the flow printed the operating point of a scratch copy of the
+op deck again at VCM - 10 mV. The degeneration conductance rose by 1.1 to
+1.2 %, in line with the table. The output conductance of the tail chains rose
+by 8 to 9 %, because their upper pieces sit at VDS = 0.39 to 0.41 V, near
+the edge of saturation. Through the half circuit, the tails add 0.40, 0.75 and 0.15
+points to gm_cm_pct at tt, ss_hot and ff_cold, and the pair's own change takes
+0.08 off. With all three changes, the half circuit gives ngspice's figure
+within 0.002 points.

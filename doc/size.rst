@@ -101,8 +101,9 @@ CORNER stands for tt, ss_hot and ff_cold, and the figures are the bench's
 The filter area is a plan estimate: twelve cells at the layout generator's
 own cell size, the MIM capacitance at 2 fF/um2 times 1.5 for spacing and
 dummies, and 40000 um2 for CMFB, bias and routing. The generator's outline
-leaves out the marker and implant layers that Magic adds, which is a listed
-miss (tests/test_size.py, strict xfail). The objective is ngspice's input
+leaves out the thick-oxide marker that Magic adds, so the hand start's cell
+reads 5399 um2 against 5453 um2 in the GDS, 1.0 % low. This is a listed miss
+(tests/test_size.py, strict xfail), worth about 650 um2 of the filter. The objective is ngspice's input
 noise spectrum of the cell at ff_cold, summed over the twelve cells through
 the ladder's noise gains and integrated from 100 Hz to 10 kHz.
 

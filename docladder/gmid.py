@@ -12,6 +12,7 @@ import numpy as np
 from docladder import ngspice
 from docladder.devices import LENGTH, PIECE_L
 from docladder.errors import DesignError, choice
+from docladder.layout.geometry import diffusion
 from docladder.render import environment
 
 DEVICES = {"nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p"}
@@ -26,14 +27,14 @@ VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 VSB_MAX = 1.65
 VDS_NOISE = (0.4, 0.7, 1.0, 1.3)
 FREQUENCIES = (10.0, 100.0, 1e3, 1e4)
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "cdg", "cds", "csg", "css")
-# tables swept before cdd was saved still read, and refuse only a lookup of cdd
-LATER = ("cdd",)
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "cdg", "cds", "csg", "css", "capbd", "capbs")
+# tables swept before these were saved still read, and refuse only a lookup of them
+LATER = ("cdd", "capbd", "capbs")
 TIMEOUT_S = 1800
 
 UNITS = {
     "width_um": "um", "length_um": "um", "vgs": "V", "vds": "V", "vsb": "V", "frequency": "Hz",
-    "id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cdd": "F", "cdg": "F", "cds": "F", "csg": "F", "css": "F", "gm_id": "1/V", "gm_gds": "1", "id_w": "A/um",
+    "id": "A", "gm": "S", "gds": "S", "gmbs": "S", "cgg": "F", "cdd": "F", "cdg": "F", "capbd": "F", "capbs": "F", "cds": "F", "csg": "F", "css": "F", "gm_id": "1/V", "gm_gds": "1", "id_w": "A/um",
     "cgg_area": "F/um2", "sid": "A2/Hz", "sid_thermal": "A2/Hz", "gds0": "S", "sid0": "A2/Hz",
 }
 
@@ -51,6 +52,11 @@ class Branch:
     @property
     def piece_length(self):
         return round(self.length / self.pieces, 4)
+
+    @property
+    def junctions(self):
+        """Drain and source diffusion of one single-finger piece, drawn as the cell's devices are."""
+        return diffusion(self.width, self.piece_length, 1)
 
     def parts(self, index):
         """Instance suffix, drain and source of each piece, drain end first."""
@@ -142,8 +148,8 @@ def stack(top, bottom):
 def combine(pieces):
     """Small-signal parameters of one device or of a chain of equal pieces, drain end first.
 
-    The chain's drain capacitances are its top piece's and its source's are its bottom
-    piece's, which neglects the charge of the inner nodes.
+    The chain's drain capacitances, junction included, are its top piece's and its source's
+    are its bottom piece's, which neglects the charge of the inner nodes.
     """
     if len(pieces) == 1:
         return pieces[0]
@@ -152,7 +158,8 @@ def combine(pieces):
         chain = stack(piece, chain)
     top, bottom = pieces[0], pieces[-1]
     return {**chain, "id": bottom["id"], "cgg": sum(piece["cgg"] for piece in pieces),
-            "cdd": top["cdd"], "cdg": top["cdg"], "cds": top["cds"], "csg": bottom["csg"], "css": bottom["css"]}
+            "cdd": top["cdd"], "cdg": top["cdg"], "cds": top["cds"], "csg": bottom["csg"], "css": bottom["css"],
+            "capbd": top["capbd"], "capbs": bottom["capbs"]}
 
 
 def build_tables(folder, device, widths, lengths, vgs_step, vsb):

@@ -11,6 +11,7 @@ from docladder.cells import gm_unit
 from docladder.devices import Device
 from docladder.errors import DesignError, new_folder, read_toml
 from docladder.figures import read_figures
+from docladder.layout.gm_unit import GmUnit
 from docladder.optimize import Parameter, Score, check_point, run_study
 from docladder.spec import read_spec
 
@@ -87,8 +88,6 @@ def params_of(sizes_file, base=HAND_START):
 
 
 def cell_area_um2(sizes):
-    from docladder.layout.gm_unit import GmUnit
-
     x0, y0, x1, y1 = GmUnit(sizes).build().bounds()
     return (x1 - x0) * (y1 - y0) / 1e6
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from docladder.cells.gm_unit import BANDS
+from docladder.cells.gm_unit import BANDS, SEGMENTS
 from docladder.devices import VDD, Device
 from docladder.errors import DesignError, choice
 from docladder.gmid import Table
@@ -169,16 +169,24 @@ def band_rms(frequencies, density):
 
 
 def source_capacitance(point, vtune, band):
-    """Capacitance from one source node to AC ground besides the pair's: the tail's drain and the
-    band's degeneration devices, read at the table's lowest VDS because they sit at VDS = 0."""
+    """Capacitance from one source node to AC ground besides the pair's channel: the pair's source
+    junction, the tail's drain and every degeneration device's drain junction, and the channels of
+    the band's units, read at the table's lowest VDS because they sit at VDS = 0."""
     table = point.table_n
-    tail = point.devices["tail_op"]
-    width, scale = finger_width(table, tail.device)
-    drain = table.lookup("cdd", width, tail.device.l, tail.vgs, tail.vds, tail.vsb) * scale
-    device = point.devices["degen"]
-    width, scale = finger_width(table, device)
-    channel = table.lookup("css", width, device.l, vtune - point.source_v, float(table.data["vds"][0]), point.source_v)
-    return drain + channel * scale * point.sizes.units(band)
+    ops = point.devices
+    pair, tail, degen = ops["input_op"], ops["tail_op"], ops["degen"]
+
+    def read(quantity, device, vgs, vds, vsb):
+        width, scale = finger_width(table, device)
+        return table.lookup(quantity, width, device.l, vgs, vds, vsb) * scale
+
+    junctions = read("capbs", pair.device, pair.vgs, pair.vds, pair.vsb)
+    junctions += sum(read(name, tail.device, tail.vgs, tail.vds, tail.vsb) for name in ("cdd", "capbd"))
+    at_zero = (vtune - point.source_v, float(table.data["vds"][0]), point.source_v)
+    units = point.sizes.units(band)
+    channels = units * read("css", degen, *at_zero)
+    drains = sum(point.sizes.segments[key] for key in SEGMENTS) * read("capbd", degen, *at_zero)
+    return junctions + channels + drains
 
 
 def gain_and_phase(point, vtune, band):
@@ -192,8 +200,8 @@ def gain_and_phase(point, vtune, band):
     a_dc = 2 * gm * pull_down * pull_up / (pull_down + pull_up)
 
     # gm with the pair's charge: the gate reaches the drain directly (cdg) and through the
-    # source node, which the pair's own source charge (css), the tail's drain and the
-    # degeneration channels load; the tables give the magnitudes
+    # source node, which the pair's own source charge (css), the junctions, the tail's drain
+    # and the degeneration channels load; the tables give the magnitudes
     omega = 2 * math.pi * PHASE_HZ
     loads = pair["css"] + source_capacitance(point, vtune, band)
     node = (pair["gm"] + 1j * omega * pair["csg"]) / (into_source(pair) + to_ground + 1j * omega * loads)

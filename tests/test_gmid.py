@@ -107,10 +107,11 @@ def test_wrdata_reader(tmp_path):
         gmid.read_rows(tmp_path / "absent.txt", 2, 2)
 
 
-def test_a_table_without_cdd_refuses_only_that_lookup(table):
+@pytest.mark.parametrize("quantity", ["cdd", "capbd", "capbs"])
+def test_an_older_table_refuses_only_what_it_lacks(table, quantity):
     assert table.lookup("css", 1.0, 20.0, 1.5, 1.1, 0.0) > 0
-    with pytest.raises(DesignError, match="table has no cdd; run docladder gmid sweep again"):
-        table.lookup("cdd", 1.0, 20.0, 1.5, 1.1, 0.0)
+    with pytest.raises(DesignError, match=f"table has no {quantity}; run docladder gmid sweep again"):
+        table.lookup(quantity, 1.0, 20.0, 1.5, 1.1, 0.0)
 
 
 @pytest.mark.parametrize("length, pieces, piece", [(0.5, 1, 0.5), (20.0, 1, 20.0), (20.01, 2, 10.005), (40.0, 2, 20.0),
@@ -127,7 +128,9 @@ def test_the_deck_draws_a_chain_with_a_shared_gate():
     devices = [line.split() for line in lines if line.startswith("x")]
     assert [words[:5] for words in devices] == [["x1", "d1", "g", "0", "b"], ["x2a", "d2", "g", "m2_1", "b"],
                                                 ["x2b", "m2_1", "g", "0", "b"]]
-    assert [words[-1] for words in devices] == ["l=20.0", "l=10.005", "l=10.005"]
+    assert [words[7:] for words in devices] == [["l=20.0", "ad=0.29", "as=0.29", "pd=2.58", "ps=2.58"],
+                                                ["l=10.005", "ad=0.29", "as=0.29", "pd=2.58", "ps=2.58"],
+                                                ["l=10.005", "ad=0.29", "as=0.29", "pd=2.58", "ps=2.58"]]
     assert gmid.instance_names("nfet_g5v0d10v5", [gmid.Branch(1.0, 20.0), gmid.Branch(1.0, 20.01)]) == [
         ["m.x1.msky130_fd_pr__nfet_g5v0d10v5"],
         ["m.x2a.msky130_fd_pr__nfet_g5v0d10v5", "m.x2b.msky130_fd_pr__nfet_g5v0d10v5"]]
@@ -146,9 +149,9 @@ def test_lengths_at_the_kit_ends_are_taken():
 
 def test_series_segments_against_a_nodal_solution():
     top = {"id": 1e-6, "gm": 21e-6, "gds": 3e-8, "gmbs": 5e-6, "cgg": 2e-13, "cdd": 6e-14, "cdg": 3e-14, "cds": 4e-14,
-           "csg": 5e-14, "css": 6e-14}
+           "csg": 5e-14, "css": 6e-14, "capbd": 2e-15, "capbs": 3e-15}
     bottom = {"id": 1e-6, "gm": 19e-6, "gds": 9e-8, "gmbs": 4e-6, "cgg": 2e-13, "cdd": 5e-14, "cdg": 2e-14, "cds": 3e-14,
-              "csg": 4e-14, "css": 5e-14}
+              "csg": 4e-14, "css": 5e-14, "capbd": 4e-15, "capbs": 5e-15}
     combined = gmid.combine([top, bottom])
 
     # drive gate, drain and bulk one at a time and solve the middle node
@@ -167,11 +170,11 @@ def test_series_segments_against_a_nodal_solution():
 
 PIECES = [
     {"id": 1e-6, "gm": 21e-6, "gds": 3e-8, "gmbs": 5e-6, "cgg": 2e-13, "cdd": 7e-14, "cdg": 3e-14, "cds": 4e-14,
-     "csg": 5e-14, "css": 6e-14},
+     "csg": 5e-14, "css": 6e-14, "capbd": 1e-15, "capbs": 2e-15},
     {"id": 1e-6, "gm": 15e-6, "gds": 4e-7, "gmbs": 3e-6, "cgg": 3e-13, "cdd": 8e-14, "cdg": 2e-14, "cds": 3e-14,
-     "csg": 4e-14, "css": 5e-14},
+     "csg": 4e-14, "css": 5e-14, "capbd": 3e-15, "capbs": 4e-15},
     {"id": 1e-6, "gm": 9e-6, "gds": 2e-6, "gmbs": 2e-6, "cgg": 4e-13, "cdd": 9e-14, "cdg": 1e-14, "cds": 2e-14,
-     "csg": 3e-14, "css": 4e-14},
+     "csg": 3e-14, "css": 4e-14, "capbd": 5e-15, "capbs": 6e-15},
 ]
 
 
@@ -195,7 +198,8 @@ def test_a_chain_of_three_against_a_nodal_solution(order):
     assert combined["gds"] == pytest.approx(terminal_current(0, 1, 0))
     assert combined["gmbs"] == pytest.approx(terminal_current(0, 0, 1))
     assert combined["cgg"] == pytest.approx(9e-13)
-    assert (combined["cdd"], combined["css"]) == (pieces[0]["cdd"], pieces[-1]["css"])
+    assert (combined["cdd"], combined["capbd"]) == (pieces[0]["cdd"], pieces[0]["capbd"])
+    assert (combined["css"], combined["capbs"]) == (pieces[-1]["css"], pieces[-1]["capbs"])
 
 
 SINGLE = """* one device
@@ -289,8 +293,8 @@ vg g 0 dc 0 ac 0
 vd d 0 dc 1.1 ac 0
 vb b 0 dc 0
 vm d dm 0
-x1a dm g mid b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20
-x1b mid g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20
+x1a dm g mid b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x1b mid g 0 b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 h1 out 0 vm 1
 .control
 foreach point {points}

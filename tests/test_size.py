@@ -15,8 +15,8 @@ from docladder.proto import synthesise
 from docladder.spec import read_spec
 
 HAND_START = "design/gm_unit/hand_start.toml"
-HAND = {"gm_target_us": 1.25, "input_w": 20, "input_l": 14, "degen_l": 20, "tail_w": 3, "tail_l": 40,
-        "source_w": 4, "source_l": 20, "cascode_w": 16, "cascode_l": 4}
+HAND = {"gm_target_us": 1.25, "input_w": 20, "input_l": 14, "degen_l": 20, "tail_w": 6, "tail_l": 60,
+        "source_w": 8, "source_l": 20, "cascode_w": 16, "cascode_l": 4}
 
 
 def test_space_keeps_to_the_specification_on_its_grid(root):
@@ -71,8 +71,8 @@ def test_written_sizes_carry_the_trial_and_keep_the_start(tmp_path, root):
     ("band1 = 2", "band1 = 3", "segments"),
     ("nominal_band = 1", "nominal_band = 2", "segments"),
     ("top = 2.95", "top = 2.9", "vtune"),
-    ("cascode_head = 0.75", "cascode_head = 0.7", "cascode_head"),
-    ("ibias = 1.25e-6", "ibias = 1.3e-6", "ibias"),
+    ("cascode_head = 0.65", "cascode_head = 0.7", "cascode_head"),
+    ("ibias = 1.28e-6", "ibias = 1.25e-6", "ibias"),
 ])
 def test_a_start_that_changes_what_the_search_holds_is_refused(tmp_path, root, old, new, name):
     path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", old, new)
@@ -87,8 +87,8 @@ def test_filter_area_by_hand(root):
     assert size.filter_area_um2(spec, 1.25e-6, 3000) == pytest.approx(expected, rel=1e-5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the area is the generator's bounds, which leave out the hvi and "
-                                       "psdm that Magic adds to the GDS")
+@pytest.mark.xfail(strict=True, reason="listed miss: the area is the generator's bounds, 93.41 x 57.80 um on the hand "
+                                       "start, but the GDS that Magic writes spans 93.93 x 58.055 um with its hvi")
 def test_cell_area_is_the_drawn_cells(tmp_path, root):
     from docladder.layout import gm_unit as layout
 
@@ -180,7 +180,7 @@ def test_a_trial_reads_the_figures_it_needs_and_its_spectrum(tmp_path, root, ben
     assert deck[1].endswith(" ss") and deck[2].endswith("parameters_res_high.spice")
     assert deck[3].endswith("parameters_cap_high.spice") and deck[4] == ".temp 85"
     assert "* title" not in deck and "* bench body" in deck
-    assert (tmp_path / "ss_hot" / "cells.spice").read_text().count("\nXMTP") == 2
+    assert (tmp_path / "ss_hot" / "cells.spice").read_text().count("\nXMTP") == 3
 
 
 @pytest.mark.parametrize("name", ["tuned_ok", "range_low_ok", "a_dc"])
@@ -242,6 +242,26 @@ def test_a_unit_in_series_carries_half_a_devices_current(root):
     # four units of two devices each; the stand-in has no body effect, so the integral is exact
     expected = 4 * 0.5 * 1e-7 * 0.42 * 0.04 * (2.4 - 0.5 - 0.8)
     assert across == pytest.approx(expected, rel=1e-9)
+
+
+class Charges(Triode):
+    """A stand-in table that gives each charge derivative its own value per finger of 1 um."""
+
+    values = {"capbs": 7e-15, "cdd": 70e-15, "capbd": 2e-15, "css": 10e-15}
+
+    def lookup(self, quantity, width, length, vgs, vds, vsb):
+        return self.values[quantity] * width
+
+
+def test_the_source_node_carries_junctions_tail_drain_and_the_bands_channels(root):
+    point = cell(root)
+    point.table_n = Charges()
+    point.devices["input_op"] = sizing.Operated(point.devices["input"], 1.1, 1.1, 0.5)
+    point.devices["tail_op"] = sizing.Operated(point.devices["tail"], 0.9, 0.5, 0.0)
+    # the pair is four fingers of 5 um, the tail one of 6 um and each degeneration device one of 0.42 um
+    fixed = 4 * 5 * 7e-15 + 6 * (70e-15 + 2e-15) + 4 * 0.42 * 2e-15
+    for band, units in enumerate((1, 2, 3, 4)):
+        assert sizing.source_capacitance(point, 2.4, band) == pytest.approx(fixed + units * 0.42 * 10e-15)
 
 
 def linear(root):

@@ -140,7 +140,7 @@ Hand calculation
 
 `docladder handcalc --corner tt ss_hot ff_cold` simulates the schematic at the
 nominal V_TUNE of the sizes file in its nominal band, and prints each device's
-gm, gmbs, gds, ID, VDS and VBS. The segments that the band turns on take
+gm, gmbs, gds, ID, VGS, VDS and VBS. The segments that the band turns on take
 V_TUNE at their gates and the others 0 V. IBIAS flows through diode-connected
 replicas of the tail, the source and the cascode. The tail replica is a chain
 like the tails, and the source of the cascode replica sits cascode_head above
@@ -151,37 +151,40 @@ VCM. From the operating point, Gm of the degenerated half circuit is
 where the sum runs over the SP side of every unit that is on. Each of these
 devices conducts from SP to DM, the virtual ground of the differential half
 circuit, at its real source-to-body bias. gds_tail is the output conductance
-of the tail chain, gds_a gds_b / (gm_a + gmb_a + gds_a + gds_b) for the upper
-piece a and the lower piece b. A chain enters the noise sum as one device with
-the chain's gm. The input-referred channel thermal noise adds each group's 4kT
-gamma gm (gamma = 2/3, and 4kT gds for every degeneration device that is on)
-through its current division to the output. ngspice's figure is the root sum of
-squares of all devices' channel thermal contributions at 1 kHz in the same run, divided by
-its Gm. The check fails when Gm differs by more than 10 % or the total noise
-by more than 20 % in rms, which catches a factor of 2 in either.
+of the tail chain (MTPA, MTPB and MTPC in the hand start). The chain is
+reduced from the bottom up, and a piece a over the part b below it has an
+output conductance of gds_a gds_b / (gm_a + gmb_a + gds_a + gds_b). A chain
+enters the noise sum as one device with the chain's gm. The input-referred
+channel thermal noise adds each group's 4kT gamma gm (gamma = 2/3, and 4kT gds
+for every degeneration device that is on) through its current division to the
+output. ngspice's figure is the root sum of squares of all devices' channel
+thermal contributions at 1 kHz in the same run, divided by its Gm. The check
+fails when Gm differs by more than 10 % or the total noise by more than 20 %
+in rms, which catches a factor of 2 in either.
 
 The table gives the hand start at V_TUNE = 2.4 V in band 1 (two units on) from
-`docladder handcalc --corner tt ss_hot ff_cold --sizes
+`python3 -m docladder.cli handcalc --corner tt ss_hot ff_cold --sizes
 design/gm_unit/hand_start.toml --netlist build/hand_start.spice`, with the
-netlist rendered by `docladder netlist gm_unit --sizes
+netlist rendered by `python3 -m docladder.cli netlist gm_unit --sizes
 design/gm_unit/hand_start.toml --out build/hand_start.spice`.
 
 =======  ===========  ==============  ===============  ==================
 corner   Gm by hand   Gm by ngspice   thermal by hand  thermal by ngspice
 =======  ===========  ==============  ===============  ==================
-tt       1.2120 uS    1.2112 uS       199.4 nV/rtHz    203.9 nV/rtHz
-ss_hot   0.8945 uS    0.8941 uS       264.7 nV/rtHz    273.2 nV/rtHz
-ff_cold  1.8444 uS    1.8425 uS       133.3 nV/rtHz    135.5 nV/rtHz
+tt       1.1884 uS    1.1876 uS       227.2 nV/rtHz    229.4 nV/rtHz
+ss_hot   0.8521 uS    0.8517 uS       316.2 nV/rtHz    321.5 nV/rtHz
+ff_cold  1.8380 uS    1.8361 uS       146.8 nV/rtHz    147.4 nV/rtHz
 =======  ===========  ==============  ===============  ==================
 
-The total thermal noise agrees within 4 %, but the device groups do not. At tt
-they read (hand against ngspice, nV/rtHz) 37.1 against 54.2 for the input
-pair, 100.7 against 126.0 for the tails, 121.0 against 110.0 for the
-degeneration and 116.6 against 103.4 for the sources. In power, the kit gives
-the input pair about 2.1 times 4kT (2/3) gm, the tail chains about 1.6 times,
-the PMOS sources about 0.8 times, and each degeneration device 0.82 of 4kT gds
-(degen_noise_ratio), so the errors partly cancel in the total. A single gamma
-of 2/3 is therefore not a good enough hand model for a per-group comparison.
+The total thermal noise agrees within 2 %, but the device groups do not. At tt
+they read (hand against ngspice, nV/rtHz) 36.7 against 53.6 for the input
+pair, 114.4 against 135.9 for the tails, 124.5 against 113.2 for the
+degeneration and 147.2 against 135.9 for the sources. In power, the kit gives
+the input pair about 2.1 times 4kT (2/3) gm, the tail chains about 1.4 times,
+the PMOS sources about 0.85 times, and each degeneration device 0.83 of 4kT
+gds (degen_noise_ratio), so the errors partly cancel in the total. A single
+gamma of 2/3 is therefore not a good enough hand model for a per-group
+comparison.
 
 Common-mode sensitivity
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -194,35 +197,74 @@ sources follow the fall with the source-follower gain
 
     a = gm1 / (gm1 + gmb1 + gds1 + gds_tail)
 
-so every degeneration device that is on sees VG - VS rise by a times 10 mV and
-its VSB fall by as much. The degeneration conductance before and after this
-move is read from the triode table (gds0) of `docladder gmid sweep` for
-nfet_g5v0d10v5 at the corner's process. A device narrower than the narrowest
-tabled width (1 um in the default sweep) is read there and scaled by its own
-width. The two conductances are carried to Gm through the half circuit above,
-with the pair and gds_tail held. The hand and ngspice figures must agree
-within 30 % of ngspice's, which still catches a factor of 2 or a wrong sign. A
-missing table stops the command with the sweep to run.
+and three groups of the half circuit change as they do.
+
+* Every degeneration device that is on sees VG - VS rise by a times 10 mV and
+  its VSB fall by as much. It is read in the triode table (gds0).
+* The top node of the tail chain falls with the sources. The chain is read as
+  its top piece over the rest of the chain, which the sweep draws exactly as
+  the cell does (40 um as two pieces of 20 um in the hand start). The node
+  between the two parts moves by gds_a / (gm_a + gmb_a + gds_a + gds_rest) of
+  the fall, both parts are read again at their moved biases, and the chain's
+  output conductance is reduced from them as above. The lower pieces sit at
+  VDS = 0.06 to 0.12 V, below the table's first VDS of 0.1 V, so they are
+  read together. The top piece sits at VDS = 0.36 V, near the edge of
+  saturation, where its gds rises steeply as VDS falls.
+* The pair's VGS falls by (1 - a) times 10 mV, and its VSB falls and VDS
+  rises by a times 10 mV. The pair is read at the current that the tail
+  passes, its ID at VCM less gds_tail times the sources' fall, because the
+  table's small error in ID after the move would otherwise show up as a change
+  of gm.
+
+The operating point at VCM gives every starting bias, and the tables of
+`docladder gmid sweep` for nfet_g5v0d10v5 at the corner's process give every
+change. The moved operating point of ngspice is not read. Each group's
+conductances at VCM are scaled by the table's ratio of after to before, and
+the three are carried to Gm through the half circuit together. A device
+narrower or wider than the tabled widths (1 to 10 um in the default sweep) is
+read at the nearest one and scaled by its own width. The command stops
+with one line when a table is missing (naming the sweep to run), when its
+lengths leave out the degeneration's, the pair's or either part of the tail
+chain, and when a bias before or after the move is off the table (naming the
+group). A tail of four or more pieces is refused this way, because its rest
+is longer than the 40 um that a sweep can hold. The hand and ngspice figures
+must agree within 30 % of ngspice's, which still catches a factor of 2 or a
+wrong sign.
 
 The figures are from the same run as the table above, with the tables of
-`docladder gmid sweep --device nfet_g5v0d10v5 --corners tt,ss,ff` at the
-sweep's default widths and lengths.
+`python3 -m docladder.cli gmid sweep --device nfet_g5v0d10v5 --corners
+tt,ss,ff --jobs 3` at the sweep's default widths and lengths. Each group's
+share is the change of Gm with that group moved alone, in points of per cent.
 
-=======  =================  =====================  ===================
-corner   gm_cm_pct by hand  gm_cm_pct by ngspice   source-follower a
-=======  =================  =====================  ===================
-tt       +0.945             +1.229                 0.7445
-ss_hot   +0.890             +1.514                 0.7388
-ff_cold  +0.968             +0.992                 0.7480
-=======  =================  =====================  ===================
+=======  ======  ============  ======  ======  =======  =======  ======
+corner   a       degeneration  tail    pair    by hand  ngspice  error
+=======  ======  ============  ======  ======  =======  =======  ======
+tt       0.7484  +0.983        +0.178  -0.086  +1.072   +1.075   -0.3 %
+ss_hot   0.7457  +0.964        +0.407  -0.082  +1.287   +1.301   -1.0 %
+ff_cold  0.7498  +0.975        +0.061  -0.094  +0.941   +0.935   +0.6 %
+=======  ======  ============  ======  ======  =======  =======  ======
 
-The check fails at ss_hot, where the hand figure is 41 % low, and passes at tt
-(23 % low) and ff_cold (2 % low). The hand figure leaves out the tail chains.
+The check passes at every corner. The shares add up to the whole within
+0.003 points. By the table, the tail chain's output conductance rises by 8.9,
+9.1 and 8.2 % at tt, ss_hot and ff_cold. Its share therefore follows its part
+of Ys, which is 2.3 % at tt, 5.1 % at ss_hot (0.132 uS of 2.585 uS) and 0.9 %
+at ff_cold.
+
 A probe outside the flow printed the operating point of a scratch copy of the
-op deck again at VCM - 10 mV. The degeneration conductance rose by 1.1 to
-1.2 %, in line with the table. The output conductance of the tail chains rose
-by 8 to 9 %, because their upper pieces sit at VDS = 0.39 to 0.41 V, near
-the edge of saturation. Through the half circuit, the tails add 0.40, 0.75 and 0.15
-points to gm_cm_pct at tt, ss_hot and ff_cold, and the pair's own change takes
-0.08 off. With all three changes, the half circuit gives ngspice's figure
-within 0.002 points.
+op deck again at VCM - 10 mV, and put each group's simulated change through
+the same half circuit. With all three changes, the half circuit gives
+ngspice's gm_cm_pct within 0.001 points. By group, the table reads the
+degeneration about 3 % high, the tail chain 9 to 13 % low and the pair's
+share 8 to 20 % too large, and these errors partly cancel. The tail chain's
+output conductance rose by 10.0, 10.0 and 9.4 % in the probe. The table holds
+VDS in steps of 0.2 V, and its interpolation between 0.3 and 0.5 V flattens
+the steep rise of the top piece's gds near the edge of saturation.
+
+=======  ======================  ======================  ======================
+corner   degeneration            tail                    pair
+         (table, probe)          (table, probe)          (table, probe)
+=======  ======================  ======================  ======================
+tt       +0.983, +0.954          +0.178, +0.200          -0.086, -0.077
+ss_hot   +0.964, +0.931          +0.407, +0.449          -0.082, -0.076
+ff_cold  +0.975, +0.945          +0.061, +0.070          -0.094, -0.078
+=======  ======================  ======================  ======================

@@ -1,5 +1,6 @@
 import math
 import re
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from docladder import ngspice
@@ -15,7 +16,7 @@ GAMMA = 2 / 3
 GM_TOLERANCE = 0.10
 NOISE_TOLERANCE = 0.20
 CM_TOLERANCE = 0.30
-QUANTITIES = ("gm", "gmbs", "gds", "id", "vds", "vbs")
+QUANTITIES = ("gm", "gmbs", "gds", "id", "vgs", "vds", "vbs")
 VCM = 1.65
 CM_STEP_V = 0.010
 TABLES = "build/gmid"
@@ -136,8 +137,8 @@ def sweep_hint(tables, corner):
     return f"docladder gmid sweep --device {TABLE_DEVICE} --corners {CORNERS[corner][0]}{out}"
 
 
-def read_table(tables, corner, degen):
-    """The triode table of the corner's process, checked to hold the degeneration device's length."""
+def read_table(tables, corner, sizes):
+    """The corner's table, checked to hold every length that the common-mode figure reads."""
     path = table_path(tables, corner)
     if not path.is_file():
         raise DesignError(f"{path}: no gm/id table for {corner}; run {sweep_hint(tables, corner)}")
@@ -146,9 +147,19 @@ def read_table(tables, corner, degen):
     if table.device != TABLE_DEVICE or table.corner != process:
         raise DesignError(f"{path}: a table of {table.device} at {table.corner}, not of {TABLE_DEVICE} at {process}")
     lengths = table.data["length_um"]
-    if not lengths[0] <= degen.l <= lengths[-1]:
-        raise DesignError(f"{path}: lengths {lengths[0]:g} to {lengths[-1]:g} um leave out the degeneration's "
-                          f"{degen.l:g} um")
+    degen = sizes.devices["degen"]
+    needed = [(degen.l, f"the degeneration's {degen.l:g} um")]
+    for group, label in (("input", "input pair"), ("tail", "tail")):
+        device = sizes.devices[group]
+        if device.pieces == 1:
+            needed.append((device.l, f"the {label}'s {device.l:g} um"))
+        else:
+            rest = device.l - device.piece_l
+            needed += [(device.piece_l, f"the {device.piece_l:g} um of the {label}'s top piece"),
+                       (rest, f"the {rest:g} um of the {label} below its top piece")]
+    for length, what in needed:
+        if not lengths[0] <= length <= lengths[-1]:
+            raise DesignError(f"{path}: lengths {lengths[0]:g} to {lengths[-1]:g} um leave out {what}")
     return table
 
 
@@ -159,17 +170,115 @@ def table_width(table, device):
     return width, device.w / width
 
 
-def gm_cm_hand(half, table, degen, units, vtune, source_v, step=CM_STEP_V):
-    """Per cent change of Gm when the input common mode falls by step, and the sources' share of the fall."""
+@dataclass(frozen=True)
+class Bias:
+    """Where one device, or one part of a chain, is read in a gm/ID table; the body sits at VSS."""
+    width: float
+    length: float
+    scale: float
+    vgs: float
+    vds: float
+    vsb: float
+
+    def moved(self, gate=0.0, drain=0.0, source=0.0):
+        return replace(self, vgs=self.vgs + gate - source, vds=self.vds + drain - source, vsb=self.vsb + source)
+
+
+def bias(table, device, length, vgs, vds, vsb):
+    width, scale = table_width(table, device)
+    return Bias(width, length, scale, vgs, vds, vsb)
+
+
+def saturated(table, at):
+    return {quantity: at.scale * table.lookup(quantity, at.width, at.length, at.vgs, at.vds, at.vsb)
+            for quantity in ("gm", "gmbs", "gds", "id")}
+
+
+def chain_biases(op, sizes, name, group):
+    """A device at its operating point, or its chain as the top piece over the rest of the chain."""
+    device = sizes.devices[group]
+    names = pieces(sizes, name)
+    top = names[0]
+    parts = [(device.piece_l, op[f"{top}_vgs"], op[f"{top}_vds"], -op[f"{top}_vbs"])]
+    if len(names) > 1:
+        # the sweep draws the rest exactly as the cell does, as a chain of pieces of piece_l
+        bottom = names[-1]
+        parts.append((device.l - device.piece_l, op[f"{bottom}_vgs"], sum(op[f"{part}_vds"] for part in names[1:]),
+                      -op[f"{bottom}_vbs"]))
+    return parts
+
+
+def middle_move(top, rest, gate, drain, source):
+    """How far the node between the top piece and the rest moves, both parts carrying the same current."""
+    return ((top["gds"] * drain + (top["gm"] - rest["gm"]) * gate + into_source(rest) * source)
+            / (into_source(top) + rest["gds"]))
+
+
+def read_chain(table, parts, gate=0.0, drain=0.0, source=0.0):
+    """The chain as one device from the table, after its gate, drain and source nodes move."""
+    if len(parts) == 1:
+        return saturated(table, parts[0].moved(gate, drain, source))
+    top, rest = parts
+    middle = middle_move(saturated(table, top), saturated(table, rest), gate, drain, source)
+    top = saturated(table, top.moved(gate, drain, middle))
+    return dict(stacked([top, saturated(table, rest.moved(gate, middle, source))]), id=top["id"])
+
+
+def cm_biases(op, sizes, table, band, vtune):
+    """Table biases at VCM of the pair, the tail chain and one degeneration unit that is on."""
+    readings = {group: [bias(table, sizes.devices[group], *part) for part in chain_biases(op, sizes, name, group)]
+                for group, name in (("input", "MIP"), ("tail", "MTP"))}
+    degen = sizes.devices["degen"]
+    source = -op[f"{pieces(sizes, f'MDP{on_units(sizes, band)[0]}')[-1]}_vbs"]
+    readings["degen"] = bias(table, degen, degen.l, vtune - source, 0.0, source)
+    return readings
+
+
+def gm_cm_hand(half, table, readings, current, step=CM_STEP_V):
+    """Per cent change of Gm when the input common mode falls by step, in all and by each group moved alone.
+
+    Each group's change is read from the table, from its bias at VCM to its bias after the move,
+    and applied to the group's conductances at VCM; current is the pair's drain current at VCM.
+    """
     follow = half["input"]["gm"] / (into_source(half["input"]) + half["tail"]["gds"])
-    width, scale = table_width(table, degen)
+    fall = follow * step
 
-    def conductance(source):
-        return units * scale * table.triode(width, degen.l, vtune - source, source)
+    def label(group, read):
+        try:
+            return read()
+        except DesignError as error:
+            raise DesignError(f"{group} in the common-mode figure: {error}") from None
 
-    before = transconductance(half["input"], conductance(source_v) + half["tail"]["gds"])
-    after = transconductance(half["input"], conductance(source_v - follow * step) + half["tail"]["gds"])
-    return 100 * (after / before - 1), follow
+    def scaled(value, before, after, factor=1.0):
+        return {quantity: value[quantity] * factor * after[quantity] / before[quantity]
+                for quantity in ("gm", "gmbs", "gds")}
+
+    def pair():
+        before = read_chain(table, readings["input"])
+        after = read_chain(table, readings["input"], -step, 0.0, -fall)
+        # hold the pair at the current the tail passes, so that the table's small error in ID
+        # after the move does not show up as a change of gm
+        held = (1 - half["tail"]["gds"] * fall / current) * before["id"] / after["id"]
+        return scaled(half["input"], before, after, held)
+
+    def tail():
+        return scaled(half["tail"], read_chain(table, readings["tail"]),
+                      read_chain(table, readings["tail"], 0.0, -fall, 0.0))
+
+    def degen():
+        at = readings["degen"]
+        moved = at.moved(source=-fall)
+        return (half["degen"] * table.triode(moved.width, moved.length, moved.vgs, moved.vsb)
+                / table.triode(at.width, at.length, at.vgs, at.vsb))
+
+    moved = {"input": label("input pair", pair), "tail": label("tail", tail), "degen": label("degeneration", degen)}
+
+    def gm(groups):
+        return transconductance(groups["input"], groups["degen"] + groups["tail"]["gds"])
+
+    before = gm(half)
+    shares = {group: 100 * (gm(dict(half, **{group: value})) / before - 1) for group, value in moved.items()}
+    return 100 * (gm(dict(half, **moved)) / before - 1), shares, follow
 
 
 def read_noise(path, count, rows=1):
@@ -228,7 +337,7 @@ def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.
         netlist=Path(netlist).resolve(), bias=sizes.bias, vcm=VCM, vcm_low=round(VCM - CM_STEP_V, 6),
         vtune=vtune, band=sizes.segments["nominal_band"],
         vseg0=vtune if "VSEG0" in gates else 0.0, vseg1=vtune if "VSEG1" in gates else 0.0,
-        replicas=replicas(sizes), devices=devices, noise_file="noise.txt",
+        replicas=replicas(sizes), devices=devices, quantities=QUANTITIES, noise_file="noise.txt",
         frequencies=[f"{frequency:g}" for frequency in frequencies], parts=parts)
     (folder / "op.sp").write_text(deck)
     noise = folder / "noise.txt"
@@ -256,7 +365,7 @@ def check(corner="tt", sizes_file="design/lpf5_8k/gm_unit_adopted.toml", netlist
           folder="build/handcalc", vtune=None, tables=TABLES):
     choice(corner, CORNERS, "corner")
     sizes = gm_unit.read_sizes(sizes_file)
-    table = read_table(tables, corner, sizes.devices["degen"])
+    table = read_table(tables, corner, sizes)
     op, thermal, temp = simulate(corner, sizes_file, netlist, Path(folder) / corner, vtune)
     vtune = sizes.vtune["nominal"] if vtune is None else vtune
     band = sizes.segments["nominal_band"]
@@ -277,13 +386,14 @@ def check(corner="tt", sizes_file="design/lpf5_8k/gm_unit_adopted.toml", netlist
         lines += [f"vn_thermal_hand_{group}_nv = {1e9 * value:.2f}",
                   f"vn_thermal_sim_{group}_nv = {1e9 * simulated[group]:.2f}"]
 
-    # common-mode sensitivity, by the triode table and by a second ac run
-    units = on_units(sizes, band)
-    source_v = -op[f"{pieces(sizes, f'MDP{units[0]}')[-1]}_vbs"]
-    hand_cm, follow = gm_cm_hand(half, table, sizes.devices["degen"], len(units), vtune, source_v)
+    # common-mode sensitivity, by the gm/ID tables and by a second ac run
+    readings = cm_biases(op, sizes, table, band, vtune)
+    hand_cm, shares, follow = gm_cm_hand(half, table, readings, op["mip_id"])
     sim_cm = 100 * (op["gm_cm_sim"] / sim_gm - 1)
-    lines += [f"degen_vbs = {-source_v:.4f}", f"degen_gds_us = {1e6 * half['degen']:.4f}",
+    lines += [f"degen_vbs = {-readings['degen'].vsb:.4f}", f"degen_gds_us = {1e6 * half['degen']:.4f}",
               f"degen_noise_ratio = {degen_noise_ratio(op, thermal, temp, sizes, half):.3f}",
-              f"source_follower_gain = {follow:.4f}",
-              f"gm_cm_pct_hand = {hand_cm:.4f}", f"gm_cm_pct_sim = {sim_cm:.4f}"]
+              f"tail_gds_us = {1e6 * half['tail']['gds']:.5f}",
+              f"source_follower_gain = {follow:.4f}"]
+    lines += [f"gm_cm_pct_hand_{group} = {value:.4f}" for group, value in shares.items()]
+    lines += [f"gm_cm_pct_hand = {hand_cm:.4f}", f"gm_cm_pct_sim = {sim_cm:.4f}"]
     return lines, compare(gm_hand(half), sim_gm, hand_noise, sim_noise) + compare_cm(hand_cm, sim_cm)

@@ -143,9 +143,8 @@ def test_degeneration_row_follows_the_unit_count(tmp_path):
     assert len(row) == 2 * 10 + 2
 
 
-def test_chains_are_drawn_piece_by_piece_with_short_inner_nets(tmp_path):
-    sizes = variant(tmp_path, "w = 3\nl = 40", "w = 3\nl = 60")
-    layout = gm_unit.GmUnit(sizes)
+def test_chains_are_drawn_piece_by_piece_with_short_inner_nets():
+    layout = gm_unit.GmUnit(model.read_sizes(SIZES))
     row = layout.bottom_row()
     columns = {column.instance: column for column in row["columns"]}
     assert [name for name in columns if name.startswith("MT")] == ["MTPA", "MTPB", "MTPC", "MTNA", "MTNB", "MTNC"]
@@ -194,8 +193,8 @@ def test_finger_too_narrow_for_the_tracks(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, fails", [
-    ("w = 4\nl = 20\nnf = 1", "w = 4\nl = 20\nnf = 1", False),
-    ("w = 4\nl = 20\nnf = 1", "w = 4\nl = 20.5\nnf = 1", True),
+    ("w = 8\nl = 20\nnf = 1", "w = 8\nl = 20\nnf = 1", False),
+    ("w = 8\nl = 20\nnf = 1", "w = 8\nl = 20.5\nnf = 1", True),
 ])
 def test_a_chained_pmos_source_is_refused(tmp_path, old, new, fails):
     sizes = variant(tmp_path, old, new)
@@ -208,7 +207,7 @@ def test_a_chained_pmos_source_is_refused(tmp_path, old, new, fails):
 
 @pytest.mark.parametrize("group, old, new", [
     ("degen", "w = 0.42\nl = 20\nnf = 1", "w = 0.84\nl = 20\nnf = 2"),
-    ("tail", "w = 3\nl = 40\nnf = 1", "w = 3\nl = 40\nnf = 2"),
+    ("tail", "w = 6\nl = 60\nnf = 1", "w = 6\nl = 60\nnf = 2"),
 ])
 def test_the_bottom_row_takes_single_fingers_only(tmp_path, group, old, new):
     path = edited_copy(SIZES, tmp_path / "sizes.toml", old, new)

@@ -35,7 +35,7 @@ differential nets. From bottom to top it contains:
    * - lower strip channel
      - metal2 track DM
    * - bottom row, turned
-     - MTPB, MTPA, dummy, degeneration units, dummy, MTNA, MTNB
+     - MTPC, MTPB, MTPA, dummy, degeneration units, dummy, MTNA, MTNB, MTNC
    * - p+ tap bar
      - MV p+ tap across the ring
    * - upper strip channel
@@ -135,13 +135,13 @@ so SP and SN remain on top.
 Tail chains
 -----------
 
-Each tail is a chain of l = 20 um pieces (MTPA from SP to TP_1 and MTPB from
-TP_1 to VSS, and MTNA, MTNB likewise). The pieces are placed next to each
+Each tail is a chain of l = 20 um pieces (MTPA from SP to TP_1, MTPB from
+TP_1 to TP_2 and MTPC from TP_2 to VSS, and MTNA to MTNC likewise). The pieces are placed next to each
 other, MTPA and MTNA facing the degeneration. Consecutive pieces have their
 shared strips at the same end, top and bottom in turn, and a metal1 joint
 across the gap between them carries the inner net. With the hand start's
-3 um tails, TP_1 is a joint of 4.48 um from one strip's centre to the other's,
-with no via. The first piece's SP or SN strip is
+6 um tails, each inner net is a joint of 7.48 um from one strip's centre to
+the other's, with no via. The first piece's SP or SN strip is
 on top and goes to the upper strip channel, and the strip at the VSS end is
 joined to the p+ ring on metal1. Each piece carries its gate contact down on
 the side where the gap has no joint at the bottom.
@@ -283,14 +283,14 @@ After ``make layout`` and ``python3 -m docladder.cli netlist gm_unit``,
    * - Check
      - Result
    * - lvs
-     - pass, 18 devices and 12 ports match
+     - pass, 20 devices and 12 ports match
    * - pex
-     - pass, 375.4 fF and 1657 resistors of wiring
+     - pass, 394.7 fF and 1669 resistors of wiring
    * - drc
      - pass, no violation in the KLayout deck and in Magic's full rules
 
-It reported ``gm_unit.area_um2=5453.1`` and ``gm_unit.wiring_fF=375.35``. The
-whole run took about 11 s.
+It reported ``gm_unit.area_um2=5453.1`` and ``gm_unit.wiring_fF=394.74``. The
+whole run took about 20 s.
 
 The same commands passed drc and lvs on three edited copies of the hand
 start: 2, 1 and 3 units with a degeneration of l = 30 um (two pieces) and

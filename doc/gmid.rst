@@ -35,6 +35,9 @@ Its gate capacitance and noise are the sum of the pieces', its drain
 capacitances are the top piece's and its source capacitances the bottom
 piece's. The PMOS is biased with its source at 0 V and negative gate and
 drain voltages, so its tables use the same magnitudes as the NMOS tables.
+Every device or piece carries the drain and source diffusion of a single
+finger as the layout generator draws it (0.29 um strips), so capbd and
+capbs are those of a drawn finger.
 
 Corners and temperatures: tt at 27 C, ss at 85 C, ff at -40 C, sf and fs at
 27 C.
@@ -46,9 +49,9 @@ Tables
 name            content                               axes
 ==============  ====================================  ==========================
 id gm gds gmbs  drain current, small-signal           width, length, VGS, VDS,
-cgg cdd cdg     parameters and the charge             VSB
-cds csg css     derivatives that the phase estimate
-                needs, magnitudes
+cgg cdd cdg     parameters, the charge derivatives    VSB
+cds csg css     and junction capacitances that the
+capbd capbs     phase estimate needs, magnitudes
 gm_id gm_gds    gm/ID, gm/gds, ID/W (A/um) and gate   width, length, VGS, VDS,
 id_w cgg_area   capacitance per area (F/um2)          VSB
 gds0            channel conductance at VDS = 0, the   width, length, VG minus
@@ -62,8 +65,9 @@ sid0            the same at VDS = 0                   width, length, VGS, VSB,
 
 Each file also names the device, the corner and its process and temperature,
 the model library that was loaded, the units, the generator and the count of
-model loads (one). A table swept before cdd was added still reads, and a
-lookup of cdd in it fails with a line that asks for a new sweep.
+model loads (one). A table swept before cdd, capbd and capbs were added still
+reads, and a lookup of one of them fails with a line that asks for a new
+sweep.
 
 The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which
 ngspice prints as nan. Such an entry is stored as nan and never as a
@@ -98,6 +102,16 @@ and (L, VGS, VSB) of (1 um, 1.0 V, 0 V), (20 um, 1.5 V, 0.6 V) and
 (20 um, 2.5 V, 0 V), gm and gds at VDS = 1.1 V and the noise at 10 kHz and
 VDS = 1.0 V agree within 2 %, which catches a factor of 2.
 
+The chains are checked the same way. A fresh sweep with a 40 um length is
+compared with its two 20 um devices in series, run directly with the gates
+joined: at W = 1 um, VSB = 0.6 V and VGS of 1.5 V and 2.5 V, ID agrees within
+1 %, and gm, gds at VDS = 1.1 V and the noise at 10 kHz within 2 %. The
+chain's triode conductance is half that of one 20 um device within 1 %. The
+combination of three unequal pieces is checked against a nodal solution with
+the pieces in both orders, and the lengths 20 um (one piece), 20.01 um (two
+of 10.005 um), 40.01 um (three) and 100 um (five) are checked against the
+pieces the netlist draws.
+
 The design review's probe of a degeneration device (W = 1 um, L = 20 um,
 VSB = 0.6 V at tt, 1.2 uS near VGS = 1.277 V) reads 1.206 uS from the
 triode table, 0.5 % away.
@@ -106,16 +120,27 @@ Run time
 --------
 
 The full sweep of both devices at five corners is ten ngspice processes and
-ten model loads.
+ten model loads. Its times below were measured with the axes of before the
+band-switched cell, four widths and lengths up to 40 um. The present axes add
+the 0.42 um width and the 60 and 100 um chains, which makes every deck about
+twice as large, and the full sweep has not been timed with them.
 
-=================================================  =========
-command                                            wall time
-=================================================  =========
-`make gmid` on 8 cores                             243 s
-`taskset -c 0,1 make gmid` on 2 cores              602 s
-`make gmid-reduced` on 4 cores                     16 s
-=================================================  =========
+.. list-table::
+   :header-rows: 1
 
-CI runs `make gmid-reduced`: both devices at tt, widths of 1, 2, 5 and 10 um
-and lengths of 4, 10, 14 and 20 um, which are the points that
-`make check-predictions` reads for gm_unit.
+   * - command
+     - wall time
+   * - `make gmid` on 8 cores, previous axes
+     - 243 s
+   * - `taskset -c 0,1 make gmid` on 2 cores, previous axes
+     - 602 s
+   * - `docladder gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5
+       --corners tt --widths 0.42,1,2,5,10 --lengths 4,14,20,60 --jobs 2`
+       on a shared machine
+     - 63 s
+
+CI runs `make gmid-reduced`, which must sweep both devices at tt over every
+length of the adopted gm_unit: 4 um (cascodes), 14 um (input pair), 20 um
+(degeneration and sources) and 60 um (tails). The 0.42 um width lets the
+equations read the degeneration at its drawn width. Without it they scale a
+1 um device, and `make check-predictions` still passes (doc/size.rst).

@@ -114,7 +114,7 @@ docladder/sizing.py reads the tables at each device's own bias. The pair's
 source voltage is solved with its body effect and the tails sit at that
 voltage. The cascodes' sources sit cascode_head above VCM, as their replica
 in the bench places them, so the PMOS sources see VDD - VCM - cascode_head
-(0.9 V for the hand start) and the cascodes cascode_head.
+(1.0 V for the hand start) and the cascodes cascode_head.
 
 The degeneration is made of units, each two equal triode devices in series
 from one source to DM and from DM to the other. DM is a virtual ground for
@@ -129,16 +129,19 @@ Gm, or no band that reaches it, leaves tune_ok at 0.
 
 A channel longer than 20 um is read from the table at its whole length,
 because the sweep draws it as the same chain of pieces (doc/gmid.rst). The
-tails of the hand start are 40 um long, two 20 um devices each.
+tails of the hand start are 60 um long, three 20 um devices each.
 
 The DC gain combines the degenerated pair's and the cascode's output
 resistance. The phase at 6.98 kHz adds the finite gain's lead to the phase of
 Gm. The pair's gate reaches the drain directly (cdg) and through the source
-node. That node carries the pair's own source charge (css), the tail's drain
-(cdd of its top piece) and the channels of the band's degeneration devices
-(css at the table's lowest VDS, since they sit at VDS = 0). The capacitance
-to ground across the degeneration gives Gm a lead, which the 0.42 um by
-20 um units and the chained tails make large enough to matter. Each device
+node. That node carries the pair's own source charge (css) and source
+junction (capbs), the tail's drain (cdd and capbd of its top piece), the
+drain junctions of every degeneration device and the channels of the band's
+units (css at the table's lowest VDS, since they sit at VDS = 0). A
+capacitance from the source node to ground gives Gm a lead, and the chained
+tails and the units make it large enough to matter. The junctions are read
+from tables whose devices carry the diffusion of a single finger as the
+layout draws it. Each device
 group's noise is its tabled drain current noise at its own VDS (at VDS = 0
 for the degeneration, times the band's units), brought to the output by the
 group's current division and referred to the input by Gm. THD comes from a
@@ -165,8 +168,8 @@ idd_ua                         5 %            twice IBIAS; the bench's mirrors c
                                               within about 1 %
 a_dc                           15 %           output resistance is a small difference of
                                               conductances read 0.2 V apart in VDS
-phase_deg_7k                   0.015 degrees  junction charge is left out; under half
-                                              the 0.034 degree budget
+phase_deg_7k                   0.015 degrees  the inner charge of chains is left out;
+                                              under half the 0.034 degree budget
 noise of each device group     25 % in power  design review R6
 at 100 Hz and 5 kHz
 vn_in_uvrms                    15 % in rms    design review R6
@@ -181,9 +184,36 @@ pieces of both tails. The other figures are the bench's, at the tuned point,
 against the equations at their own tuned point. The cascodes' noise is
 printed but not judged, because it is a thousandth of the total.
 
-The check has not been run yet against the committed bench and hand
-calculation of the band-switched cell, which are being rewritten, so this
-section gives no figures for it.
+`docladder gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt
+--widths 0.42,1,2,5,10 --lengths 4,14,20,60` followed by
+`make check-predictions` printed, for the committed gm_unit (the hand start,
+band 1 in both the equations and the bench, V_TUNE of 2.450 V predicted and
+2.456 V simulated):
+
+=======================  ===========  =========
+figure                   predicted    ngspice
+=======================  ===========  =========
+gm_us                    1.1941       1.1876
+idd_ua                   2.56         2.5454
+a_dc                     2315         2350
+phase_deg_7k             0.0171       0.0267
+vn_in_uvrms              24.78        24.36
+input at 100 Hz (nV)     196.1        195.0
+degen at 100 Hz          112.5        113.2
+tail at 100 Hz           295.7        309.8
+source at 100 Hz         343.6        345.2
+input at 5 kHz           66.2         62.9
+degen at 5 kHz           112.5        113.2
+tail at 5 kHz            146.6        144.4
+source at 5 kHz          150.9        147.2
+=======================  ===========  =========
+
+The phase is the closest to its tolerance, 0.0096 degrees apart. The
+equations put Gm's lag at 7.2 ns where the bench reads 3.2 ns. They leave out
+the charge of the tail chain's inner nodes and treat each degeneration
+channel as one lumped capacitance. The same check with tables of 1, 2, 5 and 10 um widths, which read
+the degeneration from a 1 um device, gave 1.1888 uS and 0.0169 degrees, and
+also passed.
 
 THD is predicted but not judged. On the previous cell the prediction read
 0.34 to 0.71 % across the three corners where ngspice read 0.24 to 0.43 %,

@@ -22,8 +22,8 @@ REASONS = {
     "gm_us": "table interpolation and the narrow degeneration devices read from wider ones, each under 2 %",
     "idd_ua": "the prediction is twice IBIAS; the bench's mirrors copy it within about 1 %",
     "a_dc": "output resistance is a small difference of table conductances read 0.2 V apart in VDS",
-    "phase_deg_7k": "junction and degeneration-channel charge are left out; 0.015 degrees is under half the "
-                    "0.034 degree budget",
+    "phase_deg_7k": "the inner charge of the tail chain and the degeneration channels is left out; 0.015 degrees "
+                    "is under half the 0.034 degree budget",
 }
 
 

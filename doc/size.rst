@@ -51,14 +51,15 @@ source     1 to 10         4 to 20
 cascode    4 to 20         1 to 8
 =========  ==============  ==============
 
-A length above 20 um is drawn as a chain of equal devices, so the
-degeneration and the tails may be two to four pieces long. Everything else
-is held from the first start design, or from design/gm_unit/hand_start.toml
-when none is given: the finger counts (4, 1, 1, 1 and 2, those of the layout
-generator), the degeneration width (0.42 um), the segment counts and the
-nominal band, the V_TUNE range, IBIAS and cascode_head. Every further start
-design must hold the same values, so the first trial is the start design
-exactly.
+A length above 20 um is drawn as a chain of equal devices, so a degeneration
+device may be up to three pieces long and a tail up to four. The layout
+generator draws chains for these two groups only, which is why the other
+lengths stop at 20 um (doc/layout.rst). Everything else is held from the
+first start design, or from design/gm_unit/hand_start.toml when none is
+given: the finger counts (4, 1, 1, 1 and 2, those of the layout generator),
+the degeneration width (0.42 um), the segment counts and the nominal band,
+the V_TUNE range, IBIAS and cascode_head. Every further start design must
+hold the same values, so the first trial is the start design exactly.
 
 Each trial writes its sizes file in the format of the hand start, with a
 first line saying that docladder size wrote it and from which start design:
@@ -103,9 +104,10 @@ own cell size, the MIM capacitance at 2 fF/um2 times 1.5 for spacing and
 dummies, and 40000 um2 for CMFB, bias and routing. The generator's outline
 leaves out the thick-oxide marker that Magic adds, so the hand start's cell
 reads 5399 um2 against 5453 um2 in the GDS, 1.0 % low. This is a listed miss
-(tests/test_size.py, strict xfail), worth about 650 um2 of the filter. The objective is ngspice's input
-noise spectrum of the cell at ff_cold, summed over the twelve cells through
-the ladder's noise gains and integrated from 100 Hz to 10 kHz.
+(tests/test_size.py, strict xfail), worth about 650 um2 of the filter. The
+objective is ngspice's input noise spectrum of the cell at ff_cold, summed
+over the twelve cells through the ladder's noise gains and integrated from
+100 Hz to 10 kHz.
 
 Equations
 ---------
@@ -209,23 +211,33 @@ source at 5 kHz          150.9        147.2
 =======================  ===========  =========
 
 The phase is the closest to its tolerance, 0.0096 degrees apart. The
-equations put Gm's lag at 7.2 ns where the bench reads 3.2 ns. They leave out
-the charge of the tail chain's inner nodes and treat each degeneration
-channel as one lumped capacitance. The same check with tables of 1, 2, 5 and 10 um widths, which read
-the degeneration from a 1 um device, gave 1.1888 uS and 0.0169 degrees, and
-also passed.
+equations put Gm's lag at 7.2 ns where the bench reads 3.2 ns. They leave
+out the charge of the tail chain's inner nodes and treat each degeneration
+channel as one lumped capacitance. The same check with tables of 1, 2, 5 and
+10 um widths, which read the degeneration from a 1 um device, gave 1.1888 uS
+and 0.0169 degrees, and also passed.
 
-THD is predicted but not judged. On the previous cell the prediction read
-0.34 to 0.71 % across the three corners where ngspice read 0.24 to 0.43 %,
-so it is too coarse for a tolerance that would catch a factor of 2.
+THD is predicted but not judged. For the hand start, as trial 0 of
+`docladder size spec/lpf5_8k.toml --opt optuna --trials 8 --seed 7 --start
+design/gm_unit/hand_start.toml` on the tables of `docladder gmid sweep
+--device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt,ss,ff --widths
+0.42,1,2,5,10 --lengths 1,4,8,14,20,40,60,100`, the prediction read 0.37,
+0.44 and 0.43 % at tt, ss_hot and ff_cold where the bench read 0.078, 0.20
+and 0.012 %, so it is too coarse for a tolerance that would catch a factor
+of 2. At ss_hot that run also shows the band choice at its edge: the
+equations reach the design Gm in band 1 at 2.947 V, 3 mV under the top of
+the range, where the bench needs band 2 at 2.460 V.
 
 The noise_factor fault (tests/faults/noise_factor.patch) drops the factor of
-2 of the two tails, one on each side, from the noise model.
-`make check-predictions` must then miss the tail group at both frequencies,
-and signoff's faults check requires that it fails there and passes on a
-clean copy. tests/test_predictions.py doubles and halves each group in turn
-and shows each caught, places every other tolerance just past its limit in
-both directions, and checks that every device of the cell is counted in its
+2 of the two tails, one on each side, from the noise model. On a copy of the
+tree with the patch applied, `make check-predictions` missed the tail group
+at both frequencies (4.37e-14 against 9.60e-14 V2/Hz at 100 Hz) and failed
+with "2 predictions lie outside their tolerance", and it passed on a clean
+copy. Signoff's faults check requires exactly that.
+
+tests/test_predictions.py doubles and halves each group in turn and shows
+each caught, places every other tolerance just past its limit in both
+directions, and checks that every device of the cell is counted in its
 group.
 
 Results

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from docladder import ngspice, size, sizing
+from docladder import handcalc, ngspice, size, sizing
 from docladder.cells import gm_unit
 from docladder.errors import DesignError
 from docladder.render import check_netlist
@@ -64,8 +64,6 @@ def misses(predicted, simulated, groups_predicted, groups_simulated):
 def simulated_groups(sizes, netlist, folder):
     """Input-referred noise of each device group from ngspice's per-device contributions, and Gm,
     at the nominal V_TUNE in the nominal band."""
-    from docladder import handcalc
-
     op, rows, _ = handcalc.simulate("tt", sizes.path, netlist, folder, frequencies=NOISE_HZ, parts=("",))
     devices = gm_unit.instances(sizes)
     gm = op["gm_sim"]

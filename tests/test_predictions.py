@@ -1,6 +1,4 @@
 import math
-import sys
-from types import SimpleNamespace
 
 import pytest
 
@@ -160,14 +158,11 @@ HAND_START = "design/gm_unit/hand_start.toml"
 
 
 def noise_run(monkeypatch, rows, gm=2e-6):
-    import docladder
-
     def simulate(corner, sizes_file, netlist, folder, frequencies=(1000.0,), parts=(".id",), vtune=None):
         assert (corner, frequencies, parts) == ("tt", predictions.NOISE_HZ, ("",))
         return {"gm_sim": gm}, rows, 27.0
 
-    monkeypatch.setattr(docladder, "handcalc", SimpleNamespace(simulate=simulate), raising=False)
-    monkeypatch.setitem(sys.modules, "docladder.handcalc", docladder.handcalc)
+    monkeypatch.setattr(predictions.handcalc, "simulate", simulate)
 
 
 def test_every_device_of_the_cell_counts_in_its_group(monkeypatch, root):

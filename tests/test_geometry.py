@@ -49,10 +49,20 @@ def test_island_fingers():
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
+def magic_devices(tmp_path, name, tcl):
+    """The device lines of the netlist that a Magic script writes to NAME.spice."""
+    script = tmp_path / f"{name}.tcl"
+    script.write_text(tcl)
+    assert MAGICRC.is_file(), f"no Magic start-up file of the kit at {MAGICRC}"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=tmp_path,
+                   stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
+    return [line for line in (tmp_path / f"{name}.spice").read_text().splitlines()
+            if line.startswith("X") and "_g5v0d10v5 " in line]
+
+
 def extracted(tmp_path, kind):
     """ad, as, pd, ps and w of every finger Magic extracts, by device: m0 of three fingers, m1 of one."""
-    script = tmp_path / "device.tcl"
-    script.write_text(f"""load device
+    lines = magic_devices(tmp_path, "device", f"""load device
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__{kind}_g5v0d10v5 m0 w 2.5 l 1 nf 3 guard 0
 box 20um 0 20um 0
@@ -62,14 +72,10 @@ ext2spice lvs
 ext2spice -o device.spice
 quit -noprompt
 """)
-    assert MAGICRC.is_file(), f"no Magic start-up file of the kit at {MAGICRC}"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=tmp_path,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
     fingers = {"m0": [], "m1": []}
-    for line in (tmp_path / "device.spice").read_text().splitlines():
-        if line.startswith("X") and "_g5v0d10v5 " in line:
-            fields = {key: float(value) for key, value in (item.split("=") for item in line.split() if "=" in item)}
-            fingers["m0" if fields["w"] == 2.5 else "m1"].append(fields)
+    for line in lines:
+        fields = {key: float(value) for key, value in (item.split("=") for item in line.split() if "=" in item)}
+        fingers["m0" if fields["w"] == 2.5 else "m1"].append(fields)
     return fingers
 
 
@@ -98,8 +104,7 @@ def test_strips_match_the_kit_generator(tmp_path, kind):
 
 def test_turned_degeneration_unit_matches_the_netlist(tmp_path):
     """The degeneration unit of the hand start as the layout places it, turned by 90 degrees."""
-    script = tmp_path / "unit.tcl"
-    script.write_text("""load unit
+    lines = magic_devices(tmp_path, "unit", """load unit
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 0.420 l 20.000 nf 1 m 1 guard 0]
 load unit
 box values 0 0 0 0
@@ -109,11 +114,6 @@ ext2spice lvs
 ext2spice -o unit.spice
 quit -noprompt
 """)
-    assert MAGICRC.is_file(), f"no Magic start-up file of the kit at {MAGICRC}"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), script.name], cwd=tmp_path,
-                   stdin=subprocess.DEVNULL, capture_output=True, timeout=120, check=True)
-    lines = [line for line in (tmp_path / "unit.spice").read_text().splitlines()
-             if line.startswith("X") and "_g5v0d10v5 " in line]
     assert len(lines) == 1
     fields = {key: float(value) for key, value in (item.split("=") for item in lines[0].split() if "=" in item)}
     assert (fields["w"], fields["l"]) == (0.42, 20)

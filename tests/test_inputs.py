@@ -116,15 +116,8 @@ BAD = [
 ]
 
 
-# size and check-predictions read the sizing model, which still imports the cell model of before issue 10
-MOVING = pytest.mark.xfail(raises=ImportError, strict=True,
-                           reason="docladder.sizing and docladder.predictions still import names that left render")
-
-
 def params(rows):
-    return [pytest.param(words, message, id=" ".join(words)[:60],
-                         marks=MOVING if words[0] in ("size", "check-predictions") else ())
-            for words, message in rows]
+    return [pytest.param(words, message, id=" ".join(words)[:60]) for words, message in rows]
 
 
 @pytest.mark.parametrize("words, message", params(BAD))

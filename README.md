@@ -11,8 +11,9 @@ Today the tool synthesises the ladder prototype and runs its sensitivity
 study, characterises both devices into gm/ID tables, sizes the unit
 transconductor gm_unit with a seeded optimiser scored by its own equations
 and by ngspice, renders and lays out gm_unit, runs its cell bench at three
-corners under the sign-off, and checks its Gm and thermal noise against a
-hand calculation. The filter itself, the CMFB, the bias and
+corners under the sign-off, at the design Gm and at each corner's tuned
+point, and checks its Gm, thermal noise and common-mode sensitivity against
+a hand calculation. The filter itself, the CMFB, the bias and
 the capacitor arrays are not built yet; signoff/pending lists every part that
 is still open.
 
@@ -58,7 +59,7 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder netlist gm_unit` | renders cells/gm_unit.spice from design/lpf5_8k/gm_unit_adopted.toml, the sizes the filter adopts |
 | `docladder bench gm_unit` | renders the cell bench benches/gm_unit.sp |
 | `docladder layout gm_unit` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
-| `docladder handcalc --corner tt` | Gm and thermal noise from the operating point against ngspice |
+| `docladder handcalc --corner tt` | Gm, thermal noise and Gm's common-mode sensitivity from the operating point and the gm/ID tables, against ngspice |
 
 A bad input gives one line starting `docladder:` and exit status 2, and is
 refused before any file is written or any simulation runs. Every number read

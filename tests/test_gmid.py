@@ -1,6 +1,3 @@
-import os
-import subprocess
-
 import numpy as np
 import pytest
 
@@ -227,20 +224,23 @@ echo "noise = $&value"
 """
 
 
+def printed(folder, deck, names):
+    """Every value a deck prints as 'name = number' for the given names, in the order printed."""
+    (folder / "deck.sp").write_text(deck)
+    figures = {name: [] for name in names}
+    for line in ngspice.run(folder, "deck.sp").splitlines():
+        name, _, value = line.partition(" = ")
+        if name in figures:
+            figures[name].append(float(value))
+    assert all(figures.values()), f"ngspice printed no {[name for name, values in figures.items() if not values]}"
+    return figures
+
+
 @pytest.mark.parametrize("width, length, vgs, vsb", [(1.0, 1.0, 1.0, 0.0), (1.0, 20.0, 1.5, 0.6), (1.0, 20.0, 2.5, 0.0)])
 def test_table_agrees_with_a_single_device_run(tmp_path, table, width, length, vgs, vsb):
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = SINGLE.format(models=ngspice.models(), vgs=vgs, vb=-vsb, width=width, length=length,
                          vds_noise=1.0)
-    (tmp_path / "one.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "one.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in ("gm", "gds", "noise"):
-            figures[name] = float(value)
-    assert set(figures) == {"gm", "gds", "noise"}, result.stdout[-500:]
+    figures = {name: values[0] for name, values in printed(tmp_path, deck, ("gm", "gds", "noise")).items()}
     assert table.lookup("gm", width, length, vgs, 1.1, vsb) == pytest.approx(figures["gm"], rel=0.02)
     assert table.lookup("gds", width, length, vgs, 1.1, vsb) == pytest.approx(figures["gds"], rel=0.02)
     assert table.noise("sid", width, length, vgs, vsb, 1e4, vds=1.0) == pytest.approx(figures["noise"], rel=0.02)
@@ -327,17 +327,9 @@ end
 
 def test_a_swept_chain_agrees_with_its_two_devices_run_directly(tmp_path, fresh):
     # VSB = 0.6 V through the body source, VGS of 1.5 V and 2.5 V on the swept grid
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = CHAIN.format(models=ngspice.models(), points="1.5 2.5").replace("vb b 0 dc 0", "vb b 0 dc -0.6")
-    (tmp_path / "chain.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name in ("id", "gm", "gds", "noise"):
-            figures.setdefault(name, []).append(float(value))
-    assert all(len(figures.get(name, [])) == 2 for name in ("id", "gm", "gds", "noise")), result.stdout[-500:]
+    figures = printed(tmp_path, deck, ("id", "gm", "gds", "noise"))
+    assert all(len(values) == 2 for values in figures.values())
     for point, vgs in enumerate((1.5, 2.5)):
         assert fresh.lookup("id", 1.0, 40.0, vgs, 1.1, 0.6) == pytest.approx(figures["id"][point], rel=0.01)
         assert fresh.lookup("gm", 1.0, 40.0, vgs, 1.1, 0.6) == pytest.approx(figures["gm"][point], rel=0.02)

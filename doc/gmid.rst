@@ -120,16 +120,19 @@ Run time
 --------
 
 The full sweep of both devices at five corners is ten ngspice processes and
-ten model loads. Its times below were measured with the axes of before the
-band-switched cell, four widths and lengths up to 40 um. The present axes add
-the 0.42 um width and the 60 and 100 um chains, which makes every deck about
-twice as large, and the full sweep has not been timed with them.
+ten model loads. The present axes add the 0.42 um width and the 60 and 100 um
+chains to the four widths and the lengths up to 40 um of before the
+band-switched cell. With them `make gmid` took 21 min 11 s on 8 cores, with
+one run of tests/test_gmid.py beside it for about a minute, against 243 s
+with the earlier axes.
 
 .. list-table::
    :header-rows: 1
 
    * - command
      - wall time
+   * - `make gmid` on 8 cores
+     - 1271 s
    * - `make gmid` on 8 cores, previous axes
      - 243 s
    * - `taskset -c 0,1 make gmid` on 2 cores, previous axes

@@ -28,6 +28,8 @@ VSB_MAX = 1.65
 VDS_NOISE = (0.4, 0.7, 1.0, 1.3)
 FREQUENCIES = (10.0, 100.0, 1e3, 1e4)
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cdd", "cdg", "cds", "csg", "css", "capbd", "capbs")
+# ngspice's save takes a limited number of vectors a command (it refuses 1585), and later saves add to it
+SAVE_CHUNK = 500
 # tables swept before these were saved still read, and refuse only a lookup of them
 LATER = ("cdd", "capbd", "capbs")
 TIMEOUT_S = 1800
@@ -111,7 +113,10 @@ def render_deck(device, corner, widths, lengths, vgs_step=VGS_STEP, vsb=VSB):
     sign = "" if DEVICES[device] == "n" else "-"
     vgs_values = axis(0.0, VGS_STOP, vgs_step)
     return environment().get_template("gmid_sweep.sp.j2").render(
-        device=device, corner=corner, models=ngspice.models(), process=process, temp=temp, branches=branches, saved=" ".join(saved), noise_vectors=" ".join(noise),
+        device=device, corner=corner, models=ngspice.models(), process=process, temp=temp, branches=branches,
+        saved=" ".join(saved), save_chunks=[" ".join(saved[start:start + SAVE_CHUNK])
+                                           for start in range(0, len(saved), SAVE_CHUNK)],
+        noise_vectors=" ".join(noise),
         vsb_values=" ".join(f"{value:g}" for value in vsb), body_sign="-" if sign == "" else "",
         gate_sign=sign, vgs_values=" ".join(f"{value:g}" for value in vgs_values),
         vgs_stop=f"{sign}{VGS_STOP:g}", vgs_step=f"{sign}{vgs_step:g}",

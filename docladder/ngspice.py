@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,6 +7,8 @@ from pathlib import Path
 from docladder.errors import DesignError
 
 TIMEOUT_S = 1800
+# a control command that ngspice refuses goes on with the run, so its line counts as an error
+REFUSED = re.compile(r"^\s*\w+: too many args")
 
 
 def models():
@@ -26,8 +29,9 @@ def check():
 def run(folder, deck, digits=10, timeout=TIMEOUT_S, strict=False):
     """ngspice in batch on one deck of its own folder, one thread; the log goes beside the deck.
 
-    Returns standard output. A missing ngspice, a time-out, a non-zero exit and, when strict,
-    any line that starts with 'error' each raise one DesignError line.
+    Returns standard output. A missing ngspice, a time-out, a non-zero exit, a control command
+    that ngspice refused and, when strict, any line that starts with 'error' each raise one
+    DesignError line.
     """
     if shutil.which("ngspice") is None:
         raise DesignError("ngspice is not on PATH")
@@ -43,8 +47,10 @@ def run(folder, deck, digits=10, timeout=TIMEOUT_S, strict=False):
     except OSError as error:
         raise DesignError(f"ngspice could not be started ({error.strerror})") from None
     log.write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or (strict and errors):
+    lines = (result.stdout + result.stderr).splitlines()
+    refused = [line for line in lines if REFUSED.match(line)]
+    errors = refused + [line for line in lines if line.lower().startswith("error")]
+    if result.returncode != 0 or refused or (strict and errors):
         first = errors[0] if errors else f"exit status {result.returncode}"
         raise DesignError(f"ngspice failed on {folder / deck} ({first}); see {log}")
     return result.stdout

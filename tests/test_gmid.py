@@ -336,3 +336,20 @@ def test_a_swept_chain_agrees_with_its_two_devices_run_directly(tmp_path, fresh)
         assert fresh.lookup("gds", 1.0, 40.0, vgs, 1.1, 0.6) == pytest.approx(figures["gds"][point], rel=0.02)
         assert fresh.noise("sid", 1.0, 40.0, vgs, 0.6, 1e4, vds=1.0) == pytest.approx(figures["noise"][point], rel=0.02)
     assert fresh.triode(1.0, 40.0, 1.5, 0.6) == pytest.approx(0.5 * fresh.triode(1.0, 20.0, 1.5, 0.6), rel=0.01)
+
+
+def test_a_refused_control_command_fails_the_run(tmp_path):
+    # ngspice answers a save of 1585 vectors with "save: too many args." and runs on without it
+    deck = "* refused save\nr1 a 0 1k\nv1 a 0 1\n.control\nsave " + " ".join(["v(a)"] * 1585) + "\nop\n.endc\n.end\n"
+    (tmp_path / "refused.sp").write_text(deck)
+    with pytest.raises(DesignError, match="too many args"):
+        ngspice.run(tmp_path, "refused.sp")
+
+
+@pytest.mark.parametrize("widths, lengths", [(gmid.WIDTHS, gmid.LENGTHS), ((1.0,), (20.0,))])
+def test_every_save_of_the_sweep_stays_under_the_chunk(widths, lengths):
+    deck = gmid.render_deck("nfet_g5v0d10v5", "tt", widths, lengths)
+    saves = [line.split()[1:] for line in deck.splitlines() if line.strip().startswith("save ")]
+    written = next(line for line in deck.splitlines() if line.strip().startswith("wrdata saturation.txt")).split()[2:]
+    assert all(0 < len(save) <= gmid.SAVE_CHUNK for save in saves)
+    assert [vector for save in saves for vector in save] == written

@@ -122,9 +122,10 @@ Run time
 The full sweep of both devices at five corners is ten ngspice processes and
 ten model loads. The present axes add the 0.42 um width and the 60 and 100 um
 chains to the four widths and the lengths up to 40 um of before the
-band-switched cell. With them `make gmid` took 21 min 11 s on 8 cores, with
-one run of tests/test_gmid.py beside it for about a minute, against 243 s
-with the earlier axes.
+band-switched cell. With them `make gmid` took 19 min 18 s on 8 cores,
+against 243 s with the earlier axes. ngspice takes a limited number of
+vectors in one save command and runs on without them when it refuses one, so
+the sweep saves in chunks of 500 and a refused command fails the run.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +133,7 @@ with the earlier axes.
    * - command
      - wall time
    * - `make gmid` on 8 cores
-     - 1271 s
+     - 1158 s
    * - `make gmid` on 8 cores, previous axes
      - 243 s
    * - `taskset -c 0,1 make gmid` on 2 cores, previous axes

@@ -243,10 +243,17 @@ group.
 Results
 -------
 
-The study has not been run on the band-switched cell. The records in
-design/lpf5_8k/ (report.md and sizing.json) are those of the study of the
-previous cell, whose hand design it kept, and the adopted sizes are a copy
-of the hand start until a study of this cell is adopted.
+`make size` on the band-switched cell, with the tables of `make gmid`, ran
+60 trials in 589 s on 8 cores. Two trials met every constraint: trial 0,
+the hand start, at 44.81 uVrms of filter noise at ff_cold, and trial 56
+(Gm of 1.0 uS, a 21/17.5 um pair and 54.5 um tails) at 56.93 uVrms. The
+other trials missed most often on the DC gain at the design and the tuned
+Gm, then on the phase at 6.98 kHz and on THD. `make adopt` copied the record
+into design/lpf5_8k/ (report.md and sizing.json) and trial 0's sizes to
+gm_unit_adopted.toml, which renders the same netlist as the hand start. In
+the report the equations and ngspice agree on every judged figure of trial 0
+at the three corners, and THD is predicted at 0.37 to 0.44 % against 0.012 to
+0.20 %.
 
 Optimiser
 ---------

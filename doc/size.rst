@@ -250,10 +250,11 @@ the hand start, at 44.81 uVrms of filter noise at ff_cold, and trial 56
 other trials missed most often on the DC gain at the design and the tuned
 Gm, then on the phase at 6.98 kHz and on THD. `make adopt` copied the record
 into design/lpf5_8k/ (report.md and sizing.json) and trial 0's sizes to
-gm_unit_adopted.toml, which renders the same netlist as the hand start. In
-the report the equations and ngspice agree on every judged figure of trial 0
-at the three corners, and THD is predicted at 0.37 to 0.44 % against 0.012 to
-0.20 %.
+gm_unit_adopted.toml, which renders the same netlist as the hand start. The
+report sets the equations beside ngspice for every figure at the three
+corners. At ss_hot the phase at 6.98 kHz reads 0.012 against 0.032 degrees,
+wider than the 0.015 degrees that check-predictions allows at tt, and THD is
+predicted at 0.37 to 0.44 % against 0.012 to 0.20 %.
 
 Optimiser
 ---------

@@ -20,7 +20,7 @@ They are the hand start design of design/gm_unit/hand_start.toml. A channel
 longer than 20 um, where the kit's models stop, is drawn as a chain of equal
 devices in series, so the tails (60 um) are chains of three. The junction
 areas and perimeters follow the layout generator's diffusion geometry
-(doc/layout.rst), so the schematic and the extracted netlist see the same
+(gm_unit layout), so the schematic and the extracted netlist see the same
 source and drain junctions.
 
 Ports

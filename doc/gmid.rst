@@ -147,4 +147,4 @@ CI runs `make gmid-reduced`, which must sweep both devices at tt over every
 length of the adopted gm_unit: 4 um (cascodes), 14 um (input pair), 20 um
 (degeneration and sources) and 60 um (tails). The 0.42 um width lets the
 equations read the degeneration at its drawn width. Without it they scale a
-1 um device, and `make check-predictions` still passes (doc/size.rst).
+1 um device, and `make check-predictions` still passes (Sizing).

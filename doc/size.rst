@@ -54,7 +54,7 @@ cascode    4 to 20         1 to 8
 A length above 20 um is drawn as a chain of equal devices, so a degeneration
 device may be up to three pieces long and a tail up to four. The layout
 generator draws chains for these two groups only, which is why the other
-lengths stop at 20 um (doc/layout.rst). Everything else is held from the
+lengths stop at 20 um (gm_unit layout). Everything else is held from the
 first start design, or from design/gm_unit/hand_start.toml when none is
 given: the finger counts (4, 1, 1, 1 and 2, those of the layout generator),
 the degeneration width (0.42 um), the segment counts and the nominal band,
@@ -97,7 +97,7 @@ tt.gm_low, tt.gm_high  gm_us lies in 1 to 2 uS at tt
 =====================  ==========================================================
 
 CORNER stands for tt, ss_hot and ff_cold, and the figures are the bench's
-(doc/gm_unit.rst). The bench's other figures are not read.
+(gm_unit, Cell bench). The bench's other figures are not read.
 
 The filter area is a plan estimate: twelve cells at the layout generator's
 own cell size, the MIM capacitance at 2 fF/um2 times 1.5 for spacing and
@@ -130,7 +130,7 @@ and V_TUNE is bisected in it. Gm at the bottom of that band above the design
 Gm, or no band that reaches it, leaves tune_ok at 0.
 
 A channel longer than 20 um is read from the table at its whole length,
-because the sweep draws it as the same chain of pieces (doc/gmid.rst). The
+because the sweep draws it as the same chain of pieces (gm/ID tables). The
 tails of the hand start are 60 um long, three 20 um devices each.
 
 The DC gain combines the degenerated pair's and the cascode's output

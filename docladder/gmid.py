@@ -373,6 +373,12 @@ class Table:
         return float(self._interpolate(quantity, [("width_um", width), ("length_um", length), ("vgs", vgs),
                                                   ("vds", vds), ("vsb", vsb)]))
 
+    def width_of(self, device):
+        """The tabled width a device is read at, and the factor that scales it to the whole device."""
+        widths = self.data["width_um"]
+        width = min(max(device.w / device.nf, float(widths[0])), float(widths[-1]))
+        return width, device.w / width
+
     def triode(self, width, length, vgs, vsb):
         """Channel conductance at VDS = 0, indexed by VG minus VS."""
         return float(self._interpolate("gds0", [("width_um", width), ("length_um", length), ("vgs", vgs),

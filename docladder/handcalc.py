@@ -163,12 +163,6 @@ def read_table(tables, corner, sizes):
     return table
 
 
-def table_width(table, device):
-    """The tabled width a device is read at, and the factor that scales it to the whole device."""
-    widths = table.data["width_um"]
-    width = min(max(device.w / device.nf, float(widths[0])), float(widths[-1]))
-    return width, device.w / width
-
 
 @dataclass(frozen=True)
 class Bias:
@@ -185,7 +179,7 @@ class Bias:
 
 
 def bias(table, device, length, vgs, vds, vsb):
-    width, scale = table_width(table, device)
+    width, scale = table.width_of(device)
     return Bias(width, length, scale, vgs, vds, vsb)
 
 

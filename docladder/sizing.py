@@ -48,15 +48,9 @@ class Operated:
         return self.values[name]
 
 
-def finger_width(table, device):
-    """The table width a device is read at, and the factor that scales it to the whole device."""
-    widths = table.data["width_um"]
-    width = min(max(device.w / device.nf, float(widths[0])), float(widths[-1]))
-    return width, device.w / width
-
 
 def current(table, device, vgs, vds, vsb):
-    width, scale = finger_width(table, device)
+    width, scale = table.width_of(device)
     return table.lookup("id", width, device.l, vgs, vds, vsb) * scale
 
 
@@ -76,7 +70,7 @@ def gate_voltage(table, device, target, vds, vsb):
 
 def bias(table, device, target, vds, vsb):
     vgs = gate_voltage(table, device, target, vds, vsb)
-    width, scale = finger_width(table, device)
+    width, scale = table.width_of(device)
     values = {name: table.lookup(name, width, device.l, vgs, vds, vsb) * scale
               for name in ("id", "gm", "gds", "gmbs", "cgg", "cdg", "cds", "csg", "css")}
 
@@ -101,7 +95,7 @@ class CellPoint:
     def degeneration(self, vtune, band):
         """Conductance and noise from one source to DM: the band's units in parallel, one device each."""
         device = self.devices["degen"]
-        width, scale = finger_width(self.table_n, device)
+        width, scale = self.table_n.width_of(device)
         scale *= self.sizes.units(band)
         vgs = vtune - self.source_v
         conductance = self.table_n.triode(width, device.l, vgs, self.source_v) * scale
@@ -177,7 +171,7 @@ def source_capacitance(point, vtune, band):
     pair, tail, degen = ops["input_op"], ops["tail_op"], ops["degen"]
 
     def read(quantity, device, vgs, vds, vsb):
-        width, scale = finger_width(table, device)
+        width, scale = table.width_of(device)
         return table.lookup(quantity, width, device.l, vgs, vds, vsb) * scale
 
     junctions = read("capbs", pair.device, pair.vgs, pair.vds, pair.vsb)
@@ -225,7 +219,7 @@ def degeneration_current(point, vtune, band, high_v, low_v):
     channel is twice one device's, so it takes half that device's conductance.
     """
     device = point.devices["degen"]
-    width, scale = finger_width(point.table_n, device)
+    width, scale = point.table_n.width_of(device)
     middle, half = 0.5 * (high_v + low_v), 0.5 * (high_v - low_v)
     total = 0.0
     for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS):

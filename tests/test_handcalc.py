@@ -291,7 +291,7 @@ def test_degeneration_term_on_a_synthetic_table(tmp_path):
     tail = Device("tail", {"kind": "nfet", "w": 6, "l": 20, "nf": 1})
     readings = {"input": [Bias(2.0, 10.0, 10.0, 1.11, 1.11, 0.54)], "tail": [Bias(2.0, 20.0, 3.0, 1.34, 0.54, 0.0)],
                 "degen": handcalc.bias(table, degen, 20.0, 2.4 - 0.54, 0.0, 0.54)}
-    assert handcalc.table_width(table, tail) == (2.0, 3.0)
+    assert table.width_of(tail) == (2.0, 3.0)
     _, shares, follow = gm_cm_hand(half, table, readings, 1.27e-6)
 
     # the sources follow 16 / (16 + 5 + 0.01 + 0.2) of the 10 mV fall
@@ -335,7 +335,7 @@ def test_tail_that_leaves_the_table_after_the_move_fails(tmp_path, sizes):
 def test_table_width_clamps_to_the_tabled_widths(tmp_path, finger, read, scale):
     table = gmid.Table(synthetic_table(tmp_path / "nfet_g5v0d10v5_tt.npz"))
     device = Device("degen", {"kind": "nfet", "w": finger, "l": 20, "nf": 1})
-    assert handcalc.table_width(table, device) == pytest.approx((read, scale))
+    assert table.width_of(device) == pytest.approx((read, scale))
 
 
 @pytest.mark.parametrize("sign", [1, -1])

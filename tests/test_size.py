@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from conftest import edited_copy
 
-from docladder import ngspice, render, size, sizing
+from docladder import gmid, ngspice, render, size, sizing
 from docladder.cells import gm_unit
 from docladder.errors import DesignError
 from docladder.optimize import check_point
@@ -212,6 +212,7 @@ class Triode:
     """A stand-in triode table: conductance and noise that rise with VG - VS, no body effect."""
 
     data = {"width_um": np.array([0.42, 10.0]), "frequency": np.array([10.0, 100.0]), "vds": np.array([0.1, 3.3])}
+    width_of = gmid.Table.width_of
 
     def triode(self, width, length, vgs, vsb):
         return 1e-7 * width * (20.0 / length) * max(vgs - 0.8, 0.0)

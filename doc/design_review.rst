@@ -186,9 +186,9 @@ The cell at the filter's operating points
 These are the cases of the filter-step review (G1 to G4, D1, D2 and D4) that
 gm_unit itself answers. G5, D3 and D5 belong to the CMFB, the lock and the
 noise budget, and come with those parts. Each figure names its run: "spec run"
-is `signoff run signoff/lpf5_8k.toml --only spec` on the extracted cell of
-`make layout`, and "crossings" the run recorded in the gm_unit document,
-section Corner crossings.
+is the whole `signoff run signoff/lpf5_8k.toml` of `.ci/run` on a clean clone
+of commit dc36222, on the extracted cell, and "crossings" the run recorded in
+the gm_unit document, section Corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -489,14 +489,16 @@ R4
   check took 4 s and found 307.9 fF and 636 resistors of wiring.
 
 R5
-  .ci/run on a clean clone of commit fb98f89, with an empty HOME and the
-  whole run confined to two cores by taskset, took 238 s (138 s before the
-  review of the landed tool steps). It contains the tests (364 passed and 3
-  strict xfails in 109 s), the sensitivity study, the reduced gm/ID sweep,
-  the layout build and the whole `signoff run` with its three faults, and
-  the guard-ring check. Most of the added time is the test that runs the
-  whole sensitivity study (40 to 47 s when its file runs alone) and the
-  tests that build the layout with Magic and read it back.
+  .ci/run on a clean clone of commit dc36222, with an empty HOME and the
+  whole run confined to two cores by taskset, took 538 s, with 574 tests
+  passed and 3 strict xfails in 157 s, the spec check in 213 s and the
+  faults in 48 s. The segmented cell's bench tunes four times and runs six
+  transients a corner, and the reduced gm/ID sweep holds the 60 um chains.
+  The run contains the tests, the sensitivity study, the reduced gm/ID
+  sweep, the layout build, the guard-ring check and the whole `signoff run`
+  with its three faults. Before issue 10, on commit fb98f89, the same run
+  took 238 s (138 s before the review of the landed tool steps), with 364
+  tests passed and 3 strict xfails in 109 s.
 
 R8
   The gm_unit bench reads the cell's supply through the 0 V ammeter vidd and

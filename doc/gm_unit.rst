@@ -133,7 +133,8 @@ Results
 -------
 
 The tables give the extracted netlist (parasitics "rc") at each corner from
-`signoff run signoff/lpf5_8k.toml --only spec` on the layout of `make layout`.
+the whole `signoff run signoff/lpf5_8k.toml` of `.ci/run` on a clean clone
+of commit dc36222.
 The GDS of the cell spans 93.93 um by 58.06 um (5453 um2, signoff's
 gm_unit.area_um2) and carries 394.7 fF of extracted wiring. The first table
 holds the rows at the design Gm of 1.25 uS, as the first cell was judged.

@@ -163,7 +163,6 @@ def read_table(tables, corner, sizes):
     return table
 
 
-
 @dataclass(frozen=True)
 class Bias:
     """Where one device, or one part of a chain, is read in a gm/ID table; the body sits at VSS."""

@@ -62,8 +62,8 @@ def misses(predicted, simulated, groups_predicted, groups_simulated):
 
 
 def simulated_groups(sizes, netlist, folder):
-    """Input-referred noise of each device group from ngspice's per-device contributions, and Gm,
-    at the nominal V_TUNE in the nominal band."""
+    """Input-referred noise of each device group from ngspice's per-device contributions, at the
+    nominal V_TUNE in the nominal band."""
     op, rows, _ = handcalc.simulate("tt", sizes.path, netlist, folder, frequencies=NOISE_HZ, parts=("",))
     devices = gm_unit.instances(sizes)
     gm = op["gm_sim"]
@@ -75,7 +75,7 @@ def simulated_groups(sizes, netlist, folder):
         for device, value in zip(devices, row):
             power[device.group] = power.get(device.group, 0.0) + value**2 / gm**2
         out[frequency] = power
-    return out, gm
+    return out
 
 
 def check(spec_file="spec/lpf5_8k.toml", sizes_file="design/lpf5_8k/gm_unit_adopted.toml", netlist="cells/gm_unit.spice",
@@ -90,15 +90,12 @@ def check(spec_file="spec/lpf5_8k.toml", sizes_file="design/lpf5_8k/gm_unit_adop
     predicted, point, _ = sizing.predict(tables, sizes, "tt", spec.prototype, with_thd=False)
     nominal = (sizes.vtune["nominal"], sizes.segments["nominal_band"])
     bench = size.simulate(spec, sizes_file, folder / "bench", "tt")
-    groups_simulated, gm = simulated_groups(sizes, netlist, folder / "noise")
+    groups_simulated = simulated_groups(sizes, netlist, folder / "noise")
     groups_predicted = {frequency: {group: float(values[0]) for group, values in
                                     sizing.noise_groups(point, *nominal, [frequency]).items()}
                         for frequency in NOISE_HZ}
 
-    # gm_us is compared where the noise run measures it, at the nominal V_TUNE in the nominal
-    # band; the other figures are the bench's, at the tuned point
-    simulated = {name: bench[name] for name in TOLERANCES if name != "gm_us"}
-    simulated.update({"gm_us": 1e6 * gm, "vn_in_uvrms": bench["vn_in_uvrms"]})
+    simulated = {name: bench[name] for name in [*TOLERANCES, "vn_in_uvrms"]}
 
     lines = []
     for name in list(TOLERANCES) + ["vn_in_uvrms"]:

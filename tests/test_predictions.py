@@ -171,8 +171,7 @@ def test_every_device_of_the_cell_counts_in_its_group(monkeypatch, root):
     # device k carries k + 1 nV/rtHz of output noise at 100 Hz and twice that at 5 kHz
     rows = [[1e-9 * (index + 1) for index in range(len(names))], [2e-9 * (index + 1) for index in range(len(names))]]
     noise_run(monkeypatch, rows)
-    groups, gm = predictions.simulated_groups(sizes, root / "cells/gm_unit.spice", "unused")
-    assert gm == 2e-6
+    groups = predictions.simulated_groups(sizes, root / "cells/gm_unit.spice", "unused")
 
     def expected(members, scale):
         return sum((scale * 1e-9 * (names.index(name) + 1)) ** 2 for name in members) / 2e-6**2

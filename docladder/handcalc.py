@@ -308,14 +308,6 @@ def check_inputs(corners, sizes_file, netlist, vtune=None, tables=None):
     return sizes
 
 
-def replicas(sizes):
-    """Diode-connected bias replicas of the tail, source and cascode, each drawn as the cell draws its device."""
-    devices = sizes.devices
-    return (gm_unit.chain("MBN", "VBN", "VBN", "0", "0", "tail", devices["tail"])
-            + gm_unit.chain("MBP", "VBP", "VBP", "VDD", "VDD", "source", devices["source"])
-            + gm_unit.chain("MBC", "VCP", "VCP", "HEAD", "VDD", "cascode", devices["cascode"]))
-
-
 def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.0,), parts=(".id",)):
     sizes = check_inputs([corner], sizes_file, netlist, vtune)
     models = ngspice.check()
@@ -330,7 +322,7 @@ def simulate(corner, sizes_file, netlist, folder, vtune=None, frequencies=(1000.
         netlist=Path(netlist).resolve(), bias=sizes.bias, vcm=VCM, vcm_low=round(VCM - CM_STEP_V, 6),
         vtune=vtune, band=sizes.segments["nominal_band"],
         vseg0=vtune if "VSEG0" in gates else 0.0, vseg1=vtune if "VSEG1" in gates else 0.0,
-        replicas=replicas(sizes), devices=devices, quantities=QUANTITIES, noise_file="noise.txt",
+        replicas=gm_unit.replicas(sizes), devices=devices, quantities=QUANTITIES, noise_file="noise.txt",
         frequencies=[f"{frequency:g}" for frequency in frequencies], parts=parts)
     (folder / "op.sp").write_text(deck)
     noise = folder / "noise.txt"

@@ -63,7 +63,7 @@ def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/
     sizes = model.read_sizes(sizes_file)
     vcm, cutoff, low, high = range_ends(spec_file, limits_file)
     template = environment().get_template(f"{name}_bench.sp.j2")
-    return template.render(sizes=sizes, devices=sizes.devices, vtune=sizes.vtune, bias=sizes.bias,
+    return template.render(sizes=sizes, replicas=model.replicas(sizes), vtune=sizes.vtune, bias=sizes.bias,
                            vcm=vcm, output_offset=OUTPUT_OFFSET_V, bands=model.BANDS, nominal_band=sizes.segments["nominal_band"],
                            mim_unit_um=MIM_UNIT_UM, mim_typical_ff=round(kit.mim_unit_ff(MIM_UNIT_UM, MIM_UNIT_UM), 4),
                            low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,

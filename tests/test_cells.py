@@ -148,3 +148,11 @@ def test_instance_count_follows_the_segments(tmp_path, root):
     rows = gm_unit.instances(sizes)
     assert len(rows) == 2 + 2 * 9 + 6 + 4
     assert sum(row.group == "degen" for row in rows) == 18
+
+
+def test_bias_replicas_are_drawn_as_the_cell_draws_its_devices(root):
+    rows = gm_unit.replicas(gm_unit.read_sizes(root / HAND_START))
+    assert [(row.name, row.drain, row.gate, row.source) for row in rows] == [
+        ("MBNA", "VBN", "VBN", "BN_1"), ("MBNB", "BN_1", "VBN", "BN_2"), ("MBNC", "BN_2", "VBN", "0"),
+        ("MBP", "VBP", "VBP", "VDD"), ("MBC", "VCP", "VCP", "HEAD")]
+    assert [row.device.group for row in rows] == ["tail"] * 3 + ["source", "cascode"]

@@ -131,3 +131,12 @@ def instances(sizes):
     for name, drain, gate, source, body, group in TOPOLOGY[2:]:
         rows += chain(name, drain, gate, source, body, group, devices[group])
     return rows
+
+
+def replicas(sizes):
+    """Diode-connected bias replicas of the tail, source and cascode for the benches, each drawn as the
+    cell draws its device; the cascode replica's source is the net HEAD, cascode_head above VCM."""
+    devices = sizes.devices
+    return (chain("MBN", "VBN", "VBN", "0", "0", "tail", devices["tail"])
+            + chain("MBP", "VBP", "VBP", "VDD", "VDD", "source", devices["source"])
+            + chain("MBC", "VCP", "VCP", "HEAD", "VDD", "cascode", devices["cascode"]))

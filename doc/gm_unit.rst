@@ -236,7 +236,7 @@ cell read 1974 and 1949 there. The NMOS side limits it, as a_dc_low shows, so
 the cascode bias referred to VCM keeps the range above VCM (a_dc_high of 2332
 at 3.0 V) but does not mend the gain. The case is listed on signoff/pending.
 At ss -40 C the tuned Gm of 1.41 uS sits in band 1, and THD at 1.5 Vpp reads
-1.18 %. The supply current, the phase and the lead stay inside their rows at
+1.18 %, the input pair's limit of Operating points; it is listed too. The supply current, the phase and the lead stay inside their rows at
 every crossing (2.54 to 2.55 uA, 0.016 to 0.041 degrees, -10.0 to 4.7 ns).
 
 Hand calculation

@@ -59,12 +59,13 @@ def range_ends(spec_file, limits_file):
 
 def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/lpf5_8k.limits.toml",
           spectrum=None):
+    """A cell's bench: the filter's common values, and the cell's own from its data model."""
     model = cell_model(name)
     sizes = model.read_sizes(sizes_file)
     vcm, cutoff, low, high = range_ends(spec_file, limits_file)
+    common = dict(sizes=sizes, vcm=vcm, output_offset=OUTPUT_OFFSET_V, mim_unit_um=MIM_UNIT_UM,
+                  mim_typical_ff=round(kit.mim_unit_ff(MIM_UNIT_UM, MIM_UNIT_UM), 4),
+                  low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
+                  sizes_file=Path(sizes_file).as_posix(), spectrum=spectrum)
     template = environment().get_template(f"{name}_bench.sp.j2")
-    return template.render(sizes=sizes, replicas=model.replicas(sizes), vtune=sizes.vtune, bias=sizes.bias,
-                           vcm=vcm, output_offset=OUTPUT_OFFSET_V, bands=model.BANDS, nominal_band=sizes.segments["nominal_band"],
-                           mim_unit_um=MIM_UNIT_UM, mim_typical_ff=round(kit.mim_unit_ff(MIM_UNIT_UM, MIM_UNIT_UM), 4),
-                           low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
-                           sizes_file=Path(sizes_file).as_posix(), spectrum=spectrum)
+    return template.render(**common, **model.bench_context(sizes))

@@ -140,3 +140,9 @@ def replicas(sizes):
     return (chain("MBN", "VBN", "VBN", "0", "0", "tail", devices["tail"])
             + chain("MBP", "VBP", "VBP", "VDD", "VDD", "source", devices["source"])
             + chain("MBC", "VCP", "VCP", "HEAD", "VDD", "cascode", devices["cascode"]))
+
+
+def bench_context(sizes):
+    """What the cell bench's template needs beyond the filter's common values."""
+    return dict(replicas=replicas(sizes), vtune=sizes.vtune, bias=sizes.bias, bands=BANDS,
+                nominal_band=sizes.segments["nominal_band"])

@@ -40,14 +40,18 @@ check-predictions:
 
 netlist:
 	$(DOCLADDER) netlist gm_unit --out cells/gm_unit.spice
+	$(DOCLADDER) netlist cmfb --out cells/cmfb.spice
 
 bench:
 	$(DOCLADDER) bench gm_unit --out benches/gm_unit.sp
+	$(DOCLADDER) bench cmfb --out benches/cmfb.sp
 
 # fresh renderings that the sign-off compares with the committed netlists and benches
 rendered:
 	$(DOCLADDER) netlist gm_unit --out build/rendered/gm_unit.spice
 	$(DOCLADDER) bench gm_unit --out build/rendered/gm_unit.sp
+	$(DOCLADDER) netlist cmfb --out build/rendered/cmfb.spice
+	$(DOCLADDER) bench cmfb --out build/rendered/cmfb.sp
 
 layout:
 	$(DOCLADDER) layout gm_unit

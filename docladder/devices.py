@@ -11,8 +11,9 @@ VDD = 3.3
 DEVICE_KEYS = ("kind", "w", "l", "nf")
 
 # the kit's g5v0d10v5 models stop at this length, so a longer channel is drawn as a
-# chain of equal devices in series
+# chain of equal devices in series, of at most CHAIN_L in all
 PIECE_L = 20.0
+CHAIN_L = 600.0
 
 
 class Device:
@@ -33,9 +34,9 @@ class Device:
         self.w = float(number_in(table["w"], 0.0, math.inf, f"{where} {group}: w", "um"))
         self.l = float(number_in(table["l"], 0.0, math.inf, f"{where} {group}: l", "um"))
         finger = self.w / self.nf
-        if not (FINGER_W[0] <= finger <= FINGER_W[1] and LENGTH[0] <= self.l <= LENGTH[1]):
+        if not (FINGER_W[0] <= finger <= FINGER_W[1] and LENGTH[0] <= self.l <= CHAIN_L):
             raise DesignError(f"{where} {group}: w={self.w:g} l={self.l:g} nf={self.nf} is not a legal g5v0d10v5 size "
-                              f"({FINGER_W[0]:g} to {FINGER_W[1]:g} um a finger, l {LENGTH[0]:g} to {LENGTH[1]:g} um)")
+                              f"({FINGER_W[0]:g} to {FINGER_W[1]:g} um a finger, l {LENGTH[0]:g} to {CHAIN_L:g} um)")
         self.pieces = math.ceil(round(self.l / PIECE_L, 9))
         self.piece_l = round(self.l / self.pieces, 4)
         junctions = diffusion(self.w, self.piece_l, self.nf, island_fingers(group, self.nf))

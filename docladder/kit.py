@@ -40,3 +40,20 @@ def mim_unit_lin_ff(width_um, length_um, corner):
     area = parameter(text, "camimc", path)
     perimeter = parameter(text, "cpmimc", path)
     return (area * width_um * length_um + perimeter * 2 * (width_um + length_um)) * 1e15
+
+
+def metal3_substrate_af():
+    """Metal3's area (aF/um2) and perimeter (aF/um) capacitance to substrate, from the first
+    extraction style of the kit's Magic technology file."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set; the kit's Magic technology file is read from $PDK_ROOT/sky130A")
+    path = Path(root, "sky130A/libs.tech/magic/sky130A.tech")
+    text = read_text(path, "Magic technology file")
+    found = {}
+    for key in ("defaultareacap", "defaultperimeter"):
+        match = re.search(rf"^\s*{key}\s+allm3\s+metal3\s+([0-9.]+)\s*$", text, re.M)
+        if not match:
+            raise DesignError(f"{path}: no {key} for allm3 over metal3's substrate")
+        found[key] = float(match.group(1))
+    return found["defaultareacap"], found["defaultperimeter"]

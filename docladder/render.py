@@ -3,7 +3,7 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from docladder import kit
+from docladder import kit, proto
 from docladder.cells import cell as cell_model
 from docladder.cells import gm_unit
 from docladder.errors import DesignError, read_text, read_toml
@@ -38,8 +38,9 @@ def netlist(name, sizes_file):
     model = cell_model(name)
     sizes = model.read_sizes(sizes_file)
     template = environment().get_template(f"{name}.spice.j2")
+    extra = model.netlist_context(sizes) if hasattr(model, "netlist_context") else {}
     return template.render(cell=name, title=model.TITLE, instances=model.instances(sizes), ports=" ".join(model.PORTS),
-                           sizes_file=Path(sizes_file).as_posix())
+                           sizes_file=Path(sizes_file).as_posix(), **extra)
 
 
 def range_ends(spec_file, limits_file):
@@ -57,6 +58,17 @@ def range_ends(spec_file, limits_file):
         raise DesignError(f"{limits_file}: needs the rows fc_low_hz with a max and fc_high_hz with a min") from None
 
 
+def prototype(spec_file):
+    """The ladder's prototype from the specification's [filter] table."""
+    table = read_toml(spec_file, "specification").get("filter", {})
+    try:
+        family, order, ripple = table["family"], int(table["order"]), float(table["ripple_db"])
+        cutoff = parse_frequency(str(table["fc"]))
+    except (KeyError, TypeError, ValueError):
+        raise DesignError(f"{spec_file}: needs [filter] family, order, ripple_db and fc") from None
+    return proto.synthesise(family, order, ripple, cutoff)
+
+
 def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/lpf5_8k.limits.toml",
           spectrum=None):
     """A cell's bench: the filter's common values, and the cell's own from its data model."""
@@ -68,4 +80,4 @@ def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/
                   low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
                   sizes_file=Path(sizes_file).as_posix(), spectrum=spectrum)
     template = environment().get_template(f"{name}_bench.sp.j2")
-    return template.render(**common, **model.bench_context(sizes))
+    return template.render(**common, **model.bench_context(sizes, prototype(spec_file)))

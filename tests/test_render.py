@@ -125,7 +125,7 @@ def test_cli_gives_one_line_and_exit_2(tmp_path, capsys):
 @pytest.mark.parametrize("old, new, message", [
     ("w = 20\nl = 14\nnf = 4", "w = 400.1\nl = 14\nnf = 4", "not a legal"),
     ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 0.49\nnf = 4", "not a legal"),
-    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 100.1\nnf = 4", "not a legal"),
+    ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 600.1\nnf = 4", "not a legal"),
     ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = 2.5", "nf = 2.5 is not a whole number"),
     ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = 0", "nf = 0 lies outside 1 to 100"),
     ("w = 20\nl = 14\nnf = 4", "w = 20\nl = 14\nnf = true", "nf = True is not a whole number"),

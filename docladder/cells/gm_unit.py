@@ -142,7 +142,7 @@ def replicas(sizes):
             + chain("MBC", "VCP", "VCP", "HEAD", "VDD", "cascode", devices["cascode"]))
 
 
-def bench_context(sizes):
+def bench_context(sizes, prototype):
     """What the cell bench's template needs beyond the filter's common values."""
     return dict(replicas=replicas(sizes), vtune=sizes.vtune, bias=sizes.bias, bands=BANDS,
                 nominal_band=sizes.segments["nominal_band"])

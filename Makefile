@@ -7,7 +7,7 @@ CONFIG = signoff/lpf5_8k.toml
 SIZES = design/lpf5_8k/gm_unit_adopted.toml
 HAND_START = design/gm_unit/hand_start.toml
 
-.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings netlist bench rendered layout extract handcalc signoff test clean
+.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings netlist bench rendered layout extract handcalc handcalc-tune-bias signoff test clean
 
 all: signoff
 
@@ -40,14 +40,18 @@ check-predictions:
 
 netlist:
 	$(DOCLADDER) netlist gm_unit --out cells/gm_unit.spice
+	$(DOCLADDER) netlist tune_bias --out cells/tune_bias.spice
 
 bench:
 	$(DOCLADDER) bench gm_unit --out benches/gm_unit.sp
+	$(DOCLADDER) bench tune_bias --out benches/tune_bias.sp
 
 # fresh renderings that the sign-off compares with the committed netlists and benches
 rendered:
 	$(DOCLADDER) netlist gm_unit --out build/rendered/gm_unit.spice
 	$(DOCLADDER) bench gm_unit --out build/rendered/gm_unit.sp
+	$(DOCLADDER) netlist tune_bias --out build/rendered/tune_bias.spice
+	$(DOCLADDER) bench tune_bias --out build/rendered/tune_bias.sp
 
 layout:
 	$(DOCLADDER) layout gm_unit
@@ -60,6 +64,9 @@ extract: layout
 
 handcalc:
 	$(DOCLADDER) handcalc --corner tt ss_hot ff_cold
+
+handcalc-tune-bias:
+	$(DOCLADDER) handcalc-tune
 
 signoff: rendered layout
 	signoff run $(CONFIG)

@@ -58,6 +58,17 @@ def handcalc(args):
         raise DesignError("hand calculation and ngspice disagree beyond tolerance")
 
 
+def handcalc_tune(args):
+    from docladder import tune_handcalc
+    lines, misses = tune_handcalc.check(args.sizes, args.netlists, args.out, args.tables, args.spec, args.limits)
+    for line in lines:
+        print(line)
+    for miss in misses:
+        print(f"miss: {miss}")
+    if misses:
+        raise DesignError("hand calculation of V_TUNE and ngspice disagree beyond tolerance")
+
+
 def layout(args):
     from docladder.layout import generator
     sizes, out = cell_paths(args, "build/{cell}")
@@ -182,6 +193,16 @@ def main(argv=None):
     hand.add_argument("--vtune", type=float, help="V_TUNE in volts (default: the nominal of the sizes file)")
     hand.add_argument("--tables", default="build/gmid", help="gm/id tables of nfet_g5v0d10v5 at each corner's process")
     hand.set_defaults(run=handcalc)
+
+    hand_tune = commands.add_parser("handcalc-tune", help="tune_bias's V_TUNE at one ICTRL by hand against its bench, tt")
+    hand_tune.add_argument("--sizes", default="design/lpf5_8k/tune_bias_adopted.toml")
+    hand_tune.add_argument("--netlists", nargs=2, default=["cells/tune_bias.spice", "cells/gm_unit.spice"],
+                           metavar=("TUNE_BIAS", "GM_UNIT"))
+    hand_tune.add_argument("--tables", default="build/gmid", help="gm/id tables of nfet_g5v0d10v5 at tt")
+    hand_tune.add_argument("--spec", default="spec/lpf5_8k.toml")
+    hand_tune.add_argument("--limits", default="signoff/lpf5_8k.limits.toml")
+    hand_tune.add_argument("--out", default="build/handcalc_tune_bias")
+    hand_tune.set_defaults(run=handcalc_tune)
 
     cell_layout = commands.add_parser("layout", help="draw a cell's layout with Magic")
     cell_layout.add_argument("cell")

@@ -57,6 +57,18 @@ def range_ends(spec_file, limits_file):
         raise DesignError(f"{limits_file}: needs the rows fc_low_hz with a max and fc_high_hz with a min") from None
 
 
+def reference_current(spec_file):
+    """IBIAS in A, from the specification's [supply] ibias_ua."""
+    table = read_toml(spec_file, "specification")
+    try:
+        value = float(table["supply"]["ibias_ua"])
+    except (KeyError, TypeError, ValueError):
+        raise DesignError(f"{spec_file}: needs [supply] ibias_ua") from None
+    if not 0 < value < 1e3:
+        raise DesignError(f"{spec_file}: [supply] ibias_ua = {value:g} lies outside 0 to 1000 uA")
+    return float(f"{value:.12g}e-6")
+
+
 def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/lpf5_8k.limits.toml",
           spectrum=None):
     """A cell's bench: the filter's common values, and the cell's own from its data model."""
@@ -66,6 +78,7 @@ def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/
     common = dict(sizes=sizes, vcm=vcm, output_offset=OUTPUT_OFFSET_V, mim_unit_um=MIM_UNIT_UM,
                   mim_typical_ff=round(kit.mim_unit_ff(MIM_UNIT_UM, MIM_UNIT_UM), 4),
                   low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
-                  sizes_file=Path(sizes_file).as_posix(), spectrum=spectrum)
+                  reference_ibias=reference_current(spec_file), sizes_file=Path(sizes_file).as_posix(),
+                  spectrum=spectrum)
     template = environment().get_template(f"{name}_bench.sp.j2")
     return template.render(**common, **model.bench_context(sizes))

@@ -1,7 +1,7 @@
-from docladder.cells import gm_unit
+from docladder.cells import gm_unit, tune_bias
 from docladder.errors import choice
 
-CELLS = {"gm_unit": gm_unit}
+CELLS = {"gm_unit": gm_unit, "tune_bias": tune_bias}
 
 
 def cell(name):

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from docladder import ngspice, render
-from docladder.cells import tune_bias
+from docladder.cells import gm_unit, tune_bias
 from docladder.errors import DesignError, read_toml
 from docladder.figures import read_figures
 from docladder.gmid import Table
@@ -115,6 +115,7 @@ def check(sizes_file="design/lpf5_8k/tune_bias_adopted.toml",
           tables="build/gmid", spec_file="spec/lpf5_8k.toml", limits_file="signoff/lpf5_8k.limits.toml"):
     sizes = tune_bias.read_sizes(sizes_file)
     render.check_netlist(netlists[0], tune_bias.NAME, tune_bias.PORTS)
+    render.check_netlist(netlists[1], gm_unit.NAME, gm_unit.PORTS)
     table = read_table(tables)
     vdd, vcm, ibias = supply(spec_file)
     ictrl, simulated = simulate(sizes_file, netlists, folder, spec_file, limits_file)

@@ -316,3 +316,16 @@ def test_cli_handcalc_without_tables_fails_with_one_line(root, tmp_path, capsys,
     error = capsys.readouterr().err
     assert status == 2 and error.startswith("docladder: ") and error.count("\n") == 1
     assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("case, message", [("netlist_cut.spice", "has no .ends"),
+                                           ("netlist_swapped_ports.spice", "has ports INN INP")])
+def test_cli_handcalc_with_a_bad_gm_unit_netlist_fails_with_one_line(root, cases, tmp_path, capsys, monkeypatch,
+                                                                    case, message):
+    monkeypatch.chdir(root)
+    status = cli.main(["handcalc-tune", "--netlists", "cells/tune_bias.spice", str(cases / case),
+                       "--out", str(tmp_path / "run")])
+    error = capsys.readouterr().err
+    assert status == 2 and error.startswith("docladder: ") and error.count("\n") == 1
+    assert message in error
+    assert not (tmp_path / "run").exists()

@@ -13,8 +13,9 @@ transconductor gm_unit with a seeded optimiser scored by its own equations
 and by ngspice, renders and lays out gm_unit, runs its cell bench at three
 corners under the sign-off, at the design Gm and at each corner's tuned
 point, and checks its Gm, thermal noise and common-mode sensitivity against
-a hand calculation. The filter itself, the CMFB, the bias and
-the capacitor arrays are not built yet; signoff/pending lists every part that
+a hand calculation. The bias and tuning cell tune_bias is built as a
+schematic with its own bench. The filter itself, the CMFB, the layout of
+tune_bias and the capacitor arrays are not built yet; signoff/pending lists every part that
 is still open.
 
 ## Set-up on a fresh machine
@@ -60,6 +61,7 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder bench gm_unit` | renders the cell bench benches/gm_unit.sp |
 | `docladder layout gm_unit` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
 | `docladder handcalc --corner tt` | Gm, thermal noise and Gm's common-mode sensitivity from the operating point and the gm/ID tables, against ngspice |
+| `docladder handcalc-tune` | tune_bias's V_TUNE at one ICTRL from the gm/ID table at tt, against its bench (`make handcalc-tune-bias`) |
 
 A bad input gives one line starting `docladder:` and exit status 2, and is
 refused before any file is written or any simulation runs. Every number read
@@ -73,7 +75,8 @@ range (tests/test_inputs.py).
 Each cell has one sizes file, design/lpf5_8k/CELL_adopted.toml, one device
 table in docladder/cells/, one netlist template in docladder/templates/ and
 one layout generator in docladder/layout/. `docladder netlist`, `bench` and
-`layout` take the cell's name. Today gm_unit is the only cell. Its hand start
+`layout` take the cell's name. Today the cells are gm_unit and tune_bias, which
+has no layout yet. doc/tune_bias.rst describes tune_bias. The gm_unit hand start
 design, design/gm_unit/hand_start.toml, starts `docladder size`, and `make
 adopt` copies the chosen design to design/lpf5_8k/gm_unit_adopted.toml.
 

@@ -68,8 +68,10 @@ Bias lines
 
 IBIAS flows into a diode chain that is drawn as the gm_unit tail is (three
 20 um pieces), so that every NMOS sink of the filter is a chain of the same
-length on VBN. The master is 5.86 um wide against the tail's 6 um, so each
-tail carries 1.28 uA, gm_unit's own bias, from the specification's 1.25 uA.
+length on VBN. The master is 5.86 um wide against the tail's 6 um, so that each
+tail carries gm_unit's own bias of 1.28 uA from the specification's 1.25 uA.
+The bench reads 1.268 to 1.275 uA, because the tails sit at a lower VDS
+than the master.
 The CMFB reference is a diode-connected pfet of 0.42 / 20 um from VDD, fed
 by a 0.47 um sink on VBN. The sink is narrower than the master by the ratio
 0.10 / 1.25, and its narrow-width effect leaves it at about 0.09 uA.
@@ -221,6 +223,14 @@ tail_ua           1.24 to 1.32            1.272    1.268    1.275
 head_v            0.5 to 0.8              0.673    0.738    0.609
 c_ratio           (printed)               1        1.1255   0.8816
 ================  ======================  =======  =======  =======
+
+The whole `signoff run signoff/lpf5_8k.toml --only spec -v -j 3` on commit
+86d741c, after `make layout`, holds the gm_unit of the bench as its
+extracted netlist and tune_bias as its schematic. It printed every
+tune_bias row as met on the schematic, with fc_low_hz at most 3834 Hz
+(ff_cold), fc_high_hz at least 12536 Hz (ss_hot), band_overlap at least
+1.096 (ss_hot), tail_ua from 1.268 to 1.274 uA and head_v from 0.609 to
+0.738 V, and idd_ua, supply_in_ua and monotonic as in the table.
 
 band_overlap is the least of the three pairs, which is always band 0 over
 band 1. The segment levels read at most 3e-5 mV off in band 0 and within

@@ -219,8 +219,12 @@ def run_stand_in(root, folder, shape=RISING):
     body = re.sub(r"^x(\w+) (\S+) \S+ (\S+) \S+ sky130_fd_pr__\w+ .*$", r"r\1 \2 \3 1meg", body, flags=re.M)
     deck = "\n".join([title, ".param vdd=3.3", TUNE_STAND_IN.replace("{shape}", shape), CELL_STAND_IN, body])
     (folder / "bench.sp").write_text(deck)
+    output = ngspice.run(folder, "bench.sp")
     names = ["monotonic", "fc_low_hz", "fc_high_hz", "c_ratio"] + [f"vtune_b0_{index}_v" for index in range(5)]
-    return read_figures(ngspice.run(folder, "bench.sp"), names)
+    figures = read_figures(output, names)
+    # band_overlap is printed once for each pair of bands, and signoff judges every value
+    figures["band_overlap"] = [float(value) for value in re.findall(r"^band_overlap = (\S+)$", output, flags=re.M)]
+    return figures
 
 
 def test_rising_vtune_and_gm_are_monotonic(root, tmp_path):
@@ -232,6 +236,8 @@ def test_rising_vtune_and_gm_are_monotonic(root, tmp_path):
     assert figures["c_ratio"] == pytest.approx(1.0, abs=1e-5)
     assert figures["fc_low_hz"] == pytest.approx(8000 * 0.3 / 1.25, rel=1e-4)
     assert figures["fc_high_hz"] == pytest.approx(8000 * 5.2 / 1.25, rel=1e-4)
+    # units 1 to 4 at 1.3 V of overdrive over the next band's units at 0.3 V
+    assert figures["band_overlap"] == pytest.approx([1.3 / 0.6, 2.6 / 0.9, 3.9 / 1.2], rel=1e-4)
 
 
 @pytest.mark.parametrize("shape", [

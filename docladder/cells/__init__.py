@@ -1,7 +1,7 @@
-from docladder.cells import cmfb, gm_unit
+from docladder.cells import cmfb, gm_unit, tune_bias
 from docladder.errors import choice
 
-CELLS = {"gm_unit": gm_unit, "cmfb": cmfb}
+CELLS = {"gm_unit": gm_unit, "tune_bias": tune_bias, "cmfb": cmfb}
 
 
 def cell(name):

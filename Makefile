@@ -7,7 +7,7 @@ CONFIG = signoff/lpf5_8k.toml
 SIZES = design/lpf5_8k/gm_unit_adopted.toml
 HAND_START = design/gm_unit/hand_start.toml
 
-.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings netlist bench rendered layout extract handcalc signoff test clean
+.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings capacitors check-capacitors netlist bench rendered layout extract handcalc signoff test clean
 
 all: signoff
 
@@ -38,6 +38,14 @@ adopt:
 check-predictions:
 	$(DOCLADDER) check-predictions --spec spec/lpf5_8k.toml --sizes $(SIZES) --netlist cells/gm_unit.spice
 
+# node parasitics by ngspice at tt need cells/cmfb.spice; the netlists follow from the report
+capacitors:
+	$(DOCLADDER) capacitors estimate
+	$(DOCLADDER) capacitors netlist
+
+check-capacitors:
+	$(DOCLADDER) capacitors check
+
 netlist:
 	$(DOCLADDER) netlist gm_unit --out cells/gm_unit.spice
 
@@ -48,6 +56,7 @@ bench:
 rendered:
 	$(DOCLADDER) netlist gm_unit --out build/rendered/gm_unit.spice
 	$(DOCLADDER) bench gm_unit --out build/rendered/gm_unit.sp
+	$(DOCLADDER) capacitors netlist --out build/rendered
 
 layout:
 	$(DOCLADDER) layout gm_unit

@@ -84,6 +84,43 @@ def proto(args):
             print(line)
 
 
+def capacitors_estimate(args):
+    from docladder import capacitors as caps
+    caps.ladder(args.spec, args.sizes)
+    new_file(args.out, "capacitor report")
+    cells = caps.estimate(args.run_folder, args.spec, args.sizes, args.gm_unit, args.cmfb)
+    rows = caps.sizing(cells, args.spec, args.sizes)
+    command = "python3 -m docladder.cli capacitors estimate " + " ".join(
+        f"--{key} {value}" for key, value in (("spec", args.spec), ("sizes", args.sizes), ("gm-unit", args.gm_unit),
+                                              ("cmfb", args.cmfb)))
+    inputs = dict(spec=args.spec, sizes=args.sizes, gm_unit=args.gm_unit, cmfb=args.cmfb)
+    path = caps.write_report(args.out, caps.report(cells, rows, command, inputs))
+    for row in rows:
+        print(f"C{row['node']}: Cpar {row['cpar_pf']:.4f} pF, target {row['target_pf']:.4f} pF, {row['whole']} whole "
+              f"units and {', '.join(f'{value:g}' for value in row['fractions_um']) or 'no'} um fractional a half, "
+              f"drawn {row['drawn_pf']:.4f} pF ({row['error_pct']:+.4f} %)")
+    print(f"wrote {path}")
+
+
+def capacitors_netlist(args):
+    from docladder import capacitors as caps
+    new_folder(args.out, "capacitor netlists")
+    for path in caps.write_netlists(args.out, args.report, args.spec, args.sizes):
+        print(f"wrote {path}")
+
+
+def capacitors_check(args):
+    from docladder import capacitors as caps
+    lines, misses = caps.check(args.folder, args.report, args.run_folder, args.spec, args.sizes)
+    for line in lines:
+        print(line)
+    for miss in misses:
+        print(f"miss: {miss}")
+    if misses:
+        raise DesignError(f"{len(misses)} capacitor figures disagree with the kit")
+    print("capacitors agree with the kit")
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"docladder: {message}\n")
@@ -232,6 +269,26 @@ def main(argv=None):
     predicted.add_argument("--netlist", default="cells/gm_unit.spice")
     predicted.add_argument("--tables", default="build/gmid")
     predicted.set_defaults(run=check_predictions)
+
+    caps = commands.add_parser("capacitors", help="integrating capacitors cap_c1 to cap_c5")
+    cap_commands = caps.add_subparsers(dest="action", required=True, parser_class=Parser)
+    cap_estimate = cap_commands.add_parser("estimate", help="node parasitics by ngspice at tt, unit counts, report")
+    cap_estimate.add_argument("--gm-unit", default="cells/gm_unit.spice")
+    cap_estimate.add_argument("--cmfb", default="cells/cmfb.spice")
+    cap_estimate.add_argument("--run", dest="run_folder", default="build/capacitors")
+    cap_estimate.add_argument("--out", default="design/lpf5_8k/capacitors.json")
+    cap_netlist = cap_commands.add_parser("netlist", help="cap_c1 to cap_c5 from the committed report")
+    cap_netlist.add_argument("--out", default="cells", help="folder of the five netlists")
+    cap_check = cap_commands.add_parser("check", help="the netlists in ngspice against the kit's capacitance")
+    cap_check.add_argument("--folder", default="cells", help="folder of the five netlists")
+    cap_check.add_argument("--run", dest="run_folder", default="build/capacitors/check")
+    for action, run in ((cap_estimate, capacitors_estimate), (cap_netlist, capacitors_netlist),
+                        (cap_check, capacitors_check)):
+        action.add_argument("--spec", default="spec/lpf5_8k.toml")
+        action.add_argument("--sizes", default="design/lpf5_8k/gm_unit_adopted.toml")
+        if action is not cap_estimate:
+            action.add_argument("--report", default="design/lpf5_8k/capacitors.json")
+        action.set_defaults(run=run)
 
     args = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
     try:

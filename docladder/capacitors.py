@@ -104,6 +104,8 @@ def split(half_ff):
     whole = math.floor(half_ff / whole_ff)
     rest = half_ff - whole * whole_ff
     length = length_for(rest)
+    if rest < (unit_ff(1.0) - unit_ff(0.0)) * GRID_UM / 2:
+        return Half(whole, ())
     if length >= UNIT_UM - GRID_UM / 2:
         return Half(whole + 1, ())
     if length >= FRACTION_MIN_UM:
@@ -344,7 +346,7 @@ def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_fi
     return [figures[name] / 1000 for name in names]
 
 
-def report(cells_pf, rows, command, inputs):
+def report(rows, command, inputs):
     metal3 = metal3_coefficients()
     prototype, sizes, _ = ladder(inputs["spec"], inputs["sizes"])
     arrays = [plan(Half(row["whole"], tuple(row["fractions_um"]))) for row in rows]

@@ -14,3 +14,11 @@ The netlist cases start from the hand start's netlist, rendered by
 | sizes_segments_17_units.toml | `sed 's/^band1 = 2$/band1 = 15/' design/gm_unit/hand_start.toml`, a [segments] table of 17 units where at most 16 fit |
 | netlist_cut.spice | `head -3 build/hand_start.spice`, a netlist cut off after its .subckt line |
 | netlist_swapped_ports.spice | `sed 's/^\.subckt gm_unit INP INN /.subckt gm_unit INN INP /' build/hand_start.spice`, the two inputs swapped in the port list |
+
+The capacitor cases stand in for the cells in `docladder capacitors estimate`, so each node's differential capacitance can be counted by hand.
+
+| file | made by |
+|---|---|
+| gm_unit_capacitors.spice | written by hand: gm_unit's ports with 100 fF from each output and 30 fF from each input to VSS |
+| cmfb_capacitors.spice | written by hand: cmfb's ports with 1 pF across the inputs and 200 fF from each input to VSS |
+| capacitors_cut.json | `head -c 120 design/lpf5_8k/capacitors.json`, a capacitor report cut off inside its first node |

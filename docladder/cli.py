@@ -94,7 +94,7 @@ def capacitors_estimate(args):
         f"--{key} {value}" for key, value in (("spec", args.spec), ("sizes", args.sizes), ("gm-unit", args.gm_unit),
                                               ("cmfb", args.cmfb)))
     inputs = dict(spec=args.spec, sizes=args.sizes, gm_unit=args.gm_unit, cmfb=args.cmfb)
-    path = caps.write_report(args.out, caps.report(cells, rows, command, inputs))
+    path = caps.write_report(args.out, caps.report(rows, command, inputs))
     for row in rows:
         print(f"C{row['node']}: Cpar {row['cpar_pf']:.4f} pF, target {row['target_pf']:.4f} pF, {row['whole']} whole "
               f"units and {', '.join(f'{value:g}' for value in row['fractions_um']) or 'no'} um fractional a half, "

@@ -76,6 +76,7 @@ one layout generator in docladder/layout/. `docladder netlist`, `bench` and
 `layout` take the cell's name. Today gm_unit is the only cell. Its hand start
 design, design/gm_unit/hand_start.toml, starts `docladder size`, and `make
 adopt` copies the chosen design to design/lpf5_8k/gm_unit_adopted.toml.
+The integrating capacitors cap_c1 to cap_c5 have no sizes file, and `make capacitors` writes them from the node parasitics (doc/cap_arrays.rst).
 
 ## Documents
 

@@ -257,7 +257,7 @@ def netlist(node, row, report_path=REPORT):
     array = plan(half)
     name = f"cap_c{node}"
     template = environment().get_template("cap.spice.j2")
-    return template.render(cell=name, node=node, ports=" ".join(PORTS), mim=MIM, array=array,
+    return template.render(cell=name, node=node, ports=" ".join(PORTS), mim=MIM, array=array, width=UNIT_UM,
                            report=Path(report_path).as_posix(), drawn_pf=row["drawn_pf"],
                            dummies=len(array.of("D")), size=lambda value: f"{value:g}")
 
@@ -307,17 +307,19 @@ def write_netlists(folder, report_path=REPORT, spec_file=SPEC, sizes_file=SIZES)
 
 def connections(order):
     """Input and output nets of every gm_unit as the ladder connects them; a crossed output is a minus sign."""
-    node = lambda k: (f"n{k}p", f"n{k}n")
-    plus = lambda pair: pair
-    minus = lambda pair: pair[::-1]
-    cells = [("in1", ("inp", "inn"), plus(node(1))), ("in2", ("inp", "inn"), plus(node(1))),
-             ("term1", node(1), minus(node(1)))]
+    def node(k):
+        return f"n{k}p", f"n{k}n"
+
+    def crossed(k):
+        return f"n{k}n", f"n{k}p"
+
+    cells = [("in1", ("inp", "inn"), node(1)), ("in2", ("inp", "inn"), node(1)), ("term1", node(1), crossed(1))]
     for k in range(1, order + 1):
         if k > 1:
-            cells.append((f"fwd{k}", node(k - 1), plus(node(k))))
+            cells.append((f"fwd{k}", node(k - 1), node(k)))
         if k < order:
-            cells.append((f"back{k}", node(k + 1), minus(node(k))))
-    cells.append((f"term{order}", node(order), minus(node(order))))
+            cells.append((f"back{k}", node(k + 1), crossed(k)))
+    cells.append((f"term{order}", node(order), crossed(order)))
     return cells
 
 
@@ -328,6 +330,7 @@ def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_fi
     check_netlist(cmfb_file, "cmfb", CMFB_PORTS)
     metal3_coefficients()
     models = ngspice.check()
+
     gates = gm_unit.gates_on(sizes.segments["nominal_band"])
     vtune = sizes.vtune["nominal"]
     deck = environment().get_template("cap_estimate.sp.j2").render(

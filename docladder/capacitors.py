@@ -346,7 +346,7 @@ def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_fi
     output = ngspice.run(folder, "estimate.sp", strict=True)
     names = [f"cpar{k}_ff" for k in range(1, prototype.order + 1)]
     figures = read_figures(output, names, source=str(folder / "estimate.out"))
-    return [figures[name] / 1000 for name in names]
+    return [round(figures[name] / 1000, 6) for name in names]
 
 
 def report(rows, command, inputs):
@@ -378,6 +378,22 @@ def write_report(path, content):
 
 # second opinion
 
+def compare(what, value, expected, tolerance, source):
+    """A line of the comparison in fF, and a miss when the two differ by more than the tolerance."""
+    error = (value - expected) / expected
+    line = f"{what}: ngspice {value:.3f} fF, {source} {expected:.3f} fF ({100 * error:+.3f} %)"
+    if abs(error) > tolerance:
+        return line, f"{what} differs from {source} by {100 * error:+.3f} %, more than {100 * tolerance:g} %"
+    return line, None
+
+
+def stray(what, side, value):
+    line = f"{what} {side} to VSS: {value:.4f} fF"
+    if abs(value) > STRAY_F * 1e15:
+        return line, f"{what} carries {value:.3f} fF from {side} to VSS, more than {STRAY_F * 1e15:g} fF"
+    return line, None
+
+
 def check(folder="cells", report_path=REPORT, run=f"{RUN}/check", spec_file=SPEC, sizes_file=SIZES):
     """Each capacitor netlist, a whole unit and each fractional unit in ngspice against the planned kit figures."""
     rows = planned(report_path, spec_file, sizes_file)
@@ -400,29 +416,22 @@ def check(folder="cells", report_path=REPORT, run=f"{RUN}/check", spec_file=SPEC
              + [f"{name}_ff" for name, _ in pieces])
     measured = read_figures(output, names, source=str(run / "check.out"))
 
-    lines, misses = [], []
-
-    def compare(what, value, expected, tolerance, source):
-        error = (value - expected) / expected
-        lines.append(f"{what}: ngspice {value:.3f} fF, {source} {expected:.3f} fF ({100 * error:+.3f} %)")
-        if abs(error) > tolerance:
-            misses.append(f"{what} differs from {source} by {100 * error:+.3f} %, more than {100 * tolerance:g} %")
-
+    results = []
     for row in rows:
         node = row["node"]
         half = Half(row["whole"], tuple(row["fractions_um"]))
         value = measured[f"c{node}_pn_ff"]
-        compare(f"cap_c{node}", value, drawn_ff(half), MODEL_TOLERANCE, "kit model")
-        compare(f"cap_c{node}", value, lin_ff(half), LIN_TOLERANCE["capacitor"], "area and perimeter")
-        for side in ("pvss", "nvss"):
-            stray = measured[f"c{node}_{side}_ff"]
-            lines.append(f"cap_c{node} {side[0].upper()} to VSS: {stray:.4f} fF")
-            if abs(stray) > STRAY_F * 1e15:
-                misses.append(f"cap_c{node} carries {stray:.3f} fF from {side[0].upper()} to VSS")
+        results.append(compare(f"cap_c{node}", value, drawn_ff(half), MODEL_TOLERANCE, "kit model"))
+        results.append(compare(f"cap_c{node}", value, lin_ff(half), LIN_TOLERANCE["capacitor"], "area and perimeter"))
+        for side in ("P", "N"):
+            results.append(stray(f"cap_c{node}", side, measured[f"c{node}_{side.lower()}vss_ff"]))
     for name, length in pieces:
         what = f"unit {UNIT_UM:g} x {length:g} um"
         kind = "unit" if name == "unit" else "fraction"
-        compare(what, measured[f"{name}_ff"], unit_ff(length), MODEL_TOLERANCE, "kit model")
-        compare(what, measured[f"{name}_ff"], kit.mim_unit_lin_ff(UNIT_UM, length, "typical"),
-                LIN_TOLERANCE[kind], "area and perimeter")
+        value = measured[f"{name}_ff"]
+        results.append(compare(what, value, unit_ff(length), MODEL_TOLERANCE, "kit model"))
+        results.append(compare(what, value, kit.mim_unit_lin_ff(UNIT_UM, length, "typical"), LIN_TOLERANCE[kind],
+                               "area and perimeter"))
+    lines = [line for line, _ in results]
+    misses = [miss for _, miss in results if miss]
     return lines, misses

@@ -14,6 +14,8 @@ SPEC = "spec/lpf5_8k.toml"
 SIZES = "design/lpf5_8k/gm_unit_adopted.toml"
 UNIT = caps.unit_ff()
 METAL3 = {"area_af_um2": 12.37, "perimeter_af_um": 40.99}
+# the cells' share of each node's parasitics as the provisional cmfb gave it, in pF
+CELLS_PF = [0.459591, 0.449099, 0.449099, 0.449099, 0.443947]
 
 
 def committed(root):
@@ -60,8 +62,7 @@ def test_half_below_a_5_um_unit_fails():
 
 
 def test_counts_for_known_parasitics(root):
-    cells = [row["cells_pf"] for row in committed(root)["nodes"]]
-    rows = caps.sizing(cells, root / SPEC, root / SIZES)
+    rows = caps.sizing(CELLS_PF, root / SPEC, root / SIZES)
     scale_pf = 1.25e-6 / (2 * math.pi * 8000) * 1e12
     g = (1.146813, 1.371213, 1.975003, 1.371213, 1.146813)
     assert [row["ideal_pf"] for row in rows] == pytest.approx([value * scale_pf for value in g], rel=1e-6)
@@ -95,7 +96,7 @@ def test_drawn_value_just_inside_the_bound_passes(ratio):
 
 
 def test_whole_units_alone_miss_the_bound(root):
-    for row in committed(root)["nodes"]:
+    for row in caps.sizing(CELLS_PF, root / SPEC, root / SIZES):
         target_ff = row["target_pf"] * 1000
         drawn = 2 * round(target_ff / 2 / UNIT) * UNIT
         with pytest.raises(DesignError, match=f"^C{row['node']}: drawn"):
@@ -193,8 +194,9 @@ def test_netlist_repeats_the_unit(root):
     units = [line.split() for line in lines if line.startswith("X")]
     assert len(units) == (row["rows"] + 2) * (row["columns"] + 2)
     assert all(words[3] == caps.MIM and words[4] == "w=20" and words[5].startswith("l=") for words in units)
+    per_half = row["whole"] + len(row["fractions_um"])
     assert Counter(tuple(words[1:3]) for words in units) == {
-        ("P", "N"): 18, ("N", "P"): 18, ("VSS", "VSS"): row["dummies"]}
+        ("P", "N"): per_half, ("N", "P"): per_half, ("VSS", "VSS"): row["dummies"]}
     assert " m=" not in text and "mult" not in text
 
 
@@ -287,8 +289,25 @@ def test_estimate_command_without_cmfb_exits_2(tmp_path, capsys):
 def test_committed_netlists_agree_with_the_kit(root, tmp_path):
     lines, misses = caps.check(root / "cells", run=tmp_path, **inputs(root))
     assert misses == []
-    assert sum("kit model" in line for line in lines) == 5 + 1 + 4
-    assert sum("area and perimeter" in line for line in lines) == 5 + 1 + 4
+    lengths = {length for row in committed(root)["nodes"] for length in row["fractions_um"]}
+    assert sum("kit model" in line for line in lines) == 5 + 1 + len(lengths)
+    assert sum("area and perimeter" in line for line in lines) == 5 + 1 + len(lengths)
+    assert sum(" to VSS: " in line for line in lines) == 10
+
+
+@pytest.mark.parametrize("tolerance", [caps.MODEL_TOLERANCE, *caps.LIN_TOLERANCE.values()])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comparison_just_past_its_tolerance_misses(tolerance, sign):
+    _, miss = caps.compare("cap_c3", 1000 * (1 + sign * (tolerance + 1e-5)), 1000.0, tolerance, "kit model")
+    assert miss.startswith("cap_c3 differs from kit model by ")
+    _, miss = caps.compare("cap_c3", 1000 * (1 + sign * (tolerance - 1e-5)), 1000.0, tolerance, "kit model")
+    assert miss is None
+
+
+@pytest.mark.parametrize("value, missed", [(1.001, True), (-1.001, True), (0.999, False), (-0.999, False)])
+def test_stray_capacitance_to_vss_just_past_1_ff_misses(value, missed):
+    _, miss = caps.stray("cap_c2", "N", value)
+    assert (miss == f"cap_c2 carries {value:.3f} fF from N to VSS, more than 1 fF") if missed else miss is None
 
 
 def test_a_unit_counted_twice_a_half_left_out_and_a_dummy_on_a_plate_fail(root, tmp_path):

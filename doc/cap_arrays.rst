@@ -69,17 +69,18 @@ into a 0.42/20 um pfet diode. These ideal sources exist in the estimate deck
 only.
 
 The cmfb netlist is read from cells/cmfb.spice, and the estimate fails when
-it is missing. The figures below were taken with the provisional cmfb, whose
-input devices are final and whose sizes are not, so they must be taken again
-with the committed cmfb (`make capacitors`). Two runs of copies of the
-estimate deck give the weight of this input. With the cmfb replaced by an
+it is missing. The figures below were taken with a provisional cmfb that has the
+cell's ports and input devices and provisional sizes, so they must be taken
+again with the committed cmfb (`make capacitors`). Copies of the estimate
+deck, edited by hand and not kept, give the weight of this input. With the cmfb replaced by an
 empty subcircuit the cells' share falls by 0.155 pF at every node. With
 VBPC from 50 nA or 200 nA instead of 100 nA it moves by -9 fF and +13 fF.
 
-The node table gives the figures of design/lpf5_8k/capacitors.json, written
-by `make capacitors` (`python3 -m docladder.cli capacitors estimate`) with
-the provisional cmfb. Ideal is g_k Gm / (2 pi fc). Capacitances are in pF,
-and the fractional lengths are in um.
+The node table gives the figures of design/lpf5_8k/capacitors.json as
+committed in e960619, written by `make capacitors` (`python3 -m docladder.cli
+capacitors estimate`) with the provisional cmfb. Ideal is g_k Gm / (2 pi fc),
+and the error is that of the drawn value against C_k. Capacitances are in
+pF, and the fractional lengths are in um.
 
 ====  ========  ==========  =====  ======  =====  =======  ======  ===================  =======  =========
 node  g_k       ideal       cells  bottom  load   Cpar_k   C_k     units a half         drawn    error
@@ -131,15 +132,16 @@ unit counted twice (at least 1.2 % on C3, after the coefficients' own
 offset) or a half left out fails both, and a fractional unit counted twice
 fails the first. The capacitance from P or from N to VSS must stay under 1 fF,
 which catches a dummy on a plate. A fractional unit is held to the
-coefficients within 1.5 %, because their perimeter term exceeds the model's
-by up to about 1 % on a 5 um unit.
+coefficients within 1.5 %, because their perimeter term gives about 1 % more
+than the model on a 5 um unit.
 
-On the committed netlists every capacitor matched the model within 0.001 %
-and read 0.388 % to 0.396 % below the area and perimeter figure, the 20 um
-unit 0.387 % below (812.045 fF against 815.2 fF) and the fractional units
-0.400 % to 0.504 % below. Nothing was measured from P or N to VSS. Only the
-typical corner is compared. The low and high capacitor corners and the
-mismatch of the units are not run.
+On the netlists of the same commit, `make check-capacitors` found every
+capacitor within 0.001 % of the model and 0.388 % to 0.396 % below the area
+and perimeter figure. The 20 um unit read 0.387 % below it (812.045 fF
+against 815.2 fF) and the fractional units 0.400 % to 0.504 % below. Nothing
+was measured from P or N to VSS. Only the typical corner is compared, and
+the low and high capacitor corners and the mismatch of the units are not
+run.
 
 Commands
 --------

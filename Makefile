@@ -38,7 +38,7 @@ adopt:
 check-predictions:
 	$(DOCLADDER) check-predictions --spec spec/lpf5_8k.toml --sizes $(SIZES) --netlist cells/gm_unit.spice
 
-# node parasitics by ngspice at tt need cells/cmfb.spice; the netlists follow from the report
+# the node parasitics need cells/cmfb.spice, and the netlists follow from the committed report
 capacitors:
 	$(DOCLADDER) capacitors estimate
 	$(DOCLADDER) capacitors netlist

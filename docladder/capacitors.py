@@ -35,8 +35,7 @@ ESTIMATE_CORNER = ("tt", 27.0)
 CMFB_TAIL_A = 100e-9
 CMFB_DIODE = (0.42, 20.0)
 
-# second opinion: the kit model's own equation, and the rescap area and perimeter coefficients,
-# whose perimeter term differs by up to about 1 % on a 5 um unit
+# the rescap coefficients' perimeter term gives about 1 % more than the kit model on a 5 um unit
 MODEL_TOLERANCE = 0.001
 LIN_TOLERANCE = {"capacitor": 0.01, "unit": 0.01, "fraction": 0.015}
 STRAY_F = 1e-15

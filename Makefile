@@ -7,7 +7,7 @@ CONFIG = signoff/lpf5_8k.toml
 SIZES = design/lpf5_8k/gm_unit_adopted.toml
 HAND_START = design/gm_unit/hand_start.toml
 
-.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings netlist bench rendered layout extract handcalc handcalc-tune-bias signoff test clean
+.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings capacitors check-capacitors netlist bench rendered layout extract handcalc handcalc-tune-bias signoff test clean
 
 all: signoff
 
@@ -38,6 +38,14 @@ adopt:
 check-predictions:
 	$(DOCLADDER) check-predictions --spec spec/lpf5_8k.toml --sizes $(SIZES) --netlist cells/gm_unit.spice
 
+# the node parasitics need cells/cmfb.spice, and the netlists follow from the committed report
+capacitors:
+	$(DOCLADDER) capacitors estimate
+	$(DOCLADDER) capacitors netlist
+
+check-capacitors:
+	$(DOCLADDER) capacitors check
+
 netlist:
 	$(DOCLADDER) netlist gm_unit --out cells/gm_unit.spice
 	$(DOCLADDER) netlist tune_bias --out cells/tune_bias.spice
@@ -56,6 +64,7 @@ rendered:
 	$(DOCLADDER) bench tune_bias --out build/rendered/tune_bias.sp
 	$(DOCLADDER) netlist cmfb --out build/rendered/cmfb.spice
 	$(DOCLADDER) bench cmfb --out build/rendered/cmfb.sp
+	$(DOCLADDER) capacitors netlist --out build/rendered
 
 layout:
 	$(DOCLADDER) layout gm_unit

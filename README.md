@@ -79,6 +79,7 @@ one layout generator in docladder/layout/. `docladder netlist`, `bench` and
 has no layout yet. doc/tune_bias.rst describes tune_bias. The gm_unit hand start
 design, design/gm_unit/hand_start.toml, starts `docladder size`, and `make
 adopt` copies the chosen design to design/lpf5_8k/gm_unit_adopted.toml.
+The integrating capacitors cap_c1 to cap_c5 have no sizes file, and `make capacitors` writes them from the node parasitics (doc/cap_arrays.rst).
 
 ## Documents
 

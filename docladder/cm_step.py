@@ -13,6 +13,8 @@ from docladder.errors import DesignError, read_text
 # the bench steps its break at this time, and prints the loop's figures in run.log
 STEP_AT_S = 20e-6
 STEP_FILE = "cm_step.txt"
+# the last twentieth of the run must lie this near the step's own size
+SETTLED = 0.1
 FIGURES = ("cm_pm_deg", "cm_fc_khz")
 # crossover over zero frequency of the model loop, wide enough for 25 to 89 degrees
 RATIOS = np.logspace(-0.35, 1.8, 90)
@@ -22,7 +24,7 @@ def pi_step(ratio):
     """Overshoot (fraction) and peak time (times the crossover) of the closed loop
     T = wc (s + wc / ratio) / s^2, an integrating node under a proportional-integral cmfb."""
     loop = signal.lti([1.0, 1.0 / ratio], [1.0, 1.0, 1.0 / ratio])
-    time = np.linspace(0.0, 40.0 + 20.0 * ratio, 40000)
+    time = np.linspace(0.0, 15.0, 3000)
     time, response = signal.step(loop, T=time)
     peak = int(np.argmax(response))
     return float(response[peak] - 1.0), float(time[peak])
@@ -57,17 +59,19 @@ def read_step(path):
 
 
 def measure(time, response, step_at=STEP_AT_S):
-    """Overshoot (fraction of the final value) and time from the step to the peak."""
+    """Overshoot over the step and time from the step to the peak. The response is normalised to
+    the step, and the loop's DC gain puts its final value at 1; the slow integral tail may
+    still be moving at the end of the run, so the peak is taken against 1, not the last value."""
     after = time > step_at
     tail = time >= time[-1] - 0.05 * (time[-1] - step_at)
     if after.sum() < 20:
         raise DesignError("the step response holds too few points after the step")
     final = float(np.mean(response[tail]))
     spread = float(np.ptp(response[tail]))
-    if not 0.5 <= final <= 1.5 or spread > 0.02:
+    if not abs(final - 1.0) <= SETTLED or spread > 0.02:
         raise DesignError(f"the loop does not settle after the step (final {final:.3g}, spread {spread:.3g})")
     peak = int(np.argmax(np.where(after, response, -np.inf)))
-    return float(response[peak] / final - 1.0), float(time[peak] - step_at)
+    return float(response[peak] - 1.0), float(time[peak] - step_at)
 
 
 def second_opinion(overshoot, peak_s):

@@ -70,10 +70,10 @@ BAD = [
      "[segments] holds 17 units, more than 16"),
 
     # cells that do not exist
-    (["netlist", "nocell", "--sizes", SIZES, "--out", "work:x.spice"], "unknown cell nocell; one of gm_unit, tune_bias"),
-    (["bench", "nocell", "--sizes", SIZES, "--out", "work:x.sp"], "unknown cell nocell; one of gm_unit, tune_bias"),
-    (["layout", "nocell", "--sizes", SIZES, "--out", "work:layout"], "unknown cell nocell; one of gm_unit, tune_bias"),
-    (["netlist", "nocell"], "unknown cell nocell; one of gm_unit, tune_bias"),
+    (["netlist", "nocell", "--sizes", SIZES, "--out", "work:x.spice"], "unknown cell nocell; one of gm_unit, tune_bias, cmfb"),
+    (["bench", "nocell", "--sizes", SIZES, "--out", "work:x.sp"], "unknown cell nocell; one of gm_unit, tune_bias, cmfb"),
+    (["layout", "nocell", "--sizes", SIZES, "--out", "work:layout"], "unknown cell nocell; one of gm_unit, tune_bias, cmfb"),
+    (["netlist", "nocell"], "unknown cell nocell; one of gm_unit, tune_bias, cmfb"),
 
     # outputs in the way
     (["netlist", "gm_unit", "--sizes", SIZES, "--out", "work:folder"], "a folder, so the netlist cannot be written"),

@@ -1,0 +1,144 @@
+import cmath
+import math
+import re
+
+import numpy as np
+import pytest
+
+from docladder import kit, ngspice, render
+from docladder.cells import cmfb
+from docladder.errors import DesignError
+from docladder.figures import read_figures
+
+SIZES = "design/lpf5_8k/cmfb_adopted.toml"
+
+
+def sizes_text(root, old=None, new=None):
+    text = (root / SIZES).read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    return text
+
+
+def test_adopted_sizes_read(root):
+    sizes = cmfb.read_sizes(root / SIZES)
+    assert sizes.units == 12 and sizes.cap_units == 3
+    assert sizes.devices["ipair"].pieces == 10 and sizes.devices["mirror"].pieces == 30
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[device.trim]", "[device.spare]", "no \\[device.trim\\] table"),
+    ('[device.sink]\nkind = "nfet"', '[device.sink]\nkind = "pfet"', "sink: cmfb draws it as an nfet"),
+    ("[device.diode]\nkind = \"pfet\"\nw = 4\nl = 20\nnf = 1", "[device.diode]\nkind = \"pfet\"\nw = 4\nl = 20\nnf = 2",
+     "one finger a device"),
+    ("units = 12", "units = 1", "units = 1 lies outside"),
+    ("units = 12", "units = 33", "units = 33 lies outside"),
+    ("units = 12", "units = 12.5", "not a whole number"),
+    ("cap_units = 3", "cap_units = 0", "cap_units = 0 lies outside"),
+    ("cap_units = 3", "cap_units = 9", "cap_units = 9 lies outside"),
+    ("[integrator]\ncap_units = 3", "[integrator]", "needs cap_units"),
+    ("[proportional]", "[proportional]\ngain = 2", "unknown key gain"),
+])
+def test_bad_sizes_fail_with_one_line(root, tmp_path, old, new, message):
+    path = tmp_path / "cmfb.toml"
+    path.write_text(sizes_text(root, old, new))
+    with pytest.raises(DesignError, match=message):
+        cmfb.read_sizes(path)
+
+
+@pytest.mark.parametrize("units", [2, 32])
+def test_proportional_units_at_their_ends(root, tmp_path, units):
+    path = tmp_path / "cmfb.toml"
+    path.write_text(sizes_text(root, "units = 12", f"units = {units}"))
+    assert cmfb.read_sizes(path).units == units
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    with pytest.raises(DesignError):
+        cmfb.read_sizes(tmp_path / "none.toml")
+
+
+def test_split_reference_device_feeds_one_unit_to_the_diode(root):
+    rows = {row.name: row for row in cmfb.instances(cmfb.read_sizes(root / SIZES))}
+    assert rows["MPSA"].device.w == pytest.approx(12 * 0.42)
+    assert rows["MPFA"].device.w == pytest.approx(0.42) and rows["MPFA"].drain == "CMFB"
+    assert rows["MPRA"].device.w == pytest.approx(11 * 0.42) and rows["MPRA"].drain == "VSS"
+    assert rows["MPSA"].gate == "INP" and rows["MPSB"].gate == "INN"
+
+
+def test_chains_are_connected_end_to_end(root):
+    rows = cmfb.instances(cmfb.read_sizes(root / SIZES))
+    mirror = [row for row in rows if row.name.startswith("MMO")]
+    assert len(mirror) == 30
+    assert mirror[0].drain == "INT" and mirror[-1].source == "VSS"
+    for first, second in zip(mirror, mirror[1:]):
+        assert first.source == second.drain
+    names = [row.name for row in rows]
+    assert len(names) == len(set(names))
+
+
+def test_netlist_repeats_instances_and_has_the_ports(root):
+    text = render.netlist("cmfb", root / SIZES)
+    assert ".subckt cmfb INP INN VCM CMFB VBN VBPC VDD VSS" in text
+    assert not re.search(r"\sm\s*=", text)
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 3
+    assert (root / "cells/cmfb.spice").read_text().splitlines()[2:] == text.splitlines()[2:]
+
+
+def test_node_one_capacitor_halves(root):
+    prototype = render.prototype(root / "spec/lpf5_8k.toml")
+    side, bottom_ff = cmfb.node_one(prototype, 1.25e-6)
+    half_ff = prototype.g[0] * 1.25e-6 / (2 * math.pi * 8e3) / 2 * 1e15
+    assert kit.mim_unit_ff(side, side) == pytest.approx(half_ff, rel=1e-4)
+    assert bottom_ff == pytest.approx((12.37 * side * side + 40.99 * 4 * side) * 1e-3, rel=1e-3)
+
+
+# behavioural stand-ins whose common-mode loop is known: each cell sinks gs per volt of its
+# CMFB pin from each output, and the cmfb drives rd with cx from gcm per volt of common-mode error
+GS, RO, CO, CG, GCM, RD, CX = 5e-6, 1e9, 0.5e-12, 0.3e-12, 1e-6, 1e5, 10e-12
+STAND_INS = f"""
+.subckt gm_unit INP INN OUTP OUTN VTUNE VSEG0 VSEG1 VBN VCP CMFB VDD VSS
+gp OUTP VSS CMFB VSS {GS}
+gn OUTN VSS CMFB VSS {GS}
+ip VSS OUTP {GS * 2.0 + 1.65 / RO}
+in VSS OUTN {GS * 2.0 + 1.65 / RO}
+rp OUTP VSS {RO}
+rn OUTN VSS {RO}
+cp OUTP VSS {CO}
+cn OUTN VSS {CO}
+cg CMFB VSS {CG}
+.ends gm_unit
+.subckt cmfb INP INN VCM CMFB VBN VBPC VDD VSS
+bsense VSS CMFB i={GCM}*(0.5*(v(INP)+v(INN))-v(VCM))
+vlevel level VSS 2.0
+rd CMFB level {RD}
+cx CMFB VSS {CX}
+rint int VSS 1
+.ends cmfb
+"""
+
+
+def stand_in_loop(frequency, bottom_ff):
+    """The loop gain of the stand-ins on node 1: four cells with their gates on the cmfb, and the bottom plate."""
+    s = 2j * math.pi * frequency
+    node = 1 / (4 / RO + s * (4 * CO + bottom_ff * 1e-15))
+    return GCM * RD / (1 + s * RD * (CX + 4 * CG)) * 4 * GS * node
+
+
+def test_double_injection_reads_the_stand_in_loop(root, tmp_path):
+    text = render.bench("cmfb", root / SIZES, root / "spec/lpf5_8k.toml", root / "signoff/lpf5_8k.limits.toml")
+    title, body = text.split("\n", 1)
+    body = re.sub(r"^x(c1\w) (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 .*$", r"c\1 \2 \3 14p", body, flags=re.M)
+    body = re.sub(r"^x(\w+) (\S+) \S+ (\S+) \S+ sky130_fd_pr__\w+ .*$", r"r\1 \2 \3 1meg", body, flags=re.M)
+    (tmp_path / "bench.sp").write_text("\n".join([title, ".param vdd=3.3", STAND_INS, body]))
+    figures = read_figures(ngspice.run(tmp_path, "bench.sp"), ["cm_pm_deg", "cm_fc_khz", "cm_error_mv"])
+
+    bottom_ff = float(re.search(r"^cbotp n1p 0 (\S+)f$", body, re.M).group(1))
+    frequencies = np.logspace(3, 7, 40001)
+    loop = stand_in_loop(frequencies, bottom_ff)
+    crossing = int(np.argmax(np.abs(loop) < 1))
+    expected_pm = 180 + math.degrees(cmath.phase(loop[crossing]))
+    assert figures["cm_fc_khz"] == pytest.approx(frequencies[crossing] / 1e3, rel=0.01)
+    assert figures["cm_pm_deg"] == pytest.approx(expected_pm, abs=0.5)
+    assert figures["cm_error_mv"] < 1

@@ -55,6 +55,7 @@ bench:
 	$(DOCLADDER) bench gm_unit --out benches/gm_unit.sp
 	$(DOCLADDER) bench tune_bias --out benches/tune_bias.sp
 	$(DOCLADDER) bench cmfb --out benches/cmfb.sp
+	$(DOCLADDER) bench cmfb --variant offset --out benches/cmfb_offset.sp
 
 # fresh renderings that the sign-off compares with the committed netlists and benches
 rendered:
@@ -64,6 +65,7 @@ rendered:
 	$(DOCLADDER) bench tune_bias --out build/rendered/tune_bias.sp
 	$(DOCLADDER) netlist cmfb --out build/rendered/cmfb.spice
 	$(DOCLADDER) bench cmfb --out build/rendered/cmfb.sp
+	$(DOCLADDER) bench cmfb --variant offset --out build/rendered/cmfb_offset.sp
 	$(DOCLADDER) capacitors netlist --out build/rendered
 
 layout:

@@ -37,9 +37,9 @@ def render(args):
 
 def bench(args):
     from docladder import render as views
-    sizes, out = cell_paths(args, "benches/{cell}.sp")
+    sizes, out = cell_paths(args, f"benches/{{cell}}_{args.variant}.sp" if args.variant else "benches/{cell}.sp")
     new_file(out, "bench")
-    write(out, views.bench(args.cell, sizes, args.spec, args.limits), "bench")
+    write(out, views.bench(args.cell, sizes, args.spec, args.limits, variant=args.variant), "bench")
 
 
 def handcalc(args):
@@ -220,7 +220,8 @@ def main(argv=None):
     cell_bench.add_argument("--sizes", default=None, help="default design/lpf5_8k/CELL_adopted.toml")
     cell_bench.add_argument("--spec", default="spec/lpf5_8k.toml", help="the filter's cutoff")
     cell_bench.add_argument("--limits", default="signoff/lpf5_8k.limits.toml", help="the tuning range's ends")
-    cell_bench.add_argument("--out", default=None, help="default benches/CELL.sp")
+    cell_bench.add_argument("--variant", default=None, help="another bench of the cell, such as cmfb's offset")
+    cell_bench.add_argument("--out", default=None, help="default benches/CELL.sp, or benches/CELL_VARIANT.sp")
     cell_bench.set_defaults(run=bench)
 
     hand = commands.add_parser("handcalc", help="gm, thermal noise and gm_cm_pct by hand against ngspice")

@@ -6,7 +6,7 @@ from jinja2 import Environment, PackageLoader, StrictUndefined
 from docladder import kit, proto
 from docladder.cells import cell as cell_model
 from docladder.cells import gm_unit
-from docladder.errors import DesignError, read_text, read_toml
+from docladder.errors import DesignError, choice, read_text, read_toml
 from docladder.proto import parse_frequency
 
 # the kit MIM unit whose capacitance the cell bench measures at its corner
@@ -82,9 +82,11 @@ def reference_current(spec_file):
 
 
 def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/lpf5_8k.limits.toml",
-          spectrum=None):
-    """A cell's bench: the filter's common values, and the cell's own from its data model."""
+          spectrum=None, variant=None):
+    """A cell's bench, or one of its variants: the filter's common values, and the cell's own from its data model."""
     model = cell_model(name)
+    if variant is not None:
+        choice(variant, getattr(model, "VARIANTS", ()), f"{name} bench variant")
     sizes = model.read_sizes(sizes_file)
     vcm, cutoff, low, high = range_ends(spec_file, limits_file)
     common = dict(sizes=sizes, vcm=vcm, output_offset=OUTPUT_OFFSET_V, mim_unit_um=MIM_UNIT_UM,
@@ -92,5 +94,5 @@ def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/
                   low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
                   reference_ibias=reference_current(spec_file), sizes_file=Path(sizes_file).as_posix(),
                   spectrum=spectrum)
-    template = environment().get_template(f"{name}_bench.sp.j2")
+    template = environment().get_template(f"{name}_{variant}_bench.sp.j2" if variant else f"{name}_bench.sp.j2")
     return template.render(**common, **model.bench_context(sizes, prototype(spec_file)))

@@ -142,3 +142,17 @@ def test_double_injection_reads_the_stand_in_loop(root, tmp_path):
     assert figures["cm_fc_khz"] == pytest.approx(frequencies[crossing] / 1e3, rel=0.01)
     assert figures["cm_pm_deg"] == pytest.approx(expected_pm, abs=0.5)
     assert figures["cm_error_mv"] < 1
+
+
+def test_offset_variant_holds_the_same_circuit_and_only_the_operating_point(root):
+    args = (root / SIZES, root / "spec/lpf5_8k.toml", root / "signoff/lpf5_8k.limits.toml")
+    loop = render.bench("cmfb", *args).split(".control")[0].splitlines()[2:]
+    offset = render.bench("cmfb", *args, variant="offset")
+    assert offset.split(".control")[0].splitlines()[2:] == loop
+    assert "cm_error_mv" in offset and " ac " not in offset and "tran" not in offset
+
+
+def test_unknown_bench_variant_fails(root):
+    with pytest.raises(DesignError, match="unknown cmfb bench variant nokit; one of offset"):
+        render.bench("cmfb", root / SIZES, root / "spec/lpf5_8k.toml", root / "signoff/lpf5_8k.limits.toml",
+                     variant="nokit")

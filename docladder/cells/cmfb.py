@@ -9,6 +9,8 @@ from docladder.errors import DesignError, read_toml
 NAME = "cmfb"
 TITLE = "cmfb: gate-sensing common-mode feedback with a proportional path and an integrating path"
 PORTS = ("INP", "INN", "VCM", "CMFB", "VBN", "VBPC", "VDD", "VSS")
+# the static error alone, for the mismatch samples
+VARIANTS = ("offset",)
 GROUPS = ("diode", "sink", "ptail", "ppair", "itail", "ipair", "mirror", "trim")
 KINDS = {"diode": "pfet", "sink": "nfet", "ptail": "pfet", "ppair": "pfet",
          "itail": "pfet", "ipair": "pfet", "mirror": "nfet", "trim": "nfet"}

@@ -13,10 +13,12 @@ transconductor gm_unit with a seeded optimiser scored by its own equations
 and by ngspice, renders and lays out gm_unit, runs its cell bench at three
 corners under the sign-off, at the design Gm and at each corner's tuned
 point, and checks its Gm, thermal noise and common-mode sensitivity against
-a hand calculation. The bias and tuning cell tune_bias is built as a
-schematic with its own bench. The filter itself, the CMFB, the layout of
-tune_bias and the capacitor arrays are not built yet; signoff/pending lists every part that
-is still open.
+a hand calculation. The bias and tuning cell tune_bias and the
+common-mode feedback cmfb are built as schematics with their own benches,
+which the sign-off runs at three corners, and the integrating capacitors
+cap_c1 to cap_c5 as schematics sized from the node parasitics. The filter
+itself and the layouts of tune_bias, cmfb and the capacitors are not built
+yet; signoff/pending lists every part that is still open.
 
 ## Set-up on a fresh machine
 
@@ -57,16 +59,18 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7` | sizes gm_unit for the least filter noise at ff_cold; writes build/lpf5_8k/ |
 | `docladder check-predictions` | the sizing equations against ngspice on the committed gm_unit at tt |
 | `make check-guard-rings` | checks/guard_rings.py on the gm_unit layout, with KLayout's Python module |
-| `docladder netlist gm_unit` | renders cells/gm_unit.spice from design/lpf5_8k/gm_unit_adopted.toml, the sizes the filter adopts |
-| `docladder bench gm_unit` | renders the cell bench benches/gm_unit.sp |
+| `docladder netlist gm_unit` | renders cells/gm_unit.spice from design/lpf5_8k/gm_unit_adopted.toml, the sizes the filter adopts; tune_bias and cmfb likewise |
+| `docladder bench gm_unit` | renders the cell bench benches/gm_unit.sp; tune_bias and cmfb likewise |
 | `docladder layout gm_unit` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
 | `docladder handcalc --corner tt` | Gm, thermal noise and Gm's common-mode sensitivity from the operating point and the gm/ID tables, against ngspice |
+| `docladder capacitors estimate`, `netlist`, `check` | node parasitics and unit counts of cap_c1 to cap_c5, their netlists, and the kit's capacitance against them (`make capacitors`, `make check-capacitors`) |
 | `docladder handcalc-tune` | tune_bias's V_TUNE at one ICTRL from the gm/ID table at tt, against its bench (`make handcalc-tune-bias`) |
 
 A bad input gives one line starting `docladder:` and exit status 2, and is
 refused before any file is written or any simulation runs. Every number read
 from a sizes or specification file must be finite and inside its range: a
-finger of 0.42 to 100 um, a length of 0.5 to 100 um, V_TUNE within the
+finger of 0.42 to 100 um, a length of 0.5 to 600 um (drawn as a chain of
+pieces of at most 20 um), V_TUNE within the
 supply, and `--vtune` of `docladder handcalc` within the sizes file's V_TUNE
 range (tests/test_inputs.py).
 
@@ -75,11 +79,13 @@ range (tests/test_inputs.py).
 Each cell has one sizes file, design/lpf5_8k/CELL_adopted.toml, one device
 table in docladder/cells/, one netlist template in docladder/templates/ and
 one layout generator in docladder/layout/. `docladder netlist`, `bench` and
-`layout` take the cell's name. Today the cells are gm_unit and tune_bias, which
-has no layout yet. doc/tune_bias.rst describes tune_bias. The gm_unit hand start
-design, design/gm_unit/hand_start.toml, starts `docladder size`, and `make
-adopt` copies the chosen design to design/lpf5_8k/gm_unit_adopted.toml.
-The integrating capacitors cap_c1 to cap_c5 have no sizes file, and `make capacitors` writes them from the node parasitics (doc/cap_arrays.rst).
+`layout` take the cell's name. Today the cells are gm_unit, tune_bias and
+cmfb. Only gm_unit has a layout yet, so the rows of tune_bias and cmfb are
+stretch rows, judged on their schematics, until theirs land. The gm_unit hand
+start design, design/gm_unit/hand_start.toml, starts `docladder size`, and
+`make adopt` copies the chosen design to design/lpf5_8k/gm_unit_adopted.toml.
+The integrating capacitors cap_c1 to cap_c5 have no sizes file, and `make
+capacitors` writes them from the node parasitics.
 
 ## Documents
 
@@ -87,4 +93,6 @@ doc/proto.rst describes the prototype, the ladder model and the study,
 doc/gmid.rst the characterisation tables, doc/size.rst the optimiser and
 the sizing equations,
 doc/gm_unit.rst the cell and its figures, doc/layout.rst its layout,
-and doc/design_review.rst the review table of the plan.
+doc/tune_bias.rst the bias and tuning cell, doc/cmfb.rst the common-mode
+loop, doc/cap_arrays.rst the integrating capacitors, and
+doc/design_review.rst the review table of the plan.

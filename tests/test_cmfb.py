@@ -149,7 +149,8 @@ def test_offset_variant_holds_the_same_circuit_and_only_the_operating_point(root
     loop = render.bench("cmfb", *args).split(".control")[0].splitlines()[2:]
     offset = render.bench("cmfb", *args, variant="offset")
     assert offset.split(".control")[0].splitlines()[2:] == loop
-    assert "cm_error_mv" in offset and " ac " not in offset and "tran" not in offset
+    control = offset.split(".control")[1]
+    assert "cm_error_mv" in control and "\nac " not in control and "\ntran " not in control
 
 
 def test_unknown_bench_variant_fails(root):

@@ -64,8 +64,11 @@ def measure(time, response, step_at=STEP_AT_S):
     still be moving at the end of the run, so the peak is taken against 1, not the last value."""
     after = time > step_at
     tail = time >= time[-1] - 0.05 * (time[-1] - step_at)
-    if after.sum() < 20:
-        raise DesignError("the step response holds too few points after the step")
+    if after.sum() < 20 or after.all():
+        raise DesignError("the step response holds too few points before or after the step")
+    # the transient's own operating point sits a little off the one it settles to, so the
+    # response is taken from the last point before the step
+    response = response - response[~after][-1]
     final = float(np.mean(response[tail]))
     spread = float(np.ptp(response[tail]))
     if not abs(final - 1.0) <= SETTLED or spread > 0.02:

@@ -142,3 +142,15 @@ def test_main_fails_without_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert cm_step.main() == 2
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_response_is_taken_from_the_last_point_before_the_step():
+    time, response = closed_pi_loop(5.0, 20e3)
+    shifted = response + np.where(time > 5e-6, 0.35, 0.0)
+    assert cm_step.measure(time, shifted) == pytest.approx(cm_step.measure(time, response))
+
+
+def test_a_step_at_the_first_point_fails():
+    time, response = closed_pi_loop(5.0, 20e3)
+    with pytest.raises(DesignError, match="too few points before or after"):
+        cm_step.measure(time, response, step_at=-1.0)

@@ -36,9 +36,9 @@ cells' share, half the bottom-plate capacitance of one side and, at node 5,
 half the 1 pF output load on each side.
 
 The unit is counted at the kit model's typical capacitance, 812.045 fF for
-20 um by 20 um (kit.mim_unit_ff). Whole units alone would miss the targets by
-up to 1.6 % (C2 and C4 at 21 units a half), which the ripple budget cannot
-carry. Each half therefore takes whole units and one fractional unit of the
+20 um by 20 um (kit.mim_unit_ff). Whole units alone, an equal number in each half,
+would miss the targets by up to 2.4 % (C2 and C4), which the ripple budget
+cannot carry. Each half therefore takes whole units and one fractional unit of the
 same 20 um width and a shorter length, on a 0.01 um grid, and every C_k is
 held within 0.2 % of its target. `docladder capacitors` refuses a plan
 outside that bound. No unit is shorter than 5 um. When the remainder of a
@@ -69,27 +69,27 @@ into a 0.42/20 um pfet diode. These ideal sources exist in the estimate deck
 only.
 
 The cmfb netlist is read from cells/cmfb.spice, and the estimate fails when
-it is missing. The figures below were taken with a provisional cmfb that has the
-cell's ports and input devices and provisional sizes, so they must be taken
-again with the committed cmfb (`make capacitors`). Copies of the estimate
-deck, edited by hand and not kept, give the weight of this input. With the cmfb replaced by an
-empty subcircuit the cells' share falls by 0.155 pF at every node. With
-VBPC from 50 nA or 200 nA instead of 100 nA it moves by -9 fF and +13 fF.
+it is missing. The cmfb's integrating pairs are large (800 um2 a device, for
+their offset), so its inputs are the largest share of a node after the cells'
+own. A first estimate with a provisional cmfb of smaller integrating pairs
+gave a cells' share of 0.449 to 0.460 pF. Copies of the estimate deck, edited
+by hand and not kept, gave the weight of the bias input: with VBPC from 50 nA
+or 200 nA instead of 100 nA the share moved by -9 fF and +13 fF.
 
 The node table gives the figures of design/lpf5_8k/capacitors.json as
-committed in e960619, written by `make capacitors` (`python3 -m docladder.cli
-capacitors estimate`) with the provisional cmfb. Ideal is g_k Gm / (2 pi fc),
+committed in 529b8d5, written by `make capacitors` (`python3 -m docladder.cli
+capacitors estimate`) with the committed cmfb. Ideal is g_k Gm / (2 pi fc),
 and the error is that of the drawn value against C_k. Capacitances are in
 pF, and the fractional lengths are in um.
 
 ====  ========  ==========  =====  ======  =====  =======  ======  ===================  =======  =========
 node  g_k       ideal       cells  bottom  load   Cpar_k   C_k     units a half         drawn    error
 ====  ========  ==========  =====  ======  =====  =======  ======  ===================  =======  =========
-1     1.146813  28.519      0.460  0.071   0      0.531    27.988  16 + 12.27 + 12.27   27.9875  -0.0010 %
-2     1.371213  34.099      0.449  0.085   0      0.534    33.565  20 + 13.29           33.5651  +0.0006 %
-3     1.975003  49.114      0.449  0.123   0      0.572    48.542  29 + 17.76           48.5422  -0.0000 %
-4     1.371213  34.099      0.449  0.085   0      0.534    33.565  20 + 13.29           33.5651  +0.0006 %
-5     1.146813  28.519      0.444  0.070   0.500  1.014    27.505  16 + 18.71           27.5056  +0.0012 %
+1     1.146813  28.519      0.744  0.071   0      0.815    27.704  16 + 10.51 + 10.51   27.7038  +0.0010 %
+2     1.371213  34.099      0.734  0.085   0      0.819    33.281  20 + 9.76            33.2805  -0.0003 %
+3     1.975003  49.114      0.734  0.122   0      0.856    48.258  29 + 14.23           48.2576  -0.0006 %
+4     1.371213  34.099      0.734  0.085   0      0.819    33.281  20 + 9.76            33.2805  -0.0003 %
+5     1.146813  28.519      0.729  0.069   0.500  1.298    27.221  16 + 15.18           27.2210  +0.0002 %
 ====  ========  ==========  =====  ======  =====  =======  ======  ===================  =======  =========
 
 Node 1 carries four cell outputs and nodes 2 to 5 two, and the cells' share
@@ -135,13 +135,12 @@ which catches a dummy on a plate. A fractional unit is held to the
 coefficients within 1.5 %, because their perimeter term gives about 1 % more
 than the model on a 5 um unit.
 
-On the netlists of the same commit, `make check-capacitors` found every
-capacitor within 0.001 % of the model and 0.388 % to 0.396 % below the area
-and perimeter figure. The 20 um unit read 0.387 % below it (812.045 fF
-against 815.2 fF) and the fractional units 0.400 % to 0.504 % below. Nothing
-was measured from P or N to VSS. Only the typical corner is compared, and
-the low and high capacitor corners and the mismatch of the units are not
-run.
+On the netlists of commit 529b8d5, `make check-capacitors` found every
+capacitor within 0.001 % of the model. The 20 um unit read 0.387 % below the
+area and perimeter figure (812.045 fF against 815.2 fF) and the fractional
+units 0.446 % to 0.581 % below. Nothing was measured from P or N to VSS.
+Only the typical corner is compared, and the low and high capacitor corners
+and the mismatch of the units are not run.
 
 Commands
 --------

@@ -184,11 +184,12 @@ The cell at the filter's operating points
 -----------------------------------------
 
 These are the cases of the filter-step review (G1 to G4, D1, D2 and D4) that
-gm_unit itself answers. G5, D3 and D5 belong to the CMFB, the lock and the
-noise budget, and come with those parts. Each figure names its run: "spec run"
-is the whole `signoff run signoff/lpf5_8k.toml` of `.ci/run` on a clean clone
-of commit dc36222, on the extracted cell, and "crossings" the run recorded in
-the gm_unit document, section Corner crossings.
+gm_unit itself answers. G5 and the node's part of D4 come with the CMFB in
+the next section, and D3 and D5 belong to the lock and the noise budget.
+Each figure names its run: "spec run" is the whole `signoff run
+signoff/lpf5_8k.toml` of `.ci/run` on a clean clone of commit dc36222, on
+the extracted cell, and "crossings" the run recorded in the gm_unit
+document, section Corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +273,83 @@ the gm_unit document, section Corner crossings.
        from the triode table.
      - gm_cm_pct of 0.99, 0.83 and 0.98 % at tt, ss_hot and ff_cold (spec
        run). The second opinion is in the gm_unit document, section Hand
-       calculation. The node's common-mode error comes with the CMFB.
+       calculation. The node's common-mode error comes with the CMFB (next
+       section).
+
+The bias, the common-mode loop and the capacitors
+-------------------------------------------------
+
+These are the cases of the filter-step review that the schematics of
+tune_bias, cmfb and cap_c1 to cap_c5 answer, and the cases found while they
+were built. "cmfb run" is `signoff sim signoff/lpf5_8k.toml cmfb` at each
+corner on commit 369124f, with the extracted gm_unit and the cmfb schematic,
+and "crossings" the runs recorded in the cmfb and tune_bias documents,
+sections Corner crossings. The rows of these cells are stretch rows until
+their layouts land, because signoff fails every row whose bench holds a cell
+without a layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - G5
+     - high
+     - A 10 uS CMFB amplifier driving node 1's eight source gates gave 24
+       to 27 degrees of phase margin by loop-break, and an ideal high-gain
+       CMFB oscillated. A proportional loop alone also ties the static
+       error to the crossover (e wc C = dI), so 2 mV with 30 to 50 nA of
+       mismatch would need a crossover of several MHz.
+     - cmfb is a proportional-integral loop. A diode-connected pfet masters
+       the sources, a proportional path of one twelfth of a pair device
+       sets the crossover well below the diode's pole, and an integrating
+       path with 2.4 pF and a trim device gives the DC gain. gm_unit is
+       unchanged.
+     - Stretch row cm_pm_deg by double injection at the cmfb output with
+       node 1's load: 77.7, 83.9 and 75.1 degrees at tt, ss_hot and
+       ff_cold (cmfb run), 75.7 and 78.6 degrees at ss
+       -40 C and at ff 85 C with 3.0 V (crossings). The step's second
+       opinion, rows cm_pm_step and cm_fc_step. tests/test_cmfb.py reads a
+       stand-in loop of known margin within 0.5 degree. The filter's
+       supply-ramp and common-mode-step transient stays on signoff/pending
+       as docladder:cell:cmfb:settle.
+   * - D4
+     - high
+     - A node 10 mV below VCM raised the conductance of the two cells it
+       drives by 4.19 % at ff_cold.
+     - The integrating path holds the node's static error to the offset of
+       its own pairs (800 um2 a device) and mirror (in strong inversion).
+     - Stretch rows cm_error_mv at the three corners and cm_error_mismatch
+       over 40 mismatch samples at tt, both at most 2 mV: 0.27, 0.30 and 0.24 mV (cmfb run), and
+       at most 1.34 mV over the samples (cmfb document, section Results). A
+       scratch run of 24 mismatch samples at ff_cold read a sigma of 0.52 mV
+       and at most 1.14 mV (cmfb document, section Results). The filter's
+       cm_error_mv over its five nodes comes with the ac bench.
+   * - B1
+     - medium
+     - At ss -40 C and VDD = 3.0 V the cascode head that tune_bias gives
+       reads 0.491 V above VCM, under the row's 0.5 V, because the head
+       diode's body sits at VDD.
+     - Open. Tying the body to its source removes the VDD term but spreads
+       the head over 0.37 to 0.69 V with temperature.
+     - Listed on signoff/pending as docladder:study:crossings:tune_bias_head
+       (tune_bias document, section Corner crossings).
+   * - K1
+     - medium
+     - Whole 20 um units, an equal number in each half, miss the
+       capacitors by up to 2.4 % (C2 and C4), which the ripple budget
+       cannot carry.
+     - Each half takes whole units and one fractional unit of the same
+       width, on a 0.01 um grid, and `docladder capacitors` refuses a plan
+       more than 0.2 % off its target.
+     - The drawn values lie within 0.001 % of their targets, and `make
+       check-capacitors` compares each netlist in ngspice with the kit's
+       model and its area and perimeter coefficients (capacitor arrays
+       document, section Second opinion).
 
 Review of the landed tool steps
 -------------------------------

@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 from docladder.errors import DesignError, choice, new_file, new_folder
 
@@ -17,6 +16,14 @@ def write(path, text, what):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(f"wrote {path}")
+
+
+def show(lines, misses, indent=""):
+    """A check's lines, then its misses."""
+    for line in lines:
+        print(f"{indent}{line}")
+    for miss in misses:
+        print(f"{indent}miss: {miss}")
 
 
 def cell_paths(args, out):
@@ -49,10 +56,7 @@ def handcalc(args):
     for corner in args.corner:
         lines, misses = hand.check(corner, args.sizes, args.netlist, vtune=args.vtune, tables=args.tables)
         print(f"corner {corner}")
-        for line in lines:
-            print(f"  {line}")
-        for miss in misses:
-            print(f"  miss: {miss}")
+        show(lines, misses, "  ")
         failed |= bool(misses)
     if failed:
         raise DesignError("hand calculation and ngspice disagree beyond tolerance")
@@ -61,10 +65,7 @@ def handcalc(args):
 def handcalc_tune(args):
     from docladder import tune_handcalc
     lines, misses = tune_handcalc.check(args.sizes, args.netlists, args.out, args.tables, args.spec, args.limits)
-    for line in lines:
-        print(line)
-    for miss in misses:
-        print(f"miss: {miss}")
+    show(lines, misses)
     if misses:
         raise DesignError("hand calculation of V_TUNE and ngspice disagree beyond tolerance")
 
@@ -123,10 +124,7 @@ def capacitors_netlist(args):
 def capacitors_check(args):
     from docladder import capacitors as caps
     lines, misses = caps.check(args.folder, args.report, args.run_folder, args.spec, args.sizes)
-    for line in lines:
-        print(line)
-    for miss in misses:
-        print(f"miss: {miss}")
+    show(lines, misses)
     if misses:
         raise DesignError(f"{len(misses)} capacitor figures disagree with the kit")
     print("capacitors agree with the kit")
@@ -196,10 +194,7 @@ def size(args):
 def check_predictions(args):
     from docladder import predictions
     lines, misses = predictions.check(args.spec, args.sizes, args.netlist, args.tables)
-    for line in lines:
-        print(line)
-    for miss in misses:
-        print(f"miss: {miss}")
+    show(lines, misses)
     if misses:
         raise DesignError(f"{len(misses)} predictions lie outside their tolerance")
     print("predictions agree with ngspice")

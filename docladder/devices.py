@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 from docladder.errors import DesignError, choice, number_in
 from docladder.layout.geometry import diffusion, island_fingers
@@ -60,3 +61,43 @@ def whole(value, low, high, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or int(value) != value:
         raise DesignError(f"{what} = {value!r} is not a whole number")
     return int(number_in(int(value), low, high, what))
+
+
+ARTICLES = {"nfet": "an nfet", "pfet": "a pfet"}
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    group: str
+    device: Device
+
+
+def chain(name, drain, gate, source, body, group, device, numbered=False):
+    """A device, or the chain of equal pieces that draws a channel longer than the kit's models.
+    Pieces are lettered A, B and on, or numbered from 1 where a chain may pass 26 pieces."""
+    if device.pieces == 1:
+        return [Instance(name, drain, gate, source, body, group, device)]
+    nets = [drain] + [f"{name[1:]}_{index}" for index in range(1, device.pieces)] + [source]
+    suffix = (lambda index: str(index + 1)) if numbered else (lambda index: chr(ord("A") + index))
+    return [Instance(f"{name}{suffix(index)}", nets[index], gate, nets[index + 1], body, group, device)
+            for index in range(device.pieces)]
+
+
+def read_devices(table, kinds, path, cell):
+    """The [device.GROUP] tables of a sizes file, each of the kind that the cell draws."""
+    devices = section(table, "device", path)
+    missing = [group for group in kinds if group not in devices]
+    if missing:
+        raise DesignError(f"{path}: no [device.{missing[0]}] table")
+    unknown(devices, tuple(kinds), f"{path}: [device]")
+    devices = {group: Device(group, devices[group], f"{path}: device") for group in kinds}
+    for group, kind in kinds.items():
+        if devices[group].kind != kind:
+            raise DesignError(f"{path}: device {group}: {cell} draws it as {ARTICLES[kind]}, "
+                              f"not {ARTICLES[devices[group].kind]}")
+    return devices

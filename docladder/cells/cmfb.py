@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from docladder import kit
-from docladder.devices import Device, section, unknown, whole
+from docladder.devices import Device, chain, read_devices, section, unknown, whole
 from docladder.errors import DesignError, read_toml
 
 NAME = "cmfb"
@@ -14,7 +14,6 @@ VARIANTS = ("offset",)
 GROUPS = ("diode", "sink", "ptail", "ppair", "itail", "ipair", "mirror", "trim")
 KINDS = {"diode": "pfet", "sink": "nfet", "ptail": "pfet", "ppair": "pfet",
          "itail": "pfet", "ipair": "pfet", "mirror": "nfet", "trim": "nfet"}
-ARTICLES = {"nfet": "an nfet", "pfet": "a pfet"}
 UNITS_MAX = 32
 CAP_UNITS_MAX = 8
 # integrating capacitor units, kit MIM squares of this side
@@ -22,17 +21,6 @@ CAP_UNIT_UM = 20.0
 # the pair tails' bias from tune_bias, and the bench's step at the loop break
 VBPC_UA = 0.10
 STEP_MV = 1.0
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    group: str
-    device: Device
 
 
 @dataclass(frozen=True)
@@ -48,16 +36,8 @@ def read_sizes(path):
     table = read_toml(path, "sizes file")
     unknown(table, ("proportional", "integrator", "device"), path)
 
-    devices = section(table, "device", path)
-    missing = [group for group in GROUPS if group not in devices]
-    if missing:
-        raise DesignError(f"{path}: no [device.{missing[0]}] table")
-    unknown(devices, GROUPS, f"{path}: [device]")
-    devices = {group: Device(group, devices[group], f"{path}: device") for group in GROUPS}
-    for group, kind in KINDS.items():
-        if devices[group].kind != kind:
-            raise DesignError(f"{path}: device {group}: cmfb draws it as {ARTICLES[kind]}, "
-                              f"not {ARTICLES[devices[group].kind]}")
+    devices = read_devices(table, KINDS, path, "cmfb")
+    for group in GROUPS:
         if devices[group].nf != 1:
             raise DesignError(f"{path}: device {group}: cmfb draws one finger a device, not nf = {devices[group].nf}")
 
@@ -80,13 +60,6 @@ def scaled(device, units):
     return Device(device.group, {"kind": device.kind, "w": round(device.w * units, 4), "l": device.l, "nf": 1})
 
 
-def chain(name, drain, gate, source, body, group, device):
-    """A device, or the chain of equal pieces that draws a channel longer than the kit's models."""
-    if device.pieces == 1:
-        return [Instance(name, drain, gate, source, body, group, device)]
-    nets = [drain] + [f"{name[1:]}_{index}" for index in range(1, device.pieces)] + [source]
-    return [Instance(f"{name}{index + 1}", nets[index], gate, nets[index + 1], body, group, device)
-            for index in range(device.pieces)]
 
 
 def topology(sizes):
@@ -118,7 +91,7 @@ def topology(sizes):
 
 def instances(sizes):
     """Every transistor of the cell, in netlist order."""
-    return [row for spec in topology(sizes) for row in chain(*spec)]
+    return [row for spec in topology(sizes) for row in chain(*spec, numbered=True)]
 
 
 def capacitors(sizes):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from docladder.devices import VDD, Device, section, unknown, whole
+from docladder.devices import VDD, chain, read_devices, section, unknown, whole
 from docladder.errors import DesignError, number_in, read_toml
 
 NAME = "gm_unit"
@@ -9,7 +9,6 @@ TITLE = "gm_unit: degenerated NMOS transconductor with band-switched degeneratio
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VTUNE", "VSEG0", "VSEG1", "VBN", "VCP", "CMFB", "VDD", "VSS")
 GROUPS = ("input", "degen", "tail", "source", "cascode")
 KINDS = {"input": "nfet", "degen": "nfet", "tail": "nfet", "source": "pfet", "cascode": "pfet"}
-ARTICLES = {"nfet": "an nfet", "pfet": "a pfet"}
 
 # degeneration segments and the gate that each one takes
 SEGMENTS = {"base": "VTUNE", "band0": "VSEG0", "band1": "VSEG1"}
@@ -34,17 +33,6 @@ TOPOLOGY = (
 
 
 @dataclass(frozen=True)
-class Instance:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    group: str
-    device: Device
-
-
-@dataclass(frozen=True)
 class Sizes:
     path: Path
     devices: dict
@@ -62,16 +50,7 @@ def read_sizes(path):
     table = read_toml(path, "sizes file")
     unknown(table, ("vtune", "segments", "device", "bias"), path)
 
-    devices = section(table, "device", path)
-    missing = [group for group in GROUPS if group not in devices]
-    if missing:
-        raise DesignError(f"{path}: no [device.{missing[0]}] table")
-    unknown(devices, GROUPS, f"{path}: [device]")
-    devices = {group: Device(group, devices[group], f"{path}: device") for group in GROUPS}
-    for group, kind in KINDS.items():
-        if devices[group].kind != kind:
-            raise DesignError(f"{path}: device {group}: gm_unit draws it as {ARTICLES[kind]}, "
-                              f"not {ARTICLES[devices[group].kind]}")
+    devices = read_devices(table, KINDS, path, "gm_unit")
 
     vtune = section(table, "vtune", path)
     unknown(vtune, VTUNE_KEYS, f"{path}: [vtune]")
@@ -110,13 +89,6 @@ def gates_on(band):
     return {"VTUNE"} | ({"VSEG0"} if band & 1 else set()) | ({"VSEG1"} if band >> 1 else set())
 
 
-def chain(name, drain, gate, source, body, group, device):
-    """A device, or the chain of equal devices that draws a channel longer than the kit's models."""
-    if device.pieces == 1:
-        return [Instance(name, drain, gate, source, body, group, device)]
-    nets = [drain] + [f"{name[1:]}_{index}" for index in range(1, device.pieces)] + [source]
-    return [Instance(f"{name}{chr(ord('A') + index)}", nets[index], gate, nets[index + 1], body, group, device)
-            for index in range(device.pieces)]
 
 
 def instances(sizes):

@@ -2,8 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from docladder.cells import gm_unit
-from docladder.cells.gm_unit import ARTICLES, chain
-from docladder.devices import Device, section, unknown
+from docladder.devices import chain, read_devices, section, unknown
 from docladder.errors import DesignError, number_in, read_toml
 
 NAME = "tune_bias"
@@ -68,16 +67,7 @@ def read_sizes(path):
     table = read_toml(path, "sizes file")
     unknown(table, ("ictrl", "device"), path)
 
-    devices = section(table, "device", path)
-    missing = [group for group in GROUPS if group not in devices]
-    if missing:
-        raise DesignError(f"{path}: no [device.{missing[0]}] table")
-    unknown(devices, GROUPS, f"{path}: [device]")
-    devices = {group: Device(group, devices[group], f"{path}: device") for group in GROUPS}
-    for group, kind in KINDS.items():
-        if devices[group].kind != kind:
-            raise DesignError(f"{path}: device {group}: tune_bias draws it as {ARTICLES[kind]}, "
-                              f"not {ARTICLES[devices[group].kind]}")
+    devices = read_devices(table, KINDS, path, "tune_bias")
 
     ictrl = section(table, "ictrl", path)
     unknown(ictrl, ICTRL_KEYS, f"{path}: [ictrl]")

@@ -200,6 +200,11 @@ cm_pm_step_error_deg       4.1     3.4     11.0
 cm_fc_step_ratio           1.58    1.53    1.76
 =========================  ======  ======  =======
 
+tune_bias gives VBPC at about 0.09 uA rather than the bench's 0.10 uA. The
+bench at tt with its VBPC source edited to 0.09 and 0.11 uA (plain ngspice
+on the schematic gm_unit, commit c16b11e, not kept) read 78.8 and 77.6
+degrees at 23.0 and 25.8 kHz, with 0.28 and 0.26 mV of static error.
+
 The systematic part of the static error, about -0.25 mV, comes from the
 drain voltages of the integrating pairs and mirror, which differ by the
 distance between INT and the mirror's diode.

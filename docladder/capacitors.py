@@ -1,7 +1,5 @@
 import json
 import math
-import os
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,7 +19,6 @@ RUN = "build/capacitors"
 CMFB_PORTS = ("INP", "INN", "VCM", "CMFB", "VBN", "VBPC", "VDD", "VSS")
 PORTS = ("P", "N", "VSS")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-TECH = "sky130A/libs.tech/magic/sky130A.tech"
 
 UNIT_UM = 20.0
 FRACTION_MIN_UM = 5.0
@@ -31,7 +28,7 @@ OUTPUT_LOAD_F = 1e-12
 ESTIMATE_HZ = 8000.0
 ESTIMATE_CORNER = ("tt", 27.0)
 
-# the provisional cmfb biases its tails from 100 nA into one 0.42/20 um pfet diode
+# the cmfb tails take their bias from 100 nA into one 0.42/20 um pfet diode, as in the cmfb bench
 CMFB_TAIL_A = 100e-9
 CMFB_DIODE = (0.42, 20.0)
 
@@ -176,7 +173,7 @@ def sizing(cells_pf, spec_file=SPEC, sizes_file=SIZES):
     prototype, sizes, _ = ladder(spec_file, sizes_file)
     if len(cells_pf) != prototype.order:
         raise DesignError(f"{len(cells_pf)} node parasitics for a ladder of {prototype.order} nodes")
-    metal3 = metal3_coefficients()
+    metal3 = kit.metal3_coefficients()
     scale_ff = sizes.bias["gm_target"] / (2 * math.pi * prototype.fc) * 1e15
     rows = []
     for index, (value, cells) in enumerate(zip(prototype.g, cells_pf)):
@@ -185,48 +182,6 @@ def sizing(cells_pf, spec_file=SPEC, sizes_file=SIZES):
         row = size_node(node, value * scale_ff, cells * 1000, load, metal3)
         rows.append(dict(g=value, **row))
     return rows
-
-
-# kit data
-
-def metal3_coefficients():
-    """Metal3 area and perimeter capacitance to substrate of the first extraction style's default variant."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DesignError(f"PDK_ROOT is not set; the kit's {TECH} is read from $PDK_ROOT")
-    path = Path(root, TECH)
-    lines = read_text(path, "Magic tech file").splitlines()
-    section = False
-    style = None
-    active = False
-    found = {}
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if not section:
-            section = words == ["extract"]
-            continue
-        if words[0] == "end" and len(words) == 1:
-            break
-        if words[0] == "style":
-            if style is not None:
-                break
-            style = words[1]
-            active = True
-        elif words[0] == "variants":
-            names = " ".join(words[1:])
-            active = names == "*" or "()" in re.split(r"\s*,\s*", names)
-        elif active and words[0] in ("defaultareacap", "defaultperimeter") and words[1:3] == ["allm3", "metal3"]:
-            key = "area_af_um2" if words[0] == "defaultareacap" else "perimeter_af_um"
-            try:
-                found.setdefault(key, float(words[3]))
-            except (IndexError, ValueError):
-                raise DesignError(f"{path}: {words[0]} of metal3 has no number") from None
-    for key, word in (("area_af_um2", "defaultareacap"), ("perimeter_af_um", "defaultperimeter")):
-        if key not in found:
-            raise DesignError(f"{path}: no {word} of metal3 in the first extraction style")
-    return found
 
 
 # array plan
@@ -327,7 +282,7 @@ def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_fi
     prototype, sizes, supply = ladder(spec_file, sizes_file)
     check_netlist(gm_file, "gm_unit", gm_unit.PORTS)
     check_netlist(cmfb_file, "cmfb", CMFB_PORTS)
-    metal3_coefficients()
+    kit.metal3_coefficients()
     models = ngspice.check()
 
     gates = gm_unit.gates_on(sizes.segments["nominal_band"])
@@ -349,7 +304,7 @@ def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_fi
 
 
 def report(rows, command, inputs):
-    metal3 = metal3_coefficients()
+    metal3 = kit.metal3_coefficients()
     prototype, sizes, _ = ladder(inputs["spec"], inputs["sizes"])
     arrays = [plan(Half(row["whole"], tuple(row["fractions_um"]))) for row in rows]
     nodes = [dict(row, rows=array.rows, columns=array.columns, dummies=len(array.of("D")))

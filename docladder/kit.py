@@ -5,6 +5,7 @@ from pathlib import Path
 from docladder.errors import DesignError, choice, read_text
 
 COMBINED = "sky130A/libs.tech/combined"
+TECH = "sky130A/libs.tech/magic/sky130A.tech"
 RESCAP = {"typical": "res_typical__cap_typical__lin.spice", "low": "res_low__cap_low__lin.spice",
           "high": "res_high__cap_high__lin.spice"}
 
@@ -42,18 +43,41 @@ def mim_unit_lin_ff(width_um, length_um, corner):
     return (area * width_um * length_um + perimeter * 2 * (width_um + length_um)) * 1e15
 
 
-def metal3_substrate_af():
-    """Metal3's area (aF/um2) and perimeter (aF/um) capacitance to substrate, from the first
-    extraction style of the kit's Magic technology file."""
+def metal3_coefficients():
+    """Metal3 area and perimeter capacitance to substrate of the first extraction style's default variant."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise DesignError("PDK_ROOT is not set; the kit's Magic technology file is read from $PDK_ROOT/sky130A")
-    path = Path(root, "sky130A/libs.tech/magic/sky130A.tech")
-    text = read_text(path, "Magic technology file")
+        raise DesignError(f"PDK_ROOT is not set; the kit's {TECH} is read from $PDK_ROOT")
+    path = Path(root, TECH)
+    lines = read_text(path, "Magic tech file").splitlines()
+    section = False
+    style = None
+    active = False
     found = {}
-    for key in ("defaultareacap", "defaultperimeter"):
-        match = re.search(rf"^\s*{key}\s+allm3\s+metal3\s+([0-9.]+)\s*$", text, re.M)
-        if not match:
-            raise DesignError(f"{path}: no {key} for allm3 over metal3's substrate")
-        found[key] = float(match.group(1))
-    return found["defaultareacap"], found["defaultperimeter"]
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if not section:
+            section = words == ["extract"]
+            continue
+        if words[0] == "end" and len(words) == 1:
+            break
+        if words[0] == "style":
+            if style is not None:
+                break
+            style = words[1]
+            active = True
+        elif words[0] == "variants":
+            names = " ".join(words[1:])
+            active = names == "*" or "()" in re.split(r"\s*,\s*", names)
+        elif active and words[0] in ("defaultareacap", "defaultperimeter") and words[1:3] == ["allm3", "metal3"]:
+            key = "area_af_um2" if words[0] == "defaultareacap" else "perimeter_af_um"
+            try:
+                found.setdefault(key, float(words[3]))
+            except (IndexError, ValueError):
+                raise DesignError(f"{path}: {words[0]} of metal3 has no number") from None
+    for key, word in (("area_af_um2", "defaultareacap"), ("perimeter_af_um", "defaultperimeter")):
+        if key not in found:
+            raise DesignError(f"{path}: no {word} of metal3 in the first extraction style")
+    return found

@@ -116,11 +116,11 @@ def test_wrong_count_of_parasitics_fails(root):
 # kit's metal3 coefficients
 
 def test_metal3_coefficients_of_the_kit():
-    assert caps.metal3_coefficients() == METAL3
+    assert kit.metal3_coefficients() == METAL3
 
 
 def tech(tmp_path, monkeypatch, text):
-    path = tmp_path / caps.TECH
+    path = tmp_path / kit.TECH
     path.parent.mkdir(parents=True)
     path.write_text(text)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -132,19 +132,19 @@ def test_metal3_coefficients_come_from_the_default_variant_of_the_first_style(tm
         " defaultareacap allm3 metal3 16.3", " defaultperimeter allm3 metal3 47.38", " variants (),(si)",
         " defaultareacap allm3 metal3 12.37", " defaultperimeter allm3 metal3 40.99", " variants *",
         " style other", " defaultareacap allm3 metal3 99", "end", ""]))
-    assert caps.metal3_coefficients() == METAL3
+    assert kit.metal3_coefficients() == METAL3
 
 
 def test_tech_file_without_metal3_fails_with_one_line(tmp_path, monkeypatch):
     tech(tmp_path, monkeypatch, "extract\n style ngspice variants ()\n defaultareacap allm3 metal3 12.37\nend\n")
     with pytest.raises(DesignError, match="sky130A.tech: no defaultperimeter of metal3 in the first extraction style$"):
-        caps.metal3_coefficients()
+        kit.metal3_coefficients()
 
 
 def test_missing_tech_file_fails_with_one_line(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(DesignError, match="sky130A.tech: no such Magic tech file$"):
-        caps.metal3_coefficients()
+        kit.metal3_coefficients()
 
 
 # array plan

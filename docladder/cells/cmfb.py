@@ -113,8 +113,8 @@ def node_one(prototype, gm_target):
         side = 0.5 * (low + high)
         low, high = (side, high) if kit.mim_unit_ff(side, side) < half_ff else (low, side)
     side = round(0.5 * (low + high), 3)
-    area_af, perimeter_af = kit.metal3_substrate_af()
-    bottom_ff = (area_af * side * side + perimeter_af * 4 * side) * 1e-3
+    metal3 = kit.metal3_coefficients()
+    bottom_ff = (metal3["area_af_um2"] * side * side + metal3["perimeter_af_um"] * 4 * side) * 1e-3
     return side, round(bottom_ff, 3)
 
 

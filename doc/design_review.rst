@@ -566,6 +566,16 @@ R4
   check took 4 s and found 307.9 fF and 636 resistors of wiring.
 
 R5
+  .ci/run on a clean clone of commit a2fbd64, with an empty HOME and the
+  whole run confined to two cores by taskset, took 637 s, with 740 tests
+  passed and 3 strict xfails in 202 s, the spec check in 232 s and the
+  faults in 60 s. It adds tune_bias's and cmfb's benches at three corners,
+  cmfb's operating-point bench over 40 mismatch samples, and the capacitor
+  and V_TUNE second opinions. The cmfb loop bench took 76 s a run on the
+  extracted gm_unit until its operating point was given a start, because
+  every analysis reached it by gmin stepping; with the start it takes about
+  20 s, and a mismatch sample about 2 s.
+
   .ci/run on a clean clone of commit dc36222, with an empty HOME and the
   whole run confined to two cores by taskset, took 538 s, with 574 tests
   passed and 3 strict xfails in 157 s, the spec check in 213 s and the

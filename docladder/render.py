@@ -2,7 +2,7 @@ from pathlib import Path
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from docladder import kit, proto
+from docladder import kit
 from docladder.cells import cell as cell_model
 from docladder.cells import gm_unit
 from docladder.errors import DesignError, choice, read_text, read_toml
@@ -57,29 +57,6 @@ def range_ends(spec_file, limits_file):
         raise DesignError(f"{limits_file}: needs the rows fc_low_hz with a max and fc_high_hz with a min") from None
 
 
-def prototype(spec_file):
-    """The ladder's prototype from the specification's [filter] table."""
-    table = read_toml(spec_file, "specification").get("filter", {})
-    try:
-        family, order, ripple = table["family"], int(table["order"]), float(table["ripple_db"])
-        cutoff = parse_frequency(str(table["fc"]))
-    except (KeyError, TypeError, ValueError):
-        raise DesignError(f"{spec_file}: needs [filter] family, order, ripple_db and fc") from None
-    return proto.synthesise(family, order, ripple, cutoff)
-
-
-def reference_current(spec_file):
-    """IBIAS in A, from the specification's [supply] ibias_ua."""
-    table = read_toml(spec_file, "specification")
-    try:
-        value = float(table["supply"]["ibias_ua"])
-    except (KeyError, TypeError, ValueError):
-        raise DesignError(f"{spec_file}: needs [supply] ibias_ua") from None
-    if not 0 < value < 1e3:
-        raise DesignError(f"{spec_file}: [supply] ibias_ua = {value:g} lies outside 0 to 1000 uA")
-    return float(f"{value:.12g}e-6")
-
-
 def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/lpf5_8k.limits.toml",
           spectrum=None, variant=None):
     """A cell's bench, or one of its variants: the filter's common values, and the cell's own from its data model."""
@@ -88,10 +65,13 @@ def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/
         choice(variant, getattr(model, "VARIANTS", ()), f"{name} bench variant")
     sizes = model.read_sizes(sizes_file)
     vcm, cutoff, low, high = range_ends(spec_file, limits_file)
+    # spec reads the gm/id corners, and gm/id renders through this module
+    from docladder.spec import read_spec
+    spec = read_spec(spec_file)
     common = dict(sizes=sizes, vcm=vcm, output_offset=OUTPUT_OFFSET_V, mim_unit_um=MIM_UNIT_UM,
                   mim_typical_ff=round(kit.mim_unit_ff(MIM_UNIT_UM, MIM_UNIT_UM), 4),
                   low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
-                  reference_ibias=reference_current(spec_file), sizes_file=Path(sizes_file).as_posix(),
+                  reference_ibias=float(f"{spec.supply['ibias_ua']:.12g}e-6"), sizes_file=Path(sizes_file).as_posix(),
                   spectrum=spectrum)
     template = environment().get_template(f"{name}_{variant}_bench.sp.j2" if variant else f"{name}_bench.sp.j2")
-    return template.render(**common, **model.bench_context(sizes, prototype(spec_file)))
+    return template.render(**common, **model.bench_context(sizes, spec.prototype))

@@ -9,6 +9,7 @@ from docladder import kit, ngspice, render
 from docladder.cells import cmfb
 from docladder.errors import DesignError
 from docladder.figures import read_figures
+from docladder.spec import read_spec
 
 SIZES = "design/lpf5_8k/cmfb_adopted.toml"
 
@@ -87,7 +88,7 @@ def test_netlist_repeats_instances_and_has_the_ports(root):
 
 
 def test_node_one_capacitor_halves(root):
-    prototype = render.prototype(root / "spec/lpf5_8k.toml")
+    prototype = read_spec(root / "spec/lpf5_8k.toml").prototype
     side, bottom_ff = cmfb.node_one(prototype, 1.25e-6)
     half_ff = prototype.g[0] * 1.25e-6 / (2 * math.pi * 8e3) / 2 * 1e15
     assert kit.mim_unit_ff(side, side) == pytest.approx(half_ff, rel=1e-4)

@@ -180,7 +180,7 @@ def test_bench_without_gm_unit_sizes_beside_it_fails(tmp_path, root):
 
 def test_bench_without_ibias_in_the_specification_fails(tmp_path, root):
     spec = edited_copy(root / SPEC, tmp_path / "spec.toml", "ibias_ua = 1.25\n", "")
-    with pytest.raises(DesignError, match=r"needs \[supply\] ibias_ua"):
+    with pytest.raises(DesignError, match=r"\[supply\] has no ibias_ua"):
         render.bench("tune_bias", root / ADOPTED, spec, root / LIMITS)
 
 

@@ -60,8 +60,6 @@ def scaled(device, units):
     return Device(device.group, {"kind": device.kind, "w": round(device.w * units, 4), "l": device.l, "nf": 1})
 
 
-
-
 def topology(sizes):
     """Drain, gate, source, body, group and device of each transistor before chaining."""
     devices = sizes.devices

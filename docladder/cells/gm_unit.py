@@ -89,8 +89,6 @@ def gates_on(band):
     return {"VTUNE"} | ({"VSEG0"} if band & 1 else set()) | ({"VSEG1"} if band >> 1 else set())
 
 
-
-
 def instances(sizes):
     """Every transistor of the cell, in netlist order."""
     rows = []

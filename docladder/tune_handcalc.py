@@ -2,9 +2,10 @@ from pathlib import Path
 
 from docladder import ngspice, render
 from docladder.cells import gm_unit, tune_bias
-from docladder.errors import DesignError, read_toml
+from docladder.errors import DesignError
 from docladder.figures import read_figures
 from docladder.gmid import Table
+from docladder.spec import read_spec
 
 TABLE_DEVICE = "nfet_g5v0d10v5"
 TOLERANCE_V = 0.04
@@ -15,12 +16,8 @@ STEPS = 60
 
 def supply(spec_file):
     """VDD, VCM and IBIAS from the specification."""
-    table = read_toml(spec_file, "specification")
-    try:
-        values = table["supply"]
-        return float(values["vdd_v"]), float(values["vcm_v"]), float(values["ibias_ua"]) * 1e-6
-    except (KeyError, TypeError, ValueError):
-        raise DesignError(f"{spec_file}: needs [supply] vdd_v, vcm_v and ibias_ua") from None
+    values = read_spec(spec_file).supply
+    return values["vdd_v"], values["vcm_v"], values["ibias_ua"] * 1e-6
 
 
 def read_table(tables):

@@ -50,6 +50,7 @@ netlist:
 	$(DOCLADDER) netlist gm_unit --out cells/gm_unit.spice
 	$(DOCLADDER) netlist tune_bias --out cells/tune_bias.spice
 	$(DOCLADDER) netlist cmfb --out cells/cmfb.spice
+	$(DOCLADDER) netlist lpf5_8k --out cells/lpf5_8k.spice
 
 bench:
 	$(DOCLADDER) bench gm_unit --out benches/gm_unit.sp
@@ -66,6 +67,7 @@ rendered:
 	$(DOCLADDER) netlist cmfb --out build/rendered/cmfb.spice
 	$(DOCLADDER) bench cmfb --out build/rendered/cmfb.sp
 	$(DOCLADDER) bench cmfb --variant offset --out build/rendered/cmfb_offset.sp
+	$(DOCLADDER) netlist lpf5_8k --out build/rendered/lpf5_8k.spice
 	$(DOCLADDER) capacitors netlist --out build/rendered
 
 layout:

@@ -7,6 +7,7 @@ from docladder import kit, ngspice
 from docladder.cells import gm_unit
 from docladder.errors import DesignError, read_text
 from docladder.figures import read_figures
+from docladder.ladder import wiring
 from docladder.render import check_netlist, environment
 from docladder.spec import read_spec
 
@@ -261,20 +262,7 @@ def write_netlists(folder, report_path=REPORT, spec_file=SPEC, sizes_file=SIZES)
 
 def connections(order):
     """Input and output nets of every gm_unit as the ladder connects them; a crossed output is a minus sign."""
-    def node(k):
-        return f"n{k}p", f"n{k}n"
-
-    def crossed(k):
-        return f"n{k}n", f"n{k}p"
-
-    cells = [("in1", ("inp", "inn"), node(1)), ("in2", ("inp", "inn"), node(1)), ("term1", node(1), crossed(1))]
-    for k in range(1, order + 1):
-        if k > 1:
-            cells.append((f"fwd{k}", node(k - 1), node(k)))
-        if k < order:
-            cells.append((f"back{k}", node(k + 1), crossed(k)))
-    cells.append((f"term{order}", node(order), crossed(order)))
-    return cells
+    return wiring(order, lambda k: (f"n{k}p", f"n{k}n"), ("inp", "inn"))
 
 
 def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_file=CMFB):

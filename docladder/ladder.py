@@ -115,6 +115,32 @@ def cell_list(order):
     return cells
 
 
+def names(order):
+    """Instance name of each cell of cell_list: in1, in2, term1, then back k and fwd k, and term n."""
+    counted = {"input": 0}
+    result = []
+    for cell in cell_list(order):
+        if cell.role == "input":
+            counted["input"] += 1
+            result.append(f"in{counted['input']}")
+        elif cell.role == "termination":
+            result.append(f"term{cell.node}")
+        else:
+            result.append(f"back{cell.node}" if cell.source > cell.node else f"fwd{cell.node}")
+    return result
+
+
+def wiring(order, node, inputs):
+    """Inputs and outputs of every cell as the ladder connects them: node(k) gives the pair of nets of
+    node k, inputs those of the filter input, and a negative cell takes its outputs crossed."""
+    rows = []
+    for name, cell in zip(names(order), cell_list(order)):
+        source = inputs if cell.source == 0 else node(cell.source)
+        plus, minus = node(cell.node)
+        rows.append((name, tuple(source), (plus, minus) if cell.sign > 0 else (minus, plus)))
+    return rows
+
+
 def gain_db(ladder, frequencies):
     return 20 * np.log10(np.abs(ladder.response(frequencies)))
 

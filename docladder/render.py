@@ -68,7 +68,7 @@ def bench(name, sizes_file, spec_file="spec/lpf5_8k.toml", limits_file="signoff/
     # spec reads the gm/id corners, and gm/id renders through this module
     from docladder.spec import read_spec
     spec = read_spec(spec_file)
-    common = dict(sizes=sizes, vcm=vcm, output_offset=OUTPUT_OFFSET_V, mim_unit_um=MIM_UNIT_UM,
+    common = dict(sizes=sizes, vcm=vcm, vdd=spec.supply["vdd_v"], output_offset=OUTPUT_OFFSET_V, mim_unit_um=MIM_UNIT_UM,
                   mim_typical_ff=round(kit.mim_unit_ff(MIM_UNIT_UM, MIM_UNIT_UM), 4),
                   low_ratio=low / cutoff, high_ratio=high / cutoff, cutoff=cutoff, low_hz=low, high_hz=high,
                   reference_ibias=float(f"{spec.supply['ibias_ua']:.12g}e-6"), sizes_file=Path(sizes_file).as_posix(),

@@ -30,7 +30,7 @@ def test_hand_start_reads(root):
 def test_registry_knows_gm_unit_and_refuses_others():
     assert cell("gm_unit") is gm_unit
     assert sizes_file("gm_unit") == "design/lpf5_8k/gm_unit_adopted.toml"
-    with pytest.raises(DesignError, match="^unknown cell nocell; one of gm_unit, tune_bias, cmfb$"):
+    with pytest.raises(DesignError, match="^unknown cell nocell; one of gm_unit, tune_bias, cmfb, lpf5_8k$"):
         cell("nocell")
 
 

@@ -55,7 +55,7 @@ def test_bench_prints_every_figure_the_configuration_judges(root):
 
 
 def test_unknown_cell_fails(root):
-    with pytest.raises(DesignError, match="^unknown cell nocell; one of gm_unit, tune_bias, cmfb$"):
+    with pytest.raises(DesignError, match="^unknown cell nocell; one of gm_unit, tune_bias, cmfb, lpf5_8k$"):
         render.netlist("nocell", root / HAND_START)
 
 
@@ -63,7 +63,7 @@ def test_unknown_cell_on_the_command_line_is_one_line(tmp_path, root, capsys):
     status = cli.main(["netlist", "nocell", "--sizes", str(root / HAND_START), "--out", str(tmp_path / "x.spice")])
     error = capsys.readouterr().err
     assert status == 2
-    assert error == "docladder: unknown cell nocell; one of gm_unit, tune_bias, cmfb\n"
+    assert error == "docladder: unknown cell nocell; one of gm_unit, tune_bias, cmfb, lpf5_8k\n"
     assert not (tmp_path / "x.spice").exists()
 
 

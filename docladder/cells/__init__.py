@@ -1,7 +1,7 @@
-from docladder.cells import cmfb, gm_unit, tune_bias
+from docladder.cells import cmfb, gm_unit, lpf5_8k, tune_bias
 from docladder.errors import choice
 
-CELLS = {"gm_unit": gm_unit, "tune_bias": tune_bias, "cmfb": cmfb}
+CELLS = {"gm_unit": gm_unit, "tune_bias": tune_bias, "cmfb": cmfb, "lpf5_8k": lpf5_8k}
 
 
 def cell(name):

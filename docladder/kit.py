@@ -6,6 +6,8 @@ from docladder.errors import DesignError, choice, read_text
 
 COMBINED = "sky130A/libs.tech/combined"
 TECH = "sky130A/libs.tech/magic/sky130A.tech"
+# sides of a cap_mim_m3_1 unit that the kit's Magic generator draws (its wmin and wmax)
+MIM_SIDE_UM = (2.0, 30.0)
 RESCAP = {"typical": "res_typical__cap_typical__lin.spice", "low": "res_low__cap_low__lin.spice",
           "high": "res_high__cap_high__lin.spice"}
 

@@ -42,10 +42,11 @@ def space(spec):
 
 
 def held(sizes):
-    """What the search keeps from its start design: fingers, degeneration width, segments, V_TUNE and the bias."""
+    """What the search keeps from its start design: fingers, degeneration width, segments, V_TUNE, the bias
+    and the lead capacitors."""
     return {"fingers": {group: device.nf for group, device in sizes.devices.items()},
             "degen_w": sizes.devices["degen"].w, "segments": dict(sizes.segments), "vtune": dict(sizes.vtune),
-            "ibias": sizes.bias["ibias"], "cascode_head": sizes.bias["cascode_head"]}
+            "ibias": sizes.bias["ibias"], "cascode_head": sizes.bias["cascode_head"], "lead_um": sizes.lead_um}
 
 
 def devices_of(params, kept):
@@ -68,7 +69,7 @@ def sizes_text(params, kept, base):
         lines += [f"[device.{group}]", f'kind = "{device.kind}"', f"w = {device.w:g}", f"l = {device.l:g}",
                   f"nf = {device.nf}", ""]
     lines += ["[bias]", f"ibias = {kept['ibias']:g}", f"gm_target = {params['gm_target_us'] * 1e-6:g}",
-              f"cascode_head = {kept['cascode_head']:g}"]
+              f"cascode_head = {kept['cascode_head']:g}", "", "[lead]", f"side_um = {kept['lead_um']:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -243,8 +244,8 @@ def report(spec, records, chosen, out, method, seed, seconds, starts=(), base=HA
               f"ff_cold, {chosen.objective:.2f} uVrms from ngspice's cell noise through the ladder model.", "",
               "## Design", "", "| parameter | value |", "|---|---|"]
     lines += [f"| {name} | {value:g} |" for name, value in chosen.params.items()]
-    lines += ["", f"The finger counts, the degeneration width, the segments, the V_TUNE range and cascode_head are "
-                  f"those of {Path(base).as_posix()}.", "", f"Predicted filter area {chosen.figures['filter_area_um2']:.0f} um2, "
+    lines += ["", f"The finger counts, the degeneration width, the segments, the V_TUNE range, cascode_head and the lead "
+                  f"capacitors are those of {Path(base).as_posix()}.", "", f"Predicted filter area {chosen.figures['filter_area_um2']:.0f} um2, "
                   f"with a cell of {chosen.figures['cell_area_um2']:.0f} um2.", "",
               "## Predicted against ngspice", "", "| corner | figure | predicted | ngspice |", "|---|---|---|---|"]
     for corner in CORNERS:

@@ -24,7 +24,8 @@ def test_hand_start_reads(root):
     assert sizes.bias == {"ibias": 1.28e-6, "gm_target": 1.25e-6, "cascode_head": 0.65}
     degen = sizes.devices["degen"]
     assert (degen.kind, degen.w, degen.l, degen.nf, degen.pieces) == ("nfet", 0.42, 20.0, 1, 1)
-    assert (sizes.devices["tail"].pieces, sizes.devices["tail"].piece_l) == (3, 20.0)
+    assert (sizes.devices["tail"].pieces, sizes.devices["tail"].piece_l) == (2, 20.0)
+    assert sizes.lead_um == 5.5
 
 
 def test_registry_knows_gm_unit_and_refuses_others():
@@ -134,25 +135,48 @@ def test_instances_of_the_hand_start_in_netlist_order(root):
     assert [row.name for row in rows] == [
         "MIP", "MIN",
         "MDP0", "MDN0", "MDP1", "MDN1", "MDP2", "MDN2", "MDP3", "MDN3",
-        "MTPA", "MTPB", "MTPC", "MTNA", "MTNB", "MTNC", "MPP", "MPN", "MCP", "MCN"]
+        "MTPA", "MTPB", "MTNA", "MTNB", "MPP", "MPN", "MCP", "MCN"]
     degen = [row for row in rows if row.group == "degen"]
     assert [row.gate for row in degen] == ["VTUNE", "VTUNE", "VSEG0", "VSEG0"] + ["VSEG1"] * 4
     assert {(row.drain, row.source) for row in degen[0::2]} == {("SP", "DM")}
     assert {(row.drain, row.source) for row in degen[1::2]} == {("DM", "SN")}
-    assert [(row.drain, row.source) for row in rows if row.name.startswith("MTN")] == [("SN", "TN_1"), ("TN_1", "TN_2"),
-                                                                                     ("TN_2", "VSS")]
+    assert [(row.drain, row.source) for row in rows if row.name.startswith("MTN")] == [("SN", "TN_1"), ("TN_1", "VSS")]
 
 
 def test_instance_count_follows_the_segments(tmp_path, root):
     sizes = gm_unit.read_sizes(with_segments(tmp_path, root, segments(base=2, band0=3, band1=4)))
     rows = gm_unit.instances(sizes)
-    assert len(rows) == 2 + 2 * 9 + 6 + 4
+    assert len(rows) == 2 + 2 * 9 + 4 + 4
     assert sum(row.group == "degen" for row in rows) == 18
 
 
 def test_bias_replicas_are_drawn_as_the_cell_draws_its_devices(root):
     rows = gm_unit.replicas(gm_unit.read_sizes(root / HAND_START))
     assert [(row.name, row.drain, row.gate, row.source) for row in rows] == [
-        ("MBNA", "VBN", "VBN", "BN_1"), ("MBNB", "BN_1", "VBN", "BN_2"), ("MBNC", "BN_2", "VBN", "0"),
+        ("MBNA", "VBN", "VBN", "BN_1"), ("MBNB", "BN_1", "VBN", "0"),
         ("MBP", "VBP", "VBP", "VDD"), ("MBC", "VCP", "VCP", "HEAD")]
-    assert [row.device.group for row in rows] == ["tail"] * 3 + ["source", "cascode"]
+    assert [row.device.group for row in rows] == ["tail"] * 2 + ["source", "cascode"]
+
+
+LEAD = "[lead]\nside_um = 5.5\n"
+
+
+def test_lead_capacitors_go_from_each_source_to_vss(root):
+    sizes = gm_unit.read_sizes(root / HAND_START)
+    assert gm_unit.capacitors(sizes) == [("CKP", "SP", "VSS"), ("CKN", "SN", "VSS")]
+    assert gm_unit.netlist_context(sizes)["cap_side_um"] == 5.5
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", r"no \[lead\] table"),
+    ("[lead]\n", r"\[lead\] needs side_um"),
+    (LEAD + "count = 2\n", r"\[lead\]: unknown key count; one of side_um"),
+    ("[lead]\nside_um = 1.99\n", r"\[lead\] side_um = 1.99 um lies outside 2 to 30 um"),
+    ("[lead]\nside_um = 30.01\n", r"\[lead\] side_um = 30.01 um lies outside 2 to 30 um"),
+    ('[lead]\nside_um = "5.5"\n', r"\[lead\] side_um takes a number in um, not '5.5'"),
+    ("[lead]\nside_um = nan\n", r"\[lead\] side_um = nan is not finite"),
+])
+def test_a_bad_lead_table_fails(tmp_path, root, text, message):
+    path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", LEAD, text)
+    with pytest.raises(DesignError, match=message):
+        gm_unit.read_sizes(path)

@@ -14,6 +14,9 @@ from docladder.handcalc import (CM_TOLERANCE, GM_TOLERANCE, NOISE_TOLERANCE, Bia
                                gm_hand, half_circuit, stacked, thermal_hand)
 
 HAND_START = "design/gm_unit/hand_start.toml"
+# the recorded operating point and the synthetic chains are of the hand start's earlier tail of 6 / 60 um,
+# a chain of three pieces
+TAIL_60 = "tests/cases/sizes_tail_60.toml"
 
 # synthetic table: every quantity is its reference at VGS 1.8 V, VSB 0, W 1 um and L 20 um, times
 # W (20 um / L) exp(SLOPE (VGS - 1.8 V) - BODY VSB), and gds also times exp(-DRAIN VDS); the lookup
@@ -33,7 +36,7 @@ def synthetic(quantity, width, length, vgs, vds, vsb):
 
 @pytest.fixture(scope="module")
 def sizes(root):
-    return gm_unit.read_sizes(root / HAND_START)
+    return gm_unit.read_sizes(root / TAIL_60)
 
 
 def operating_point(cases, sizes):
@@ -67,7 +70,7 @@ def synthetic_table(path, corner="tt", lengths=(10.0, 20.0, 40.0)):
 
 @pytest.fixture(scope="module")
 def small_tables(tmp_path_factory):
-    """A tt table with only the widths, lengths and VSB that the hand start reads, swept by ngspice."""
+    """A tt table with only the widths, lengths and VSB that the case reads, swept by ngspice."""
     folder = tmp_path_factory.mktemp("gmid")
     gmid.sweep(["nfet_g5v0d10v5"], ["tt"], folder, widths=(1.0, 5.0, 10.0), lengths=(14.0, 20.0, 40.0),
                vsb=(0.0, 0.2, 0.4, 0.6), jobs=1)
@@ -205,7 +208,7 @@ def test_non_positive_simulation_is_a_miss():
 # common-mode sensitivity
 
 def synthetic_op(top_vds=0.36):
-    """Biases of the pair, the tail chain MTPA MTPB MTPC and the degeneration, near the hand start's."""
+    """Biases of the pair, the tail chain MTPA MTPB MTPC and the degeneration, near the case's."""
     op = {"mip_vgs": 1.11, "mip_vds": 1.11, "mip_vbs": -0.54,
           "mtpa_vgs": 1.16, "mtpa_vds": top_vds, "mtpa_vbs": -0.18,
           "mtpb_vgs": 1.26, "mtpb_vds": 0.10, "mtpb_vbs": -0.08,
@@ -258,7 +261,7 @@ def test_tail_term_on_a_synthetic_case(tmp_path, sizes):
 
 def test_tail_of_one_piece_is_read_alone(tmp_path, root):
     table = gmid.Table(synthetic_table(tmp_path / "nfet_g5v0d10v5_tt.npz"))
-    short = gm_unit.read_sizes(edited_copy(root / HAND_START, tmp_path / "sizes.toml", "w = 6\nl = 60\n",
+    short = gm_unit.read_sizes(edited_copy(root / TAIL_60, tmp_path / "sizes.toml", "w = 6\nl = 60\n",
                                            "w = 6\nl = 20\n"))
     op = synthetic_op()
     op.update(mtp_vgs=1.34, mtp_vds=0.54, mtp_vbs=0.0)
@@ -374,7 +377,7 @@ def test_table_of_another_corner_fails(tmp_path, sizes):
         handcalc.read_table(tmp_path, "ss_hot", sizes)
 
 
-# the hand start reads 20 um for the degeneration, 14 um for the pair, and its 60 um tail as a
+# the case reads 20 um for the degeneration, 14 um for the pair, and its 60 um tail as a
 # 20 um top piece over 40 um
 @pytest.mark.parametrize("lengths, left_out", [
     ((4.0, 10.0), "the degeneration's 20 um"),
@@ -396,7 +399,7 @@ def test_table_with_every_length_that_is_read_passes(tmp_path, sizes):
 
 def test_table_without_the_top_piece_of_a_short_tail_fails(tmp_path, root):
     # a 26 um tail is two pieces of 13 um
-    short = gm_unit.read_sizes(edited_copy(root / HAND_START, tmp_path / "sizes.toml", "w = 6\nl = 60\n",
+    short = gm_unit.read_sizes(edited_copy(root / TAIL_60, tmp_path / "sizes.toml", "w = 6\nl = 60\n",
                                            "w = 6\nl = 26\n"))
     path = synthetic_table(tmp_path / "nfet_g5v0d10v5_tt.npz", lengths=(13.5, 20.0))
     with pytest.raises(DesignError, match=f"^{path}: lengths 13.5 to 20 um leave out the 13 um of the tail's top piece$"):
@@ -445,7 +448,7 @@ def test_op_deck_drives_the_segments_of_the_nominal_band(tmp_path, root, monkeyp
         raise DesignError("stopped before ngspice")
     monkeypatch.setattr(handcalc.ngspice, "run", stop)
     with pytest.raises(DesignError, match="stopped"):
-        handcalc.simulate("tt", root / HAND_START, root / "cells/gm_unit.spice", tmp_path)
+        handcalc.simulate("tt", root / TAIL_60, root / "cells/gm_unit.spice", tmp_path)
     deck = (tmp_path / "op.sp").read_text()
     assert "vseg0 vseg0 0 2.4\n" in deck and "vseg1 vseg1 0 0.0\n" in deck
     assert "vhead head vcm {head}" in deck and "head=0.65" in deck
@@ -459,8 +462,8 @@ def test_op_deck_drives_the_segments_of_the_nominal_band(tmp_path, root, monkeyp
 
 def test_hand_calculation_agrees_with_ngspice_at_tt(tmp_path, root, small_tables):
     netlist = tmp_path / "hand_start.spice"
-    netlist.write_text(render.netlist("gm_unit", root / HAND_START))
-    lines, misses = handcalc.check("tt", root / HAND_START, netlist, tmp_path / "run", tables=small_tables)
+    netlist.write_text(render.netlist("gm_unit", root / TAIL_60))
+    lines, misses = handcalc.check("tt", root / TAIL_60, netlist, tmp_path / "run", tables=small_tables)
     assert misses == []
     printed = read_figures("\n".join(lines), ["gm_cm_pct_hand", "gm_cm_pct_sim", "gm_cm_pct_hand_tail"])
     assert printed["gm_cm_pct_sim"] > 0 and printed["gm_cm_pct_hand"] > 0 and printed["gm_cm_pct_hand_tail"] > 0
@@ -472,7 +475,7 @@ def test_printed_lines_of_the_check(tmp_path, root, cases, sizes, small_tables, 
     # MTNA MTNB MTNC, MPP MPN MCP MCN
     thermal = [3.7e-14] * 2 + [7.8e-14] * 4 + [1e-20] * 4 + [7.0e-14] * 6 + [1.0e-13] * 2 + [2.4e-16] * 2
     monkeypatch.setattr(handcalc, "simulate", lambda corner, *args, **kwargs: (op, thermal, 27.0))
-    lines, misses = handcalc.check("tt", root / HAND_START, "unused.spice", tmp_path, tables=small_tables)
+    lines, misses = handcalc.check("tt", root / TAIL_60, "unused.spice", tmp_path, tables=small_tables)
     assert all(re.fullmatch(r"\w+ = -?[0-9]+\.[0-9]+", line) for line in lines)
     names = [line.split(" = ")[0] for line in lines]
     assert len(names) == len(set(names))

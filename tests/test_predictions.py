@@ -180,7 +180,7 @@ def test_every_device_of_the_cell_counts_in_its_group(monkeypatch, root):
     assert len(degen) == 8
     for frequency, scale in zip(predictions.NOISE_HZ, (1, 2)):
         assert groups[frequency]["degen"] == pytest.approx(expected(degen, scale))
-        assert groups[frequency]["tail"] == pytest.approx(expected(["MTPA", "MTPB", "MTPC", "MTNA", "MTNB", "MTNC"], scale))
+        assert groups[frequency]["tail"] == pytest.approx(expected(["MTPA", "MTPB", "MTNA", "MTNB"], scale))
         assert groups[frequency]["input"] == pytest.approx(expected(["MIP", "MIN"], scale))
         assert sum(groups[frequency].values()) == pytest.approx(expected(names, scale))
 

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from docladder import kit
 from docladder.devices import VDD, chain, read_devices, section, unknown, whole
 from docladder.errors import DesignError, number_in, read_toml
 
@@ -18,6 +19,10 @@ UNITS_MAX = 16
 VTUNE_KEYS = ("bottom", "nominal", "top")
 SEGMENT_KEYS = (*SEGMENTS, "nominal_band")
 BIAS_RANGES = {"ibias": (1e-9, 1e-3, "A"), "gm_target": (1e-9, 1e-3, "S"), "cascode_head": (0.2, 1.5, "V")}
+LEAD_KEYS = ("side_um",)
+
+# lead capacitors: one square kit MIM unit from each source node to VSS, top plate on the source
+LEADS = (("CKP", "SP"), ("CKN", "SN"))
 
 # drain, gate, source and body of each device outside the degeneration
 TOPOLOGY = (
@@ -39,6 +44,7 @@ class Sizes:
     vtune: dict
     segments: dict
     bias: dict
+    lead_um: float
 
     def units(self, band):
         """Degeneration units whose gates take V_TUNE in a band."""
@@ -48,7 +54,7 @@ class Sizes:
 def read_sizes(path):
     path = Path(path)
     table = read_toml(path, "sizes file")
-    unknown(table, ("vtune", "segments", "device", "bias"), path)
+    unknown(table, ("vtune", "segments", "device", "bias", "lead"), path)
 
     devices = read_devices(table, KINDS, path, "gm_unit")
 
@@ -77,7 +83,13 @@ def read_sizes(path):
         if key not in bias:
             raise DesignError(f"{path}: [bias] needs a positive {key}")
         number_in(bias[key], low, high, f"{path}: [bias] {key}", unit)
-    return Sizes(path, devices, dict(vtune), counts, dict(bias))
+
+    lead = section(table, "lead", path)
+    unknown(lead, LEAD_KEYS, f"{path}: [lead]")
+    if "side_um" not in lead:
+        raise DesignError(f"{path}: [lead] needs side_um, the side of a square MIM unit in um")
+    side = float(number_in(lead["side_um"], *kit.MIM_SIDE_UM, f"{path}: [lead] side_um", "um"))
+    return Sizes(path, devices, dict(vtune), counts, dict(bias), side)
 
 
 def unit_gates(segments):
@@ -101,6 +113,15 @@ def instances(sizes):
     for name, drain, gate, source, body, group in TOPOLOGY[2:]:
         rows += chain(name, drain, gate, source, body, group, devices[group])
     return rows
+
+
+def capacitors(sizes):
+    """The lead capacitors, as name, top plate and bottom plate."""
+    return [(name, source, "VSS") for name, source in LEADS]
+
+
+def netlist_context(sizes):
+    return dict(capacitors=capacitors(sizes), cap_side_um=sizes.lead_um)
 
 
 def replicas(sizes):

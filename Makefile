@@ -22,7 +22,7 @@ gmid:
 
 # the sweep that CI runs: tt, with the widths and lengths that gm_unit's check-predictions reads
 gmid-reduced:
-	$(DOCLADDER) gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt --widths 0.42,1,2,5,10 --lengths 4,14,20,60
+	$(DOCLADDER) gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt --widths 0.42,1,2,5,10 --lengths 4,14,20,40
 
 size:
 	$(DOCLADDER) size spec/lpf5_8k.toml --opt optuna --trials 60 --seed 7 --start $(HAND_START)

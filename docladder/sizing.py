@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from docladder import kit
 from docladder.cells.gm_unit import BANDS, SEGMENTS
 from docladder.devices import VDD, Device
 from docladder.errors import DesignError, choice
@@ -164,8 +165,9 @@ def band_rms(frequencies, density):
 
 def source_capacitance(point, vtune, band):
     """Capacitance from one source node to AC ground besides the pair's channel: the pair's source
-    junction, the tail's drain and every degeneration device's drain junction, and the channels of
-    the band's units, read at the table's lowest VDS because they sit at VDS = 0."""
+    junction, the tail's drain and every degeneration device's drain junction, the channels of
+    the band's units, read at the table's lowest VDS because they sit at VDS = 0, and the lead
+    capacitor at the kit's typical value."""
     table = point.table_n
     ops = point.devices
     pair, tail, degen = ops["input_op"], ops["tail_op"], ops["degen"]
@@ -180,7 +182,8 @@ def source_capacitance(point, vtune, band):
     units = point.sizes.units(band)
     channels = units * read("css", degen, *at_zero)
     drains = sum(point.sizes.segments[key] for key in SEGMENTS) * read("capbd", degen, *at_zero)
-    return junctions + channels + drains
+    lead = kit.mim_unit_ff(point.sizes.lead_um, point.sizes.lead_um) * 1e-15
+    return junctions + channels + drains + lead
 
 
 def gain_and_phase(point, vtune, band):
@@ -194,8 +197,8 @@ def gain_and_phase(point, vtune, band):
     a_dc = 2 * gm * pull_down * pull_up / (pull_down + pull_up)
 
     # gm with the pair's charge: the gate reaches the drain directly (cdg) and through the
-    # source node, which the pair's own source charge (css), the junctions, the tail's drain
-    # and the degeneration channels load; the tables give the magnitudes
+    # source node, which the pair's own source charge (css), the junctions, the tail's drain,
+    # the degeneration channels and the lead capacitor load; the tables give the magnitudes
     omega = 2 * math.pi * PHASE_HZ
     loads = pair["css"] + source_capacitance(point, vtune, band)
     node = (pair["gm"] + 1j * omega * pair["csg"]) / (into_source(pair) + to_ground + 1j * omega * loads)

@@ -15,7 +15,7 @@ from docladder.proto import synthesise
 from docladder.spec import read_spec
 
 HAND_START = "design/gm_unit/hand_start.toml"
-HAND = {"gm_target_us": 1.25, "input_w": 20, "input_l": 14, "degen_l": 20, "tail_w": 6, "tail_l": 60,
+HAND = {"gm_target_us": 1.25, "input_w": 20, "input_l": 14, "degen_l": 20, "tail_w": 24, "tail_l": 40,
         "source_w": 8, "source_l": 20, "cascode_w": 16, "cascode_l": 4}
 
 
@@ -51,6 +51,7 @@ def test_written_sizes_read_back_as_the_hand_start(tmp_path, root):
         mine, theirs = written.devices[group], hand.devices[group]
         assert (mine.kind, mine.w, mine.l, mine.nf, mine.pieces) == (theirs.kind, theirs.w, theirs.l, theirs.nf, theirs.pieces)
     assert (written.vtune, written.segments, written.bias) == (hand.vtune, hand.segments, hand.bias)
+    assert written.lead_um == hand.lead_um == 5.5
 
 
 def test_written_sizes_carry_the_trial_and_keep_the_start(tmp_path, root):
@@ -73,6 +74,7 @@ def test_written_sizes_carry_the_trial_and_keep_the_start(tmp_path, root):
     ("top = 2.95", "top = 2.9", "vtune"),
     ("cascode_head = 0.65", "cascode_head = 0.7", "cascode_head"),
     ("ibias = 1.28e-6", "ibias = 1.25e-6", "ibias"),
+    ("side_um = 5.5", "side_um = 6", "lead_um"),
 ])
 def test_a_start_that_changes_what_the_search_holds_is_refused(tmp_path, root, old, new, name):
     path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", old, new)
@@ -87,8 +89,8 @@ def test_filter_area_by_hand(root):
     assert size.filter_area_um2(spec, 1.25e-6, 3000) == pytest.approx(expected, rel=1e-5)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the area is the generator's bounds, 93.41 x 57.80 um on the hand "
-                                       "start, but the GDS that Magic writes spans 93.93 x 58.055 um with its hvi")
+@pytest.mark.xfail(strict=True, reason="listed miss: the area is the generator's bounds, 122.93 x 57.80 um on the hand "
+                                       "start, but the GDS that Magic writes spans 123.45 x 58.055 um with its hvi")
 def test_cell_area_is_the_drawn_cells(tmp_path, root):
     from docladder.layout import gm_unit as layout
 
@@ -180,7 +182,7 @@ def test_a_trial_reads_the_figures_it_needs_and_its_spectrum(tmp_path, root, ben
     assert deck[1].endswith(" ss") and deck[2].endswith("parameters_res_high.spice")
     assert deck[3].endswith("parameters_cap_high.spice") and deck[4] == ".temp 85"
     assert "* title" not in deck and "* bench body" in deck
-    assert (tmp_path / "ss_hot" / "cells.spice").read_text().count("\nXMTP") == 3
+    assert (tmp_path / "ss_hot" / "cells.spice").read_text().count("\nXMTP") == 2
 
 
 @pytest.mark.parametrize("name", ["tuned_ok", "range_low_ok", "a_dc"])
@@ -254,13 +256,15 @@ class Charges(Triode):
         return self.values[quantity] * width
 
 
-def test_the_source_node_carries_junctions_tail_drain_and_the_bands_channels(root):
+def test_the_source_node_carries_junctions_tail_drain_the_bands_channels_and_the_lead(root):
     point = cell(root)
     point.table_n = Charges()
     point.devices["input_op"] = sizing.Operated(point.devices["input"], 1.1, 1.1, 0.5)
     point.devices["tail_op"] = sizing.Operated(point.devices["tail"], 0.9, 0.5, 0.0)
-    # the pair is four fingers of 5 um, the tail one of 6 um and each degeneration device one of 0.42 um
-    fixed = 4 * 5 * 7e-15 + 6 * (70e-15 + 2e-15) + 4 * 0.42 * 2e-15
+    # the pair is four fingers of 5 um, the tail one of 24 um, read at the table's 10 um and scaled, and each
+    # degeneration device one of 0.42 um; the lead is a 5.5 um MIM, 2 fF/um2 on 5.65 um a side in the kit
+    lead = 2e-15 * 5.65**2
+    fixed = 4 * 5 * 7e-15 + 24 * (70e-15 + 2e-15) + 4 * 0.42 * 2e-15 + lead
     for band, units in enumerate((1, 2, 3, 4)):
         assert sizing.source_capacitance(point, 2.4, band) == pytest.approx(fixed + units * 0.42 * 10e-15)
 

@@ -50,7 +50,7 @@ def solve(function, target, low, high, what):
 
 
 def mirrored(sizes, ibias):
-    """Currents of the NMOS mirrors and the head branch by width ratio from IBIAS; every chain is 60 um."""
+    """Currents of the NMOS mirrors and the head branch by width ratio from IBIAS; the chains are as long as the master."""
     devices = sizes.devices
     master = devices["master"].w
 

@@ -34,7 +34,7 @@ def test_adopted_sizes_read(root):
     assert sizes.ictrl == {"min": 3.0e-7, "max": 1.3e-6}
     assert set(sizes.devices) == set(tune_bias.GROUPS)
     master = sizes.devices["master"]
-    assert (master.kind, master.w, master.l, master.pieces, master.piece_l) == ("nfet", 5.86, 60.0, 3, 20.0)
+    assert (master.kind, master.w, master.l, master.pieces, master.piece_l) == ("nfet", 23.6, 40.0, 2, 20.0)
     assert sizes.devices["replica_degen"].pieces == 1
 
 
@@ -53,11 +53,11 @@ def test_points_run_from_min_to_max_evenly_in_log(root):
 def test_instances_in_netlist_order(root):
     rows = tune_bias.instances(tune_bias.read_sizes(root / ADOPTED))
     assert [row.name for row in rows] == [
-        "MNBA", "MNBB", "MNBC", "MNV", "MRTA", "MRTB", "MRTC", "MCSA", "MCSB", "MCSC", "MQSA", "MQSB", "MQSC",
+        "MNBA", "MNBB", "MNV", "MRTA", "MRTB", "MCSA", "MCSB", "MQSA", "MQSB",
         "MQP", "MRI", "MRD", "MHS", "MHD", "MRC", "MTV",
         "MI0P", "MI0N", "MS0P", "MS0N", "MI1P", "MI1N", "MS1P", "MS1N"]
     nets = {row.name: (row.drain, row.gate, row.source, row.body) for row in rows}
-    assert nets["MNBA"] == ("IBIAS", "IBIAS", "NB_1", "VSS") and nets["MNBC"] == ("NB_2", "IBIAS", "VSS", "VSS")
+    assert nets["MNBA"] == ("IBIAS", "IBIAS", "NB_1", "VSS") and nets["MNBB"] == ("NB_1", "IBIAS", "VSS", "VSS")
     assert nets["MRD"] == ("ICTRL", "ICTRL", "VSRC", "VSS")
     assert nets["MRI"] == ("VDD", "VCM", "VSRC", "VSS")
     assert nets["MRC"] == ("VCP", "VCP", "HEAD", "VDD")
@@ -284,8 +284,8 @@ def test_hand_vtune_carries_ictrl_through_the_replica(root, small_table):
 def test_mirrored_currents_follow_the_width_ratios(root):
     sizes = tune_bias.read_sizes(root / ADOPTED)
     tail, head = tune_handcalc.mirrored(sizes, 1.25e-6)
-    assert tail == pytest.approx(1.25e-6 * 10 / 5.86)
-    assert head == pytest.approx(1.25e-6 * (0.47 / 5.86 * 3.1 / 0.42 - 1.5 / 5.86))
+    assert tail == pytest.approx(1.25e-6 * 40 / 23.6)
+    assert head == pytest.approx(1.25e-6 * (1.88 / 23.6 * 3.1 / 0.42 - 6 / 23.6))
 
 
 def test_ictrl_past_the_replica_tail_fails(root, small_table):

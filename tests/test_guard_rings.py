@@ -93,8 +93,8 @@ def test_the_tap_bar_splits_the_p_ring(rings, drawn, tmp_path):
     for name, height in (("low", 0.2), ("high", 0.85)):
         misses, _ = rings.check(edited(drawn, tmp_path / f"{name}.gds", cut_ring(height)))
         heights[name] = [float(line.split(", ")[1].split(")")[0]) for line in misses]
-    # the bottom row: 8 degeneration devices, 2 dummies, 6 tail pieces; the input rows: 8 fingers, 4 dummies
-    assert len(heights["low"]) == 16 and len(set(heights["low"])) == 1
+    # the bottom row: 8 degeneration devices, 2 dummies, 4 tail pieces; the input rows: 8 fingers, 4 dummies
+    assert len(heights["low"]) == 14 and len(set(heights["low"])) == 1
     assert len(heights["high"]) == 12 and len(set(heights["high"])) == 2
     assert max(heights["low"]) < min(heights["high"])
 

@@ -45,9 +45,26 @@ def variant(tmp_path, old, new):
 def test_only_kit_generators_without_rings(script):
     tcl, _ = script
     devices = placed(tcl)
-    assert {generator for generator, _, _ in devices.values()} == {
+    transistors = {name: device for name, device in devices.items() if name not in ("CKP", "CKN")}
+    assert {generator for generator, _, _ in transistors.values()} == {
         "sky130::sky130_fd_pr__nfet_g5v0d10v5", "sky130::sky130_fd_pr__pfet_g5v0d10v5"}
-    assert all(parameters["guard"] == "0" for _, parameters, _ in devices.values())
+    assert all(parameters["guard"] == "0" for _, parameters, _ in transistors.values())
+
+
+def test_lead_capacitors_are_kit_mim_units_of_the_sizes_side(script):
+    tcl, sizes = script
+    devices = placed(tcl)
+    for name in ("CKP", "CKN"):
+        generator, parameters, _ = devices[name]
+        assert generator == "sky130::sky130_fd_pr__cap_mim_m3_1"
+        assert float(parameters["w"]) == float(parameters["l"]) == sizes.lead_um
+
+
+def test_a_lead_capacitor_too_tall_for_the_row_is_refused(tmp_path):
+    sizes = variant(tmp_path, "side_um = 5.5", "side_um = 30")
+    with pytest.raises(DesignError, match=r"^lead: a MIM of 30 um reaches below the p\+ ring under the tail chains; "
+                                          r"at most [\d.]+ um fits$"):
+        gm_unit.GmUnit(sizes).build()
 
 
 def test_every_netlist_device_is_drawn(script):
@@ -143,8 +160,8 @@ def test_degeneration_row_follows_the_unit_count(tmp_path):
     assert len(row) == 2 * 10 + 2
 
 
-def test_chains_are_drawn_piece_by_piece_with_short_inner_nets():
-    layout = gm_unit.GmUnit(model.read_sizes(SIZES))
+def test_chains_are_drawn_piece_by_piece_with_short_inner_nets(tmp_path):
+    layout = gm_unit.GmUnit(variant(tmp_path, "w = 24\nl = 40", "w = 6\nl = 60"))
     row = layout.bottom_row()
     columns = {column.instance: column for column in row["columns"]}
     assert [name for name in columns if name.startswith("MT")] == ["MTPA", "MTPB", "MTPC", "MTNA", "MTNB", "MTNC"]
@@ -207,7 +224,7 @@ def test_a_chained_pmos_source_is_refused(tmp_path, old, new, fails):
 
 @pytest.mark.parametrize("group, old, new", [
     ("degen", "w = 0.42\nl = 20\nnf = 1", "w = 0.84\nl = 20\nnf = 2"),
-    ("tail", "w = 6\nl = 60\nnf = 1", "w = 6\nl = 60\nnf = 2"),
+    ("tail", "w = 24\nl = 40\nnf = 1", "w = 24\nl = 40\nnf = 2"),
 ])
 def test_the_bottom_row_takes_single_fingers_only(tmp_path, group, old, new):
     path = edited_copy(SIZES, tmp_path / "sizes.toml", old, new)
@@ -345,6 +362,18 @@ def test_inner_nets_of_the_tails_are_short(drawn):
         assert box.height() * layout.dbu < 1.0
         assert inner.interacting(vias).is_empty()
         assert diffusion.interacting(inner).count() == 2
+
+
+def test_lead_capacitors_are_drawn_over_the_tail_chains(drawn):
+    _, layout, canvas = drawn
+    side = hand_start().lead_um
+    mims = region(layout, (89, 44)).merged()
+    assert sorted((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
+                  for box in (polygon.bbox() for polygon in mims.each())) == [(side, side)] * 2
+    positions = {name: x for name, *_, x, _, _ in canvas.devices}
+    centre = (positions["MTPA"] + positions["MTNA"]) / 2
+    xs = sorted(polygon.bbox().center().x * layout.dbu * 1000 for polygon in mims.each())
+    assert xs[0] < positions["MTPA"] < centre < positions["MTNA"] < xs[1]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: Magic writes hvi (75/20) 0.26 um beyond the generator's "

@@ -33,6 +33,19 @@ LINK = 400
 # vertical nets in the centre column
 LINES = {"OUTN": -900, "SP": -300, "SN": 300, "OUTP": 900}
 
+# lead capacitors, as the kit generator draws a cap_mim_m3_1 unit about its origin: metal3 spans
+# the MIM and its bottom-plate contact column, and the MIM sits MIM_OFFSET from metal3's edge away
+# from that column
+MIM_EXTRA = 1860
+MIM_OFFSET = 200
+MIM_TOP_INSET = 195
+# unrelated metal3 stays this far from a MIM (capm.11 asks 1.34 um), and the MIM this far below the strip
+MIM_CLEAR = 1350
+MIM_DROP = 600
+TAILS = {"SP": "MTP", "SN": "MTN"}
+PAD = {"metal1": 320, "metal2": 380, "metal3": 500, "metal4": 500}
+VIA_BOX = {"mcon": 170, "via1": 260, "via2": 280, "via3": 320}
+
 # gate contact bar above and below the diffusion, as drawn by the kit generator
 BAR = {"nfet": (160, 390), "pfet": (205, 435)}
 REACH = {"nfet": 440, "pfet": 500}
@@ -430,6 +443,59 @@ class GmUnit:
             canvas.rect("metal1", column.x - HALF, column.strip_y(end), column.x + HALF, y_track)
             self.via(column.x, y_track)
 
+    # lead capacitors over the tail chains
+
+    def lead_places(self, columns):
+        """Each lead capacitor over its tail chain: the stack to its top plate sits on the drain strip of the
+        chain's first piece, near the outer end, and the generated cell's origin lies beyond it."""
+        side_nm = snap(self.sizes.lead_um)
+        half = (side_nm + MIM_EXTRA) // 2
+        by_name = {column.instance: column for column in columns}
+        places = []
+        for (instance, net), direction in zip(model.LEADS, (-1, 1)):
+            first = by_name[self.chains[TAILS[net]][0].name]
+            stack = first.x + direction * max(0, first.finger // 2 - 1000)
+            origin = stack + direction * (PAD["metal3"] // 2 + MIM_CLEAR + half - MIM_OFFSET)
+            places.append({"instance": instance, "direction": direction, "first": first, "stack": stack,
+                           "origin": origin, "half": half, "side": side_nm})
+        return places
+
+    def stack(self, x, y, top):
+        """Pads and vias from metal1 up to the given metal, all centred on one point."""
+        order = ("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4")
+        for layer in order[:order.index(top) + 1]:
+            size = PAD.get(layer) or VIA_BOX[layer]
+            self.canvas.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def draw_leads(self, places, y_tap, floor):
+        canvas = self.canvas
+        for place in places:
+            direction, first, half, side_nm = place["direction"], place["first"], place["half"], place["side"]
+            origin, stack = place["origin"], place["stack"]
+            y_strip = first.strip_y(1)
+            y_centre = y_strip - MIM_DROP - side_nm // 2
+            fits = y_strip - MIM_DROP - 2 * MIM_OFFSET - floor
+            if side_nm > fits:
+                raise DesignError(f"lead: a MIM of {side_nm / 1000:g} um reaches below the p+ ring under the tail "
+                                  f"chains; at most {fits // 10 / 100:g} um fits")
+            canvas.capacitor(place["instance"], side_nm, origin, y_centre, mirrored=direction < 0)
+
+            # top plate: metal4 from the stack on the first piece's drain strip
+            mim_near = origin - direction * (half - MIM_OFFSET)
+            self.stack(stack, y_strip, "metal4")
+            wide = PAD["metal4"] // 2
+            canvas.rect("metal4", stack - wide, y_centre - wide, stack + wide, y_strip + wide)
+            canvas.rect("metal4", stack - direction * wide, y_centre - wide,
+                        mim_near + direction * (MIM_TOP_INSET + 2 * wide), y_centre + wide)
+
+            # bottom plate: metal3 up to a stack on the tap bar, which a contact ties to metal1
+            contact = VIA_BOX["mcon"] // 2
+            canvas.rect("mcon", origin - contact, y_tap - contact, origin + contact, y_tap + contact)
+            self.stack(origin, y_tap, "metal3")
+            plate_top = y_centre + side_nm // 2 + MIM_OFFSET
+            canvas.rect("metal3", origin - PAD["metal3"] // 2, plate_top - PAD["metal3"], origin + PAD["metal3"] // 2,
+                        y_tap + PAD["metal3"] // 2)
+
     # floorplan
 
     def build(self):
@@ -482,8 +548,10 @@ class GmUnit:
         place_row(right_side, DEVICE_GAP, right_start=COLUMN_GAP // 2)
 
         input_rows = [lower + list(dummies[1]), upper + list(dummies[0])]
+        leads = self.lead_places(bottom)
         nmos_half = max([max(-mos.x, mos.right) for row in input_rows for mos in row]
-                        + [abs(column.x) + column.half for column in bottom])
+                        + [abs(column.x) + column.half for column in bottom]
+                        + [abs(place["origin"]) + place["half"] for place in leads])
         pmos_half = max(max(-mos.x, mos.right) for mos in top)
         p_ring_x = nmos_half + RING_CLEAR + TAP // 2
         n_ring_x = pmos_half + RING_CLEAR + TAP // 2
@@ -554,6 +622,7 @@ class GmUnit:
         for net in ("SP", "SN"):
             self.via(LINES[net], tracks[(net, 1)])
             heights[net] = [tracks[(net, 1)]]
+        self.draw_leads(leads, y_tap, p_ring_bottom + RING_METAL // 2)
 
         # diffusion wiring of the input rows
         for row in (lower, upper):
@@ -644,7 +713,8 @@ def build(sizes_file=sizes_file("gm_unit"), out_dir="build/gm_unit"):
     magic.check()
     out.mkdir(parents=True, exist_ok=True)
     # a stale gm_unit.mag would be loaded instead of a new cell
-    for stale in [out / "gm_unit.mag", out / "gm_unit.gds", *out.glob("sky130_fd_pr__?fet_g5v0d10v5_*.mag")]:
+    for stale in [out / "gm_unit.mag", out / "gm_unit.gds", *out.glob("sky130_fd_pr__?fet_g5v0d10v5_*.mag"),
+                  *out.glob("sky130_fd_pr__cap_mim_m3_1_*.mag")]:
         stale.unlink(missing_ok=True)
     script = out / "gm_unit.tcl"
     script.write_text(canvas.tcl("gm_unit"))

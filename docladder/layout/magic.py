@@ -7,12 +7,14 @@ from pathlib import Path
 from docladder.errors import DesignError
 
 # drawing order: residues before the contacts that join them
-LAYERS = ("nwell", "mvpsd", "mvnsd", "locali", "metal1", "metal2", "mvpsc", "mvnsc", "mcon", "via1")
+LAYERS = ("nwell", "mvpsd", "mvnsd", "locali", "metal1", "metal2", "metal3", "metal4", "mvpsc", "mvnsc", "mcon", "via1",
+          "via2", "via3")
 
 GENERATORS = {
     "nfet": "sky130::sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130::sky130_fd_pr__pfet_g5v0d10v5",
 }
+MIM = "sky130::sky130_fd_pr__cap_mim_m3_1"
 
 
 def um(value):
@@ -27,6 +29,7 @@ class Canvas:
         self.name = name
         self.rects = []
         self.devices = []
+        self.capacitors = []
         self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -36,6 +39,11 @@ class Canvas:
 
     def device(self, instance, kind, finger, length, fingers, x, y, turned=False):
         self.devices.append((instance, kind, finger, length, fingers, x, y, turned))
+
+    def capacitor(self, instance, side, x, y, mirrored=False):
+        """A square kit MIM unit whose generated cell has its origin at (x, y); mirrored puts its
+        bottom-plate contact column on the left."""
+        self.capacitors.append((instance, side, x, y, mirrored))
 
     def label(self, text, layer, x, y, half=130):
         self.labels.append((text, layer, x - half, y - half, x + half, y + half))
@@ -49,6 +57,7 @@ class Canvas:
         self.rects = [(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy) for layer, x0, y0, x1, y1 in self.rects]
         self.devices = [(name, kind, w, l, nf, x + dx, y + dy, turned)
                         for name, kind, w, l, nf, x, y, turned in self.devices]
+        self.capacitors = [(name, side, x + dx, y + dy, mirrored) for name, side, x, y, mirrored in self.capacitors]
         self.labels = [(text, layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
                        for text, layer, x0, y0, x1, y1 in self.labels]
 
@@ -64,12 +73,23 @@ class Canvas:
             cells[key] = f"cell{len(cells)}"
             lines.append(f"set {cells[key]} [magic::gencell_makecell {GENERATORS[kind]} "
                          f"w {w / 1000:.3f} l {l / 1000:.3f} nf {nf} m 1 guard 0]")
+        for _, side, _, _, _ in self.capacitors:
+            key = ("mim", side)
+            if key in cells:
+                continue
+            cells[key] = f"cell{len(cells)}"
+            lines.append(f"set {cells[key]} [magic::gencell_makecell {MIM} w {side / 1000:.3f} l {side / 1000:.3f} "
+                         f"nx 1 ny 1]")
         lines += ["", f"load {self.name}", "box values 0 0 0 0"]
 
         lines.append("# placement at the device centre; a turned device has its channel vertical")
         for instance, kind, w, l, nf, x, y, turned in self.devices:
             orientation = " 90" if turned else ""
             lines.append(f"getcell ${cells[(kind, w, l, nf)]}{orientation} child 0 0 parent {um(x)} {um(y)}")
+            lines.append(f"identify {instance}")
+        for instance, side, x, y, mirrored in self.capacitors:
+            orientation = " h" if mirrored else ""
+            lines.append(f"getcell ${cells[('mim', side)]}{orientation} child 0 0 parent {um(x)} {um(y)}")
             lines.append(f"identify {instance}")
 
         lines.append("")

@@ -4,7 +4,8 @@ gm_unit
 gm_unit is the unit transconductor of the leapfrog ladder. Twelve identical
 cells realise the five integrators of lpf5_8k. An nfet_g5v0d10v5 pair with
 split tails drives the two outputs, and a triode degeneration between the
-pair's sources sets Gm. The degeneration is built from identical units, each
+pair's sources sets Gm. A kit MIM unit from each source node to VSS sets the
+phase of Gm. The degeneration is built from identical units, each
 two devices in series from SP to the shared middle node DM and from DM to SN.
 The units form three segments. The base segment's gates take V_TUNE, and the
 gates of the two band segments take VSEG0 and VSEG1, which tune_bias will
@@ -16,9 +17,11 @@ ideal currents through diode-connected replicas in the testbench.
 
 The netlist cells/gm_unit.spice is rendered by `docladder netlist gm_unit`
 from design/lpf5_8k/gm_unit_adopted.toml, the sizes that the filter adopts.
-They are the hand start design of design/gm_unit/hand_start.toml. A channel
-longer than 20 um, where the kit's models stop, is drawn as a chain of equal
-devices in series, so the tails (60 um) are chains of three. The junction
+They are the hand start design of design/gm_unit/hand_start.toml, whose
+tails and lead capacitors were changed by hand after the sizing study for
+the common-mode loops of the filter. A channel longer than 20 um, where the
+kit's models stop, is drawn as a chain of equal devices in series, so the
+tails (40 um) are chains of two. The junction
 areas and perimeters follow the layout generator's diffusion geometry
 (gm_unit layout), so the schematic and the extracted netlist see the same
 source and drain junctions.
@@ -47,12 +50,18 @@ Devices
 ===============  ====================  ================  ===  ==========================
 group            instances             W / L (um)        nf   bias at tt
 ===============  ====================  ================  ===  ==========================
-input pair       MIP MIN               20 / 14           4    1.27 uA
+input pair       MIP MIN               20 / 14           4    1.28 uA
 degeneration     MDP0-3 MDN0-3         0.42 / 20 a unit  1    VDS = 0, VSB 0.54 V
-tails            MTPA-C MTNA-C         6 / 60 (3 x 20)   1    1.27 uA
+tails            MTPA-B MTNA-B         24 / 40 (2 x 20)  1    1.28 uA
 sources          MPP MPN               8 / 20            1    1.27 uA
 cascodes         MCP MCN               16 / 4            2    1.27 uA
+lead capacitors  CKP CKN               5.5 x 5.5 MIM     1    SP and SN to VSS
 ===============  ====================  ================  ===  ==========================
+
+The currents are from the operating point of `python3 -m docladder.cli
+handcalc --corner tt` (build/handcalc/tt/op.out) on commit cef5535. A lead
+capacitor is 63.8 fF at the kit's typical value, with its top plate on the
+source node.
 
 The segments hold one (base), one (band0) and two (band1) units, so the four
 bands turn on 1, 2, 3 and 4 units. V_TUNE runs from 2.0 V to 2.95 V in every
@@ -64,12 +73,31 @@ ff_cold tuned point of the first cell, whose single degeneration device had to
 span the corners with V_TUNE alone. These overdrives are from an operating
 point of a scratch copy of the schematic bench at the bench's tuned V_TUNE.
 
-The tails are long chains for their noise. With a chain of three 20 um
-devices the input-referred density at 1 kHz reads 270.8 nV/rtHz at tt
-(Results), where the first cell, with one 20 um tail device, read 386.3. With
-the chains the lag of Gm (lead_ns) also fell from 18 to 27 ns in the first
-cell to about 2 ns. IBIAS is 1.28 uA, which keeps the cell at 2.54 uA, under
-its 2.6 uA supply row. The cascode
+The tails must hold their current while the pair's sources swing, because
+the common-mode loops of the filter take the tail current as given. The
+earlier tails, chains of three 6 / 20 um pieces in strong inversion, left
+saturation when a source fell at the signal peak. At 1.5 Vpp and the tuned
+point the source falls from 0.54 V to 0.33 V at tt, and that chain lost
+7.7 % of its current (7.1 % at ss_hot and 7.9 % at ff_cold). The tails are
+now chains of two 24 / 20 um pieces in moderate inversion, which lose 0.79 %,
+0.58 % and 1.07 % over the same swing (0.540 V to 0.323 V at tt, 0.570 V to
+0.377 V at ss_hot and 0.503 V to 0.267 V at ff_cold). These figures are from
+scratch copies of the schematic bench of commit cef5535, and of commit
+6a46a9d for the earlier tails, with a copy of the tail chain on VBN whose
+drain was held at the source's voltage at rest and at its lowest voltage in
+the 1.5 Vpp run. Their noise is larger, and the density at 1 kHz reads
+324.6 nV/rtHz at tt (Results) against 270.8 with the earlier tails.
+
+With the new tails alone Gm lags at 6.98 kHz. lead_ns reads -14.1, -16.9 and
+-9.9 ns at tt, ss_hot and ff_cold and phase_deg_7k -0.0006, -0.0028 and
++0.0055 degrees, from `signoff sim signoff/lpf5_8k.toml gm_unit --schematic`
+on a scratch copy of commit cef5535 with CKP and CKN removed from the netlist.
+The lead capacitors put the lead back, and the committed schematic reads
+-0.28, -1.92 and +2.87 ns and 0.034, 0.035 and 0.038 degrees in the same
+command. A MOS capacitor was not used, because the kit gives a fully-on
+g5v0d10v5 device negative thermal noise, which corrupts the noise analysis.
+IBIAS is 1.28 uA, which keeps the cell at 2.54 uA, under its 2.6 uA supply
+row. The cascode
 bias is referred to VCM: in the bench the replica's source sits 0.65 V above
 VCM, so the cascodes' sources sit near VCM + 0.65 V whatever VDD is. The
 sources are 8 um wide, which lowers their saturation voltage, so that at
@@ -133,26 +161,27 @@ Results
 -------
 
 The tables give the extracted netlist (parasitics "rc") at each corner from
-the whole `signoff run signoff/lpf5_8k.toml` of `.ci/run` on a clean clone
-of commit dc36222.
-The GDS of the cell spans 93.93 um by 58.06 um (5453 um2, signoff's
-gm_unit.area_um2) and carries 394.7 fF of extracted wiring. The first table
-holds the rows at the design Gm of 1.25 uS, as the first cell was judged.
+`signoff sim signoff/lpf5_8k.toml gm_unit --corner CORNER` after `make
+layout` on commit cef5535. The whole `signoff run signoff/lpf5_8k.toml -v -j
+3` of the same commit printed the same figures for every row. The GDS of the
+cell spans 123.45 um by 58.06 um (7167 um2, signoff's gm_unit.area_um2) and
+carries 436.2 fF of extracted wiring. The first table holds the rows at the
+design Gm of 1.25 uS, as the first cell was judged.
 
 =============  ==============  ======  ======  =======
 figure         row             tt      ss_hot  ff_cold
 =============  ==============  ======  ======  =======
-gm_us          1 to 2 at tt    1.187   0.852   1.832
+gm_us          1 to 2 at tt    1.168   0.819   1.822
 band_v         (printed)       1       2       0
-vtune_v        (printed)       2.457   2.460   2.636
-gm_tune_ratio  at least 2      2.50    2.43    2.50
-thd_pct        at most 0.5     0.078   0.202   0.010
-vn_in_nv       at most 450     270.8   275.8   266.1
-vn_in_uvrms    at most 40      24.36   25.03   23.59
+vtune_v        (printed)       2.474   2.488   2.648
+gm_tune_ratio  at least 2      2.56    2.56    2.52
+thd_pct        at most 0.5     0.330   0.404   0.250
+vn_in_nv       at most 450     324.6   327.5   322.3
+vn_in_uvrms    at most 40      29.56   30.04   29.00
 idd_ua         at most 2.6     2.545   2.546   2.541
-a_dc           at least 2000   2341    2063    2675
-phase_deg_7k   -0.05 to 0.05   0.029   0.034   0.026
-lead_ns        stretch, 10     -2.17   -2.23   -1.65
+a_dc           at least 2000   2261    2014    2524
+phase_deg_7k   -0.05 to 0.05   0.043   0.042   0.048
+lead_ns        stretch, 10     2.62    0.52    6.18
 =============  ==============  ======  ======  =======
 
 The second table holds the rows at each corner's tuned point and the range
@@ -164,21 +193,31 @@ figure            row                 tt      ss_hot  ff_cold
 c_ratio           (printed)           1       1.1255  0.8816
 gm_tuned_us       (printed)           1.250   1.407   1.102
 band_tuned        (printed)           1       2       0
-vtune_tuned_v     (printed)           2.457   2.619   2.486
+vtune_tuned_v     (printed)           2.474   2.648   2.497
 tuned_ok          at least 1          1       1       1
-thd_tuned_pct     stretch, 0.3        0.078   0.445   0.183
-thd_tuned_15_pct  stretch, 1          0.736   1.785   0.293
-vn_tuned_nv       at most 450         270.8   249.4   299.1
-vn_tuned_uvrms    at most 40          24.36   22.61   26.49
-a_dc_tuned        at least 2000       2341    2071    2657
-a_dc_low          at least 1000       1712    1404    2104
-a_dc_high         at least 1000       2717    2499    2955
-gm_cm_pct         (printed)           0.99    0.83    0.98
+thd_tuned_pct     stretch, 0.3        0.330   0.560   0.152
+thd_tuned_15_pct  stretch, 1          0.998   1.662   0.475
+vn_tuned_nv       at most 450         324.6   292.4   365.2
+vn_tuned_uvrms    at most 40          29.56   26.78   32.86
+a_dc_tuned        at least 2000       2261    2035    2457
+a_dc_low          at least 1000       1630    1373    1866
+a_dc_high         at least 1000       2517    2433    1793
+gm_cm_pct         (printed)           0.83    0.63    0.86
 range_low_ok      at least 1          1       1       1
 range_high_ok     at least 1          1       1       1
-thd_low_pct       (printed)           0.423   0.145   0.596
-thd_high_pct      (printed)           0.542   1.137   0.149
+thd_low_pct       (printed)           0.118   0.232   0.046
+thd_high_pct      (printed)           0.645   1.109   0.345
 ================  ==================  ======  ======  =======
+
+The wiring of the extracted cell adds to the lead capacitors, so lead_ns and
+phase_deg_7k read higher than on the schematic, and phase_deg_7k at ff_cold
+lies 0.002 degrees inside its row. A scratch copy of commit cef5535 with a
+lead capacitor of 5.0 um, drawn, extracted and run in the same way, read
+0.036, 0.035 and 0.042 degrees and 0.16, -2.07 and 3.86 ns. The DC gain at
+ss_hot lies 14 over its row of 2000. With the 24 / 40 um tails THD at the
+design Gm rose from 0.078 %, 0.202 % and 0.010 % on commit dc36222 to the
+figures above, and
+thd_tuned_pct now misses its stretch row at tt as well as at ss_hot.
 
 The limits are the cell's share of the filter's budgets. The 2.6 uA, 2000
 and 1.0 Vpp come from the filter's current budget and its DC-gain study, the
@@ -216,8 +255,9 @@ Corner crossings
 ----------------
 
 The bench was run once outside CI at the crossings, on a scratch copy of the
-committed schematic and bench with the kit's corner files, on the hand start.
-The supply is 3.3 V unless given.
+committed schematic and bench with the kit's corner files, on the hand start
+with the earlier 6 / 60 um tails and no lead capacitors. It has not been run
+again with the present tails. The supply is 3.3 V unless given.
 
 ====================  ======  ==========  ==========  ======  =====  ======  ======
 crossing              band    thd 1.0     thd 1.5     vn nV   a_dc   a_dc    a_dc
@@ -255,7 +295,7 @@ VCM. From the operating point, Gm of the degenerated half circuit is
 where the sum runs over the SP side of every unit that is on. Each of these
 devices conducts from SP to DM, the virtual ground of the differential half
 circuit, at its real source-to-body bias. gds_tail is the output conductance
-of the tail chain (MTPA, MTPB and MTPC in the hand start). The chain is
+of the tail chain (MTPA and MTPB). The chain is
 reduced from the bottom up, and a piece a over the part b below it has an
 output conductance of gds_a gds_b / (gm_a + gmb_a + gds_a + gds_b). A chain
 enters the noise sum as one device with the chain's gm. The input-referred
@@ -266,7 +306,15 @@ thermal contributions at 1 kHz in the same run, divided by its Gm. The check
 fails when Gm differs by more than 10 % or the total noise by more than 20 %
 in rms, which catches a factor of 2 in either.
 
-The table gives the hand start at V_TUNE = 2.4 V in band 1 (two units on) from
+With the 24 / 40 um tails the command stops at the common-mode figure
+(Common-mode sensitivity). At tt the lower tail piece sits at VDS = 0.057 V,
+below the first VDS of 0.1 V in the gm/ID tables, and the command prints
+"tail in the common-mode figure: nfet_g5v0d10v5_tt.npz: vds = 0.0567803 is
+outside the table, 0.1 to 3.3" (`python3 -m docladder.cli handcalc --corner
+tt` on commit cef5535). The figures of this section are of the hand start
+with the earlier 6 / 60 um tails, which tests/cases/sizes_tail_60.toml keeps.
+
+The table gives that hand start at V_TUNE = 2.4 V in band 1 (two units on) from
 `python3 -m docladder.cli handcalc --corner tt ss_hot ff_cold --sizes
 design/gm_unit/hand_start.toml --netlist build/hand_start.spice`, with the
 netlist rendered by `python3 -m docladder.cli netlist gm_unit --sizes
@@ -307,7 +355,7 @@ and three groups of the half circuit change as they do.
   its VSB fall by as much. It is read in the triode table (gds0).
 * The top node of the tail chain falls with the sources. The chain is read as
   its top piece over the rest of the chain, which the sweep draws exactly as
-  the cell does (40 um as two pieces of 20 um in the hand start). The node
+  the cell does (40 um as two pieces of 20 um for the 60 um tail). The node
   between the two parts moves by gds_a / (gm_a + gmb_a + gds_a + gds_rest) of
   the fall, both parts are read again at their moved biases, and the chain's
   output conductance is reduced from them as above. The lower pieces sit at

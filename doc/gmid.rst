@@ -145,6 +145,6 @@ the sweep saves in chunks of 500 and a refused command fails the run.
 
 CI runs `make gmid-reduced`, which must sweep both devices at tt over every
 length of the adopted gm_unit: 4 um (cascodes), 14 um (input pair), 20 um
-(degeneration and sources) and 60 um (tails). The 0.42 um width lets the
+(degeneration and sources) and 40 um (tails). The 0.42 um width lets the
 equations read the degeneration at its drawn width. Without it they scale a
 1 um device, and `make check-predictions` still passes (Sizing).

@@ -11,7 +11,9 @@ one ``.mag`` for each generated transistor size, and
 
 Every transistor is drawn by the kit's Magic generator
 (``magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5`` and the pfet
-equivalent) with ``guard 0``, so the generator draws no ring. Placement,
+equivalent) with ``guard 0``, so the generator draws no ring. The two lead
+capacitors are drawn by the kit's generator of
+``sky130::sky130_fd_pr__cap_mim_m3_1`` with ``nx 1 ny 1``. Placement,
 dummies, guard rings, the n-well, all wiring above the generator's own contacts
 and the pins are drawn by docladder. No kit cell is copied. The transistors,
 their nets and their sizes are taken from the cell model
@@ -35,7 +37,9 @@ differential nets. From bottom to top it contains:
    * - lower strip channel
      - metal2 track DM
    * - bottom row, turned
-     - MTPC, MTPB, MTPA, dummy, degeneration units, dummy, MTNA, MTNB, MTNC
+     - MTPB, MTPA, dummy, degeneration units, dummy, MTNA, MTNB
+   * - over the tail chains
+     - CKP and CKN on metal3 and metal4
    * - p+ tap bar
      - MV p+ tap across the ring
    * - upper strip channel
@@ -135,16 +139,32 @@ so SP and SN remain on top.
 Tail chains
 -----------
 
-Each tail is a chain of l = 20 um pieces (MTPA from SP to TP_1, MTPB from
-TP_1 to TP_2 and MTPC from TP_2 to VSS, and MTNA to MTNC likewise). The pieces are placed next to each
+Each tail is a chain of l = 20 um pieces (MTPA from SP to TP_1 and MTPB from
+TP_1 to VSS, and MTNA and MTNB likewise). The pieces are placed next to each
 other, MTPA and MTNA facing the degeneration. Consecutive pieces have their
 shared strips at the same end, top and bottom in turn, and a metal1 joint
 across the gap between them carries the inner net. With the hand start's
-6 um tails, each inner net is a joint of 7.48 um from one strip's centre to
+24 um tails, each inner net is a joint of 25.48 um from one strip's centre to
 the other's, with no via. The first piece's SP or SN strip is
 on top and goes to the upper strip channel, and the strip at the VSS end is
 joined to the p+ ring on metal1. Each piece carries its gate contact down on
 the side where the gap has no joint at the bottom.
+
+Lead capacitors
+---------------
+
+Each lead capacitor lies over its own tail chain, CKP over the SP chain on
+the left and CKN over the SN chain on the right. Its top is 0.6 um below the
+centre of the row's top strips, and it starts past the outer end of the
+first piece (MTPA or MTNA). The generated cell has its bottom-plate contact
+column on the side away from the degeneration, and CKP is mirrored for this.
+The top plate reaches the top strip of the first piece, which is SP or SN,
+through a stack of via1, via2 and via3 about 1 um inside the strip's outer
+end and a metal4 strip from the stack into the top plate. The bottom plate's
+metal3 runs up to a stack of via1 and via2 on the tap bar, where an mcon
+joins the bar's local interconnect and so VSS. The metal3 of the top-plate
+stack stays 1.35 um from the MIM (capm.11 asks 1.34 um). Only these
+capacitors use metal3 and metal4.
 
 Tap bar
 -------
@@ -152,8 +172,9 @@ Tap bar
 A turned 20 um device is too long for the ring alone to keep all of its
 diffusion within 15 um of a p+ tap (LU.2). A bar of MV p+ tap with contacts
 and local interconnect therefore crosses the p+ ring just above the bottom
-row. It has no metal1, so the strips' metal1 can cross it, and it is tied to
-VSS through the ring.
+row. It has no metal1 except the two pads of the lead capacitors' bottom
+plates, so the strips' metal1 can cross it, and it is tied to VSS through the
+ring.
 
 Input pair
 ----------
@@ -191,8 +212,7 @@ metal1 strap, and a metal1 stub carries the strap to its metal2 track in the
 channel. The vertical nets OUTN, SP, SN and OUTP run in metal1 in the centre
 column, at -0.9, -0.3, 0.3 and 0.9 um from the centre. SP and SN start in the
 upper strip channel. OUTN and OUTP change to metal2 above the upper input row,
-cross both rings and end on their tracks in the PMOS row. Nothing is drawn on
-metal3 or above.
+cross both rings and end on their tracks in the PMOS row.
 
 Strips are counted from the left end of each diffusion island, and even strips
 are sources. A device with an even number of fingers therefore has sources at
@@ -260,22 +280,26 @@ two and needs 0.82 um. The input pair's gate length must be at least 1.1 um to
 fit the two gate stubs of a unit side by side. The bottom row turns
 single-finger devices only, so the degeneration and the tails must have
 nf = 1. The input pair, the sources and the cascodes are not drawn as chains,
-so their l must not exceed 20 um. A size outside these limits stops the build
-with a DesignError that names the row or the device.
+so their l must not exceed 20 um. A lead capacitor must end above the p+
+ring below the bottom row, and on the hand start a side of up to 23.51 um
+fits. A size outside these limits stops the build with a DesignError that
+names the row or the device.
 
 Verification
 ------------
 
-With the hand start (``design/lpf5_8k/gm_unit_adopted.toml`` is a copy of it),
-``make layout`` reports a cell of 93.41 x 57.80 um. That is the outline of the
-shapes the generator places. The GDS that Magic writes is larger, 93.93 x
-58.055 um as KLayout reads it in tests/test_layout.py, because the kit's
-device generators add the thick-oxide marker (hvi) 0.26 um beyond it at both
-sides and below it. tests/test_layout.py compares the two and keeps the
-difference as a listed miss (strict xfail).
+With the hand start (``design/lpf5_8k/gm_unit_adopted.toml`` holds the same
+sizes), ``make layout`` reports a cell of 122.93 x 57.80 um on commit
+cef5535. That is the outline of the shapes the generator places. The GDS that
+Magic writes is larger, 123.45 x 58.055 um as KLayout reads it, because the
+kit's device generators add the thick-oxide marker (hvi) 0.26 um beyond it at
+both sides and below it. tests/test_layout.py compares the two and keeps the
+difference as a listed miss (strict xfail). The 24 / 40 um tails set the
+width. The cell with the 6 / 60 um tails and no lead capacitors was
+93.93 x 58.055 um, and the lead capacitors add no area.
 
-After ``make layout`` and ``python3 -m docladder.cli netlist gm_unit``,
-``signoff run signoff/lpf5_8k.toml --only drc,lvs,pex -v`` printed:
+After ``make layout``, ``signoff run signoff/lpf5_8k.toml --only drc,lvs,pex
+-v`` printed on commit cef5535:
 
 .. list-table::
    :header-rows: 1
@@ -285,25 +309,26 @@ After ``make layout`` and ``python3 -m docladder.cli netlist gm_unit``,
    * - lvs
      - pass, 20 devices and 12 ports match
    * - pex
-     - pass, 394.7 fF and 1669 resistors of wiring
+     - pass, 436.2 fF and 1656 resistors of wiring
    * - drc
      - pass, no violation in the KLayout deck and in Magic's full rules
 
-It reported ``gm_unit.area_um2=5453.1`` and ``gm_unit.wiring_fF=394.74``. The
-whole run took about 20 s.
+It reported ``gm_unit.area_um2=7166.9`` and ``gm_unit.wiring_fF=436.18``. The
+extracted netlist holds the two capacitors from sp and sn to VSS, each
+``sky130_fd_pr__cap_mim_m3_1`` of 5.5 x 5.5 um.
 
-The same commands passed drc and lvs on three edited copies of the hand
-start: 2, 1 and 3 units with a degeneration of l = 30 um (two pieces) and
-tails of l = 60 um (three pieces), 1, 1 and 1 units of 1 x 10 um with tails
-of l = 15 um (one piece), and 1, 4 and 8 units of l = 45 um (three pieces)
-with tails of w = 10 um and sources of nf = 3. These copies are not kept in
-the project.
+``signoff run signoff/lpf5_8k.toml --only drc,lvs`` also passed on three
+edited copies of the same commit: 2, 1 and 3 units with a degeneration of
+l = 30 um (two pieces) and tails of l = 60 um (three pieces), 1, 1 and 1
+units of 1 x 10 um with tails of l = 15 um (one piece), and 1, 4 and 8 units
+of l = 45 um (three pieces) with tails of w = 10 um and sources of nf = 3.
+These copies are not kept in the project.
 
 The degen_short_lvs fault (tests/faults/degen_short_lvs.patch) draws metal1
 across the top strips of the degeneration devices, which joins SP and SN. In
-``signoff run signoff/lpf5_8k.toml --only faults`` on a copy of the project,
-after ``make layout``, the faults check rebuilt the layout with it and lvs
-failed on gm_unit with 9 NMOS devices in the layout against 12 in the
+``signoff run signoff/lpf5_8k.toml -v -j 3`` on commit cef5535, after ``make
+layout``, the faults check rebuilt the layout with it and lvs failed on
+gm_unit with 9 NMOS devices and 1 MIM in the layout against 12 and 2 in the
 schematic, parallel ones counted as one.
 
 Guard-ring check
@@ -320,7 +345,7 @@ interconnect and vias must reach a metal1 shape that carries the VSS or VDD
 label. The check prints a line for each gate that fails and exits 1, and a
 layout it cannot read, or one with no gate, exits 2.
 
-On the hand start it printed "guard rings: 32 of 32 gates enclosed": eight
+On commit cef5535 it printed "guard rings: 32 of 32 gates enclosed": eight
 fingers of the input pair and four dummy fingers, eight degeneration devices
 and two dummies, four tail pieces, and six fingers of the PMOS devices.
 tests/test_guard_rings.py removes each ring in turn, cuts a gap in the p+ ring

@@ -131,15 +131,16 @@ Gm, or no band that reaches it, leaves tune_ok at 0.
 
 A channel longer than 20 um is read from the table at its whole length,
 because the sweep draws it as the same chain of pieces (gm/ID tables). The
-tails of the hand start are 60 um long, three 20 um devices each.
+tails of the hand start are 40 um long, two 20 um devices each.
 
 The DC gain combines the degenerated pair's and the cascode's output
 resistance. The phase at 6.98 kHz adds the finite gain's lead to the phase of
 Gm. The pair's gate reaches the drain directly (cdg) and through the source
 node. That node carries the pair's own source charge (css) and source
 junction (capbs), the tail's drain (cdd and capbd of its top piece), the
-drain junctions of every degeneration device and the channels of the band's
-units (css at the table's lowest VDS, since they sit at VDS = 0). A
+drain junctions of every degeneration device, the channels of the band's
+units (css at the table's lowest VDS, since they sit at VDS = 0) and the lead
+capacitor at the kit's typical value. A
 capacitance from the source node to ground gives Gm a lead, and the chained
 tails and the units make it large enough to matter. The junctions are read
 from tables whose devices carry the diffusion of a single finger as the
@@ -186,36 +187,37 @@ pieces of both tails. The other figures are the bench's, at the tuned point,
 against the equations at their own tuned point. The cascodes' noise is
 printed but not judged, because it is a thousandth of the total.
 
-`docladder gmid sweep --device nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt
---widths 0.42,1,2,5,10 --lengths 4,14,20,60` followed by
-`make check-predictions` printed, for the committed gm_unit (the hand start,
-band 1 in both the equations and the bench, V_TUNE of 2.450 V predicted and
-2.456 V simulated):
+`make gmid-reduced` followed by `make check-predictions` printed, on
+commit cef5535, for the committed gm_unit (the hand start, band 1 in both the
+equations and the bench, V_TUNE of 2.471 V predicted and 2.472 V simulated):
 
 =======================  ===========  =========
 figure                   predicted    ngspice
 =======================  ===========  =========
-gm_us                    1.1941       1.1876
+gm_us                    1.1709       1.1691
 idd_ua                   2.56         2.5454
-a_dc                     2315         2350
-phase_deg_7k             0.0171       0.0267
-vn_in_uvrms              24.78        24.36
+a_dc                     2315         2348
+phase_deg_7k             0.0360       0.0341
+vn_in_uvrms              30.13        29.61
 input at 100 Hz (nV)     196.1        195.0
-degen at 100 Hz          112.5        113.2
-tail at 100 Hz           295.7        309.8
-source at 100 Hz         343.6        345.2
-input at 5 kHz           66.2         62.9
-degen at 5 kHz           112.5        113.2
-tail at 5 kHz            146.6        144.4
-source at 5 kHz          150.9        147.2
+degen at 100 Hz          115.1        115.3
+tail at 100 Hz           436.5        440.2
+source at 100 Hz         350.5        350.7
+input at 5 kHz           66.2         62.8
+degen at 5 kHz           115.1        115.3
+tail at 5 kHz            233.8        230.0
+source at 5 kHz          153.9        149.6
 =======================  ===========  =========
 
-The phase is the closest to its tolerance, 0.0096 degrees apart. The
-equations put Gm's lag at 7.2 ns where the bench reads 3.2 ns. They leave
-out the charge of the tail chain's inner nodes and treat each degeneration
-channel as one lumped capacitance. The same check with tables of 1, 2, 5 and
-10 um widths, which read the degeneration from a 1 um device, gave 1.1888 uS
-and 0.0169 degrees, and also passed.
+The phase is 0.0019 degrees apart, and the equations put Gm's lead at
+0.27 ns where the bench reads -0.28 ns. The same equations with the lead
+capacitor set to zero, in a scratch run, give -13.5 ns and 0.0014 degrees.
+The equations leave out the charge of the tail chain's inner nodes and treat
+each degeneration channel as one lumped capacitance. The earlier record of
+this check, with the 6 / 60 um tails, read a phase of 0.0171 against 0.0267
+degrees and a lag of 7.2 ns against 3.2 ns, and with tables of 1, 2, 5 and
+10 um widths, which read the degeneration from a 1 um device, 1.1888 uS and
+0.0169 degrees.
 
 THD is predicted but not judged. For the hand start, as trial 0 of
 `docladder size spec/lpf5_8k.toml --opt optuna --trials 8 --seed 7 --start

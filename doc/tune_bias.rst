@@ -44,37 +44,38 @@ Devices
 ============================  =========  ===================  ===  ===========================
 group                         instances  W / L (um)           nf   current at tt
 ============================  =========  ===================  ===  ===========================
-IBIAS diode (master)          MNBA-C     5.86 / 60 (3 x 20)   1    1.25 uA
-replica tail                  MRTA-C     10 / 60 (3 x 20)     1    2.14 uA
-cascode sink                  MCSA-C     1.5 / 60 (3 x 20)    1    0.29 uA
-CMFB sink                     MQSA-C     0.47 / 60 (3 x 20)   1    0.09 uA
+IBIAS diode (master)          MNBA-B     23.6 / 40 (2 x 20)   1    1.25 uA
+replica tail                  MRTA-B     40 / 40 (2 x 20)     1    2.11 uA
+cascode sink                  MCSA-B     6 / 40 (2 x 20)      1    0.31 uA
+CMFB sink                     MQSA-B     1.88 / 40 (2 x 20)   1    0.09 uA
 CMFB reference (VBPC diode)   MQP        0.42 / 20            1    0.09 uA
-replica input                 MRI        20 / 14              4    0.65 to 1.65 uA
+replica input                 MRI        20 / 14              4    0.66 to 1.66 uA
 replica degeneration          MRD        0.42 / 20            1    ICTRL
-replica cascode               MRC        4 / 4                1    0.29 uA
-head diode                    MHD        0.42 / 12            1    0.19 uA
-head source                   MHS        3.1 / 20             1    0.48 uA
+replica cascode               MRC        4 / 4                1    0.31 uA
+head diode                    MHD        0.42 / 12            1    0.15 uA
+head source                   MHS        3.1 / 20             1    0.46 uA
 band logic and switches       MI, MS     0.42 / 0.5           1    none
 pass devices                  MNV, MTV   0.42 / 0.5           1    none
 ============================  =========  ===================  ===  ===========================
 
-The currents at tt are from an operating point of the bench at ICTRL =
-0.62 uA (the deck of `make handcalc-tune-bias`, build/handcalc_tune_bias,
-with a print of the device currents added, on commit c4f7565). The replica
-input's range is over ICTRL_MIN to ICTRL_MAX.
+The currents at tt are from operating points of the bench at ICTRL_MIN,
+0.62 uA and ICTRL_MAX (the deck of `make handcalc-tune-bias`,
+build/handcalc_tune_bias, with a print of the device currents added, on
+commit cef5535). The replica input's range is over ICTRL_MIN to ICTRL_MAX.
 
 Bias lines
 ~~~~~~~~~~
 
-IBIAS flows into a diode chain that is drawn as the gm_unit tail is (three
-20 um pieces), so that every NMOS sink of the filter is a chain of the same
-length on VBN. The master is 5.86 um wide against the tail's 6 um, so that each
-tail carries gm_unit's own bias of 1.28 uA from the specification's 1.25 uA.
-The bench reads 1.268 to 1.275 uA, because the tails sit at a lower VDS
-than the master.
+IBIAS flows into a diode chain that is drawn as the gm_unit tail is (two
+20 um pieces), so that the NMOS sinks on VBN are chains of the same length
+at the tail's current density. The master is 23.6 um wide against the tail's
+24 um, so that each tail carries gm_unit's own bias of 1.28 uA from the
+specification's 1.25 uA. The bench reads 1.262 to 1.265 uA, because the
+tails sit at a lower VDS than the master. The sink of the cmfb cell (MS,
+2.95 / 60 um) has not been scaled with them.
 The CMFB reference is a diode-connected pfet of 0.42 / 20 um from VDD, fed
-by a 0.47 um sink on VBN. The sink is narrower than the master by the ratio
-0.10 / 1.25, and its narrow-width effect leaves it at about 0.09 uA.
+by a 1.88 um sink on VBN. The sink is narrower than the master by the ratio
+0.10 / 1.25 and carries 0.089 uA.
 
 The ports IBIAS and VBN are separate nets, although they carry the same DC
 voltage. VBN is therefore taken from the master's gate through an nfet held
@@ -91,7 +92,7 @@ The cascode sources of gm_unit (XP, XN) must sit about 0.65 V above VCM,
 referred to VCM rather than to VDD (the design review of the architecture,
 case G4). A quarter-width replica of the cascode (MRC, 4 / 4 um, one finger
 against gm_unit's two of 8 um) is diode-connected from the node HEAD to VCP
-and carries 0.29 uA from the cascode sink, about 10 % under gm_unit's
+and carries 0.31 uA from the cascode sink, about 2 % under gm_unit's
 current per micron. VCP is then one cascode VSG below HEAD, and the gm_unit cascode
 puts XP and XN back at HEAD.
 
@@ -99,10 +100,13 @@ HEAD is set from VCM without a resistor or an ideal source. The replica
 input device MRI is a copy of the pair's input device with its gate at VCM,
 so its source VSRC is a replica of the pair's source common mode (about
 0.54 V at tt). A diode-connected pfet MHD from HEAD down to VSRC, fed by
-MHS from VDD, lifts HEAD by its VSG, about 1.8 V. The head is then the
+MHS from VDD, lifts HEAD by its VSG, about 1.7 V. The head is then the
 pfet's VSG minus the nfet's VGS. The two move the same way with process and
-temperature, so the difference holds within 0.61 to 0.74 V at the
-specification's corners. The head diode's body is at VDD. Tying it to its
+temperature, so the difference holds within 0.53 to 0.72 V at the
+specification's corners. The head diode carries the head source's current
+less the cascode sink's, 0.15 uA at tt. With the sinks of 60 um on commit
+c4f7565 it carried 0.19 uA and the head read 0.609 V at ff_cold, against
+0.526 V now. The head diode's body is at VDD. Tying it to its
 own source removed most of the dependence on VDD, but spread the head over
 0.37 to 0.69 V at tt, ss_hot, ff_cold and ss -40 C, against 0.53 to 0.69 V
 with the body at VDD. These are scratch runs of the bench with the head
@@ -128,8 +132,8 @@ four to one for the bands to overlap, which the budget allows.
 
 V_TUNE rises with ICTRL, and the replica source rises slightly with it as
 well, because ICTRL enters VSRC and the replica input carries the rest of
-the replica tail's 2.14 uA. Both moves add, so V_TUNE is monotonic.
-The same shift lifts the head by 30 to 50 mV from ICTRL_MIN to ICTRL_MAX.
+the replica tail's 2.11 uA. Both moves add, so V_TUNE is monotonic.
+The same shift lifts the head by 40 mV at tt from ICTRL_MIN to ICTRL_MAX.
 
 The replica input takes its gate from VCM, so V_TUNE follows VCM together
 with the pair's sources.
@@ -155,7 +159,7 @@ its 4 uA. Most of that is the replica input, which carries the replica
 tail's current less ICTRL and the head current.
 
 V_TUNE runs from 2.08 V to 2.80 V at tt over the range, within gm_unit's
-planned 2.0 to 2.95 V. At ff_cold it starts at 1.97 V, and at ss_hot it
+planned 2.0 to 2.95 V. At ff_cold it starts at 1.96 V, and at ss_hot it
 reaches 3.08 V at ICTRL_MAX. The ICTRL pin sits at V_TUNE, so a source that
 drives it from VDD must work with 0.22 V across it at that point.
 
@@ -208,29 +212,25 @@ Results
 -------
 
 The figures at the specification's corners are from `signoff sim
-signoff/lpf5_8k.toml tune_bias --schematic -j 3` on commit c4f7565.
+signoff/lpf5_8k.toml tune_bias --corner CORNER` after `make layout` on
+commit cef5535, which holds the gm_unit of the bench as its extracted
+netlist and tune_bias as its schematic. The whole `signoff run
+signoff/lpf5_8k.toml -v -j 3` of the same commit printed every tune_bias row
+as met on the schematic, with the same figures.
 
 ================  ======================  =======  =======  =======
 figure            row                     tt       ss_hot   ff_cold
 ================  ======================  =======  =======  =======
-fc_low_hz         at most 5700            2786     2178     3845
-fc_high_hz        at least 10500          17024    12543    24590
+fc_low_hz         at most 5700            2625     1955     3722
+fc_high_hz        at least 10500          16893    12420    24391
 monotonic         at least 1              1        1        1
-band_overlap      at least 1.05           1.122    1.098    1.146
-idd_ua            at most 4               2.214    2.197    2.231
+band_overlap      at least 1.05           1.126    1.103    1.151
+idd_ua            at most 4               2.215    2.213    2.217
 supply_in_ua      at most 3               2.55     2.55     2.55
-tail_ua           1.24 to 1.32            1.272    1.268    1.275
-head_v            0.5 to 0.8              0.673    0.738    0.609
+tail_ua           1.24 to 1.32            1.264    1.265    1.262
+head_v            0.5 to 0.8              0.616    0.720    0.526
 c_ratio           (printed)               1        1.1255   0.8816
 ================  ======================  =======  =======  =======
-
-The whole `signoff run signoff/lpf5_8k.toml --only spec -v -j 3` on commit
-86d741c, after `make layout`, holds the gm_unit of the bench as its
-extracted netlist and tune_bias as its schematic. It printed every
-tune_bias row as met on the schematic, with fc_low_hz at most 3834 Hz
-(ff_cold), fc_high_hz at least 12536 Hz (ss_hot), band_overlap at least
-1.096 (ss_hot), tail_ua from 1.268 to 1.274 uA and head_v from 0.609 to
-0.738 V, and idd_ua, supply_in_ua and monotonic as in the table.
 
 band_overlap is the least of the three pairs, which is always band 0 over
 band 1. The segment levels read at most 3e-5 mV off in band 0 and within
@@ -242,19 +242,19 @@ at the two ends of each band, from the same run.
 =========  ==========  ======  ======  =======
 figure     ICTRL (uA)  tt      ss_hot  ff_cold
 =========  ==========  ======  ======  =======
-V_TUNE     0.3000      2.080   2.197   1.965
-V_TUNE     0.4328      2.207   2.354   2.064
-V_TUNE     0.6245      2.362   2.546   2.183
-V_TUNE     0.9010      2.554   2.783   2.331
-V_TUNE     1.3000      2.795   3.082   2.517
-Gm band 0  0.3000      0.435   0.383   0.530
-Gm band 0  1.3000      0.898   0.753   1.136
-Gm band 1  0.3000      0.800   0.686   0.991
-Gm band 1  1.3000      1.597   1.326   2.033
-Gm band 2  0.3000      1.133   0.962   1.411
-Gm band 2  1.3000      2.175   1.803   2.771
-Gm band 3  0.3000      1.437   1.215   1.794
-Gm band 3  1.3000      2.660   2.206   3.387
+V_TUNE     0.3000      2.079   2.198   1.964
+V_TUNE     0.4328      2.206   2.355   2.062
+V_TUNE     0.6245      2.361   2.547   2.182
+V_TUNE     0.9010      2.553   2.784   2.329
+V_TUNE     1.3000      2.795   3.085   2.514
+Gm band 0  0.3000      0.410   0.344   0.513
+Gm band 0  1.3000      0.874   0.718   1.118
+Gm band 1  0.3000      0.776   0.650   0.971
+Gm band 1  1.3000      1.576   1.297   2.012
+Gm band 2  0.3000      1.109   0.930   1.389
+Gm band 2  1.3000      2.154   1.778   2.746
+Gm band 3  0.3000      1.414   1.186   1.770
+Gm band 3  1.3000      2.639   2.184   3.360
 =========  ==========  ======  ======  =======
 
 V_TUNE is in V and Gm in uS. The lowest band that brackets the tuned Gm of
@@ -268,7 +268,9 @@ Corner crossings
 The bench was run once outside CI at the crossings, as a plain ngspice deck:
 the corner headers of the gm_unit crossing study with `.param vdd`, then
 cells/gm_unit.spice, cells/tune_bias.spice and benches/tune_bias.sp of
-commit c4f7565, with ngbehavior=hsa and one thread.
+commit c4f7565, with ngbehavior=hsa and one thread. That commit had the
+sinks of 60 um and the gm_unit tails of 6 / 60 um, and the crossings have not
+been run again with the present sinks.
 
 ====================  ========  =========  =======  =======  =======  =======  =========
 crossing              fc_low    fc_high    band     idd_ua   tail_ua  head_v   monotonic
@@ -292,7 +294,7 @@ Hand calculation
 middle ICTRL point of the bench at tt from the gm/ID table of nfet_g5v0d10v5
 at tt, and compares it with vtune_b0_2_v of the same bench run by ngspice at
 tt with the committed netlists. The currents come from IBIAS by width
-ratio. The replica tail carries IBIAS x 10 / 5.86, and the head branch the
+ratio. The replica tail carries IBIAS x 40 / 23.6, and the head branch the
 CMFB sink's share times 3.1 / 0.42 less the cascode sink's. The replica
 input then carries
 
@@ -307,23 +309,23 @@ the search for VSRC. The hand and ngspice figures must agree within 40 mV.
 Doubling ICTRL moves V_TUNE by about 0.25 V, so a factor of 2 or a wrong
 sign fails.
 
-The figures are from `make handcalc-tune-bias` on commit c4f7565, with the
-tables of `python3 -m docladder.cli gmid sweep --device
+The figures are from `make handcalc-tune-bias` on commit cef5535, with the
+tables of `make gmid-reduced` (`python3 -m docladder.cli gmid sweep --device
 nfet_g5v0d10v5,pfet_g5v0d10v5 --corners tt --widths 0.42,1,2,5,10 --lengths
-4,14,20,60 --jobs 2` (the sweep of `make gmid-reduced`).
+4,14,20,40`).
 
 ==================  ==========  ==========
 figure              by hand     ngspice
 ==================  ==========  ==========
 ICTRL               0.6245 uA   0.6245 uA
-replica input       1.089 uA    1.324 uA
-replica source      0.5483 V    0.5382 V
-replica VGS         1.8268 V    1.8238 V
-V_TUNE              2.3751 V    2.3620 V
+replica input       1.077 uA    1.338 uA
+replica source      0.5489 V    0.5376 V
+replica VGS         1.8270 V    1.8236 V
+V_TUNE              2.3759 V    2.3612 V
 ==================  ==========  ==========
 
-The hand figure is 13 mV high. Most of it is the replica source, 10 mV
+The hand figure is 15 mV high. Most of it is the replica source, 11 mV
 high, because the width ratio gives the head branch 0.42 uA where the
-narrow reference pfet leaves it at 0.19 uA. The ngspice column other than
+narrow reference pfet leaves it at 0.15 uA. The ngspice column other than
 V_TUNE is from an operating point of the same deck with a print of the
 device currents added.

@@ -70,7 +70,8 @@ A bad input gives one line starting `docladder:` and exit status 2, and is
 refused before any file is written or any simulation runs. Every number read
 from a sizes or specification file must be finite and inside its range: a
 finger of 0.42 to 100 um, a length of 0.5 to 600 um (drawn as a chain of
-pieces of at most 20 um), V_TUNE within the
+pieces of at most 20 um), a lead capacitor's side of 2 to 30 um (the kit's
+MIM generator), V_TUNE within the
 supply, and `--vtune` of `docladder handcalc` within the sizes file's V_TUNE
 range (tests/test_inputs.py).
 

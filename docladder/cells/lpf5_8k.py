@@ -1,8 +1,9 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from docladder.cells import cmfb, gm_unit, tune_bias
-from docladder.devices import section, unknown, whole
+from docladder.devices import chain, section, unknown, whole
 from docladder.errors import read_toml
 from docladder.ladder import wiring
 
@@ -66,7 +67,35 @@ def instances(sizes):
 
 # node differentials of the loop bench, and the variants of the filter's bench
 SWING_OFFSETS_V = (0.25, 0.5, 0.75)
-VARIANTS = ("loops",)
+VARIANTS = ("loops", "tones")
+
+# tuning: the window of each step around the target's -3 dB frequency, and the reference of its gain
+TUNE_TOLERANCE_HZ = 4.0
+TUNE_STEPS = 24
+TUNE_POINTS = 21
+TUNE_SPAN = 0.05
+TUNE_REFERENCE_HZ = 10.0
+WIDE_HZ = (1e3, 1e5)
+
+# largest time step of the tones bench; halving it to 0.5 us moved no tones figure at tt by a
+# tenth of its limit, where 2 us moved cm_offset_mv by 0.26 mV
+TONES_STEP_US = 1.0
+SETTLE_STEP_US = 1.0
+
+# settling bench: each disturbance starts when the window after the one before it closes
+RAMP_S = 20e-6
+FALL_S = 20e-6
+OFF_S = 0.2e-3
+SLOW_RAMP_S = 1e-3
+LATCH_S = 50e-6
+OVERLOAD_S = 1e-3
+EDGE_S = 1e-6
+SETTLE_WINDOW_S = (2.0e-3, 2.2e-3)
+SETTLE_LIMIT_MV = 4.0
+INPUT_STEP_V = 0.1
+# node common modes about VCM of the latched state recorded before the cmfb redesign
+LATCHED_V = (-0.47, 1.56, -1.30, 1.54, -0.36)
+SWITCH_OHM = ("10", "1e12")
 
 
 def readers(sizes, k):
@@ -75,8 +104,39 @@ def readers(sizes, k):
     return [name for name, inputs, _ in cells(sizes) if set(inputs) == set(node(sizes.order, k)) and name not in own]
 
 
+def probes(sizes, k):
+    """Node k's two nets as a bench reaches them in the instance xdut."""
+    return tuple(net.lower() if k == sizes.order else f"xdut.{net.lower()}" for net in node(sizes.order, k))
+
+
+def settle_times():
+    """Event times of the settling bench, in seconds, and the window that follows each disturbance."""
+    gap = SETTLE_WINDOW_S[1]
+    times = dict(ramp_end=RAMP_S)
+    times["fall"] = RAMP_S + gap
+    times["off"] = times["fall"] + FALL_S
+    times["on"] = times["off"] + OFF_S
+    times["slow_end"] = times["on"] + SLOW_RAMP_S
+    times["latch"] = times["slow_end"] + gap
+    times["latch_edge"] = times["latch"] + EDGE_S
+    times["latch_fall"] = times["latch"] + LATCH_S
+    times["latch_end"] = times["latch_fall"] + EDGE_S
+    times["overload"] = times["latch_end"] + gap
+    times["overload_edge"] = times["overload"] + EDGE_S
+    times["overload_fall"] = times["overload"] + OVERLOAD_S
+    times["overload_end"] = times["overload_fall"] + EDGE_S
+    times["step"] = times["overload_end"] + gap
+    times["step_end"] = times["step"] + EDGE_S
+    times["stop"] = times["step_end"] + gap
+    ends = (("ramp_fast", "ramp_end"), ("ramp_slow", "slow_end"), ("latch", "latch_end"),
+            ("overload", "overload_end"), ("step", "step_end"))
+    windows = [dict(name=name, start=f"{times[end] + SETTLE_WINDOW_S[0]:.6g}", stop=f"{times[end] + SETTLE_WINDOW_S[1]:.6g}")
+               for name, end in ends]
+    return {key: f"{value:.6g}" for key, value in times.items()}, windows
+
+
 def bench_context(sizes, prototype):
-    from docladder import capacitors
+    from docladder import capacitors, cm_tones
     from docladder.cells import sizes_file
 
     cell = gm_unit.read_sizes(sizes_file("gm_unit"))
@@ -92,9 +152,23 @@ def bench_context(sizes, prototype):
         rows.append(dict(k=k, writers=[(name.lower(), outputs[name]) for name in writers(sizes, k)],
                          readers=[name.lower() for name in readers(sizes, k)], capacitor=f"cap_c{k}",
                          side_ff=side_ff + (capacitors.OUTPUT_LOAD_F * 1e15 if k == sizes.order else 0),
-                         load_ff=k == sizes.order))
+                         load_ff=k == sizes.order, nets=probes(sizes, k)))
+    f3db = prototype.f3db_ratio * prototype.fc
+    tuning = dict(ictrl_min=bias.ictrl["min"], ictrl_max=bias.ictrl["max"], bands=gm_unit.BANDS, target_hz=prototype.fc,
+                  ratio=f"{prototype.f3db_ratio:.9g}", tolerance_hz=TUNE_TOLERANCE_HZ, steps=TUNE_STEPS,
+                  points=TUNE_POINTS, window_hz=(f3db * (1 - TUNE_SPAN), f3db * (1 + TUNE_SPAN)),
+                  reference_hz=TUNE_REFERENCE_HZ, drop_db=f"{10 * math.log10(2):.6f}", wide_hz=WIDE_HZ, wide_per_decade=100)
+    times, windows = settle_times()
+    settle = dict(times=times, windows=windows, step_v=INPUT_STEP_V, limit_mv=SETTLE_LIMIT_MV, ron=SWITCH_OHM[0],
+                  roff=SWITCH_OHM[1], latched=LATCHED_V, step_us=SETTLE_STEP_US, file="settle.txt")
+    tones = [dict(vpp=vpp, file=name) for vpp, name, _ in cm_tones.TONES]
+    pair_sources = [f"xdut.x{name.lower()}.{side}" for name, _, _ in cells(sizes) for side in ("sp", "sn")]
+    tail_replica = chain("MTR", "TAIL", "XDUT.VBN", "0", "0", "tail", cell.devices["tail"])
     return dict(nodes=rows, offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
                 tag=lambda offset: "" if offset == 0 else f"_{round(offset * 100):03d}",
                 ictrl=f"{(bias.ictrl['min'] * bias.ictrl['max']) ** 0.5:.4g}", band=band,
                 band0_v=3.3 * (band & 1), band1_v=3.3 * (band >> 1),
-                cell_ibias=cell.bias["ibias"], source_replica=[row for row in gm_unit.replicas(cell) if row.group == "source"])
+                cell_ibias=cell.bias["ibias"], source_replica=[row for row in gm_unit.replicas(cell) if row.group == "source"],
+                tuning=tuning, settle=settle, tones=tones, tone_hz=cm_tones.TONE_HZ, stop_ms=cm_tones.STOP_S * 1e3,
+                settled_s=cm_tones.PERIODS_S[0], load_pf=capacitors.OUTPUT_LOAD_F * 1e12, pair_sources=pair_sources,
+                tail_replica=tail_replica, tones_step_us=TONES_STEP_US)

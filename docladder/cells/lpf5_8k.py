@@ -77,8 +77,8 @@ TUNE_SPAN = 0.05
 TUNE_REFERENCE_HZ = 10.0
 WIDE_HZ = (1e3, 1e5)
 
-# largest time step of the tones bench; halving it to 0.5 us moved no tones figure at tt by a
-# tenth of its limit, where 2 us moved cm_offset_mv by 0.26 mV
+# largest time step of the tones bench; at tt, halving it to 0.5 us moved no figure by a tenth of
+# its limit, where 2 us moved cm_offset_mv by 0.26 mV
 TONES_STEP_US = 1.0
 SETTLE_STEP_US = 1.0
 

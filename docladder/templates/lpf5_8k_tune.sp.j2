@@ -26,6 +26,7 @@ destroy $reference_plot $sweep_plot
 
 {%- macro window() -%}
 {{ crossing("lin %d %.6g %.6g" % (tuning.points, tuning.window_hz[0], tuning.window_hz[1]), "lin") }}
+let tune_ok = tune_ok*(where ne 2)
 let reached = (where eq 1)+(where eq 0)*(fc_now ge {{ tuning.target_hz - tuning.tolerance_hz }})
 let close = (where eq 0)*(abs(fc_now-{{ tuning.target_hz }}) le {{ tuning.tolerance_hz }})
 {%- endmacro -%}

@@ -67,7 +67,7 @@ def instances(sizes):
 
 # node differentials of the loop bench, and the variants of the filter's bench
 SWING_OFFSETS_V = (0.25, 0.5, 0.75)
-VARIANTS = ("loops", "tones")
+VARIANTS = ("loops", "tones", "settle")
 
 # tuning: the window of each step around the target's -3 dB frequency, and the reference of its gain
 TUNE_TOLERANCE_HZ = 4.0
@@ -77,10 +77,11 @@ TUNE_SPAN = 0.05
 TUNE_REFERENCE_HZ = 10.0
 WIDE_HZ = (1e3, 1e5)
 
-# largest time step of the tones bench; at tt, halving it to 0.5 us moved no figure by a tenth of
-# its limit, where 2 us moved cm_offset_mv by 0.26 mV
+# largest time steps; at tt, halving the tones step to 0.5 us moved no figure by a tenth of its
+# limit, where 2 us moved cm_offset_mv by 0.26 mV, and halving the settling step moved no window's
+# figure by 0.001 mV on a run from the operating point
 TONES_STEP_US = 1.0
-SETTLE_STEP_US = 1.0
+SETTLE_STEP_US = 2.0
 
 # settling bench: each disturbance starts when the window after the one before it closes
 RAMP_S = 20e-6

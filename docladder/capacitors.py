@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from docladder import kit, ngspice
-from docladder.cells import gm_unit
+from docladder.cells import gm_unit, lpf5_8k
 from docladder.errors import DesignError, read_text
 from docladder.figures import read_figures
 from docladder.ladder import wiring
@@ -15,6 +15,7 @@ SPEC = "spec/lpf5_8k.toml"
 SIZES = "design/lpf5_8k/gm_unit_adopted.toml"
 GM_UNIT = "cells/gm_unit.spice"
 CMFB = "cells/cmfb.spice"
+FILTER = "design/lpf5_8k/lpf5_8k_adopted.toml"
 REPORT = "design/lpf5_8k/capacitors.json"
 RUN = "build/capacitors"
 CMFB_PORTS = ("INP", "INN", "VCM", "CMFB", "VBN", "VBPC", "VDD", "VSS")
@@ -265,9 +266,13 @@ def connections(order):
     return wiring(order, lambda k: (f"n{k}p", f"n{k}n"), ("inp", "inn"))
 
 
-def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_file=CMFB):
-    """Differential capacitance of each node, in pF, with every cell connected as the filter connects it."""
+def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_file=CMFB, filter_file=FILTER):
+    """Differential capacitance of each node, in pF, with every cell connected as the filter connects it,
+    and the grounded units that the filter's sizes give each node."""
     prototype, sizes, supply = ladder(spec_file, sizes_file)
+    ground = lpf5_8k.read_sizes(filter_file).ground
+    if len(ground) != prototype.order:
+        raise DesignError(f"{filter_file}: grounded units for {len(ground)} nodes, the ladder has {prototype.order}")
     check_netlist(gm_file, "gm_unit", gm_unit.PORTS)
     check_netlist(cmfb_file, "cmfb", CMFB_PORTS)
     kit.metal3_coefficients()
@@ -281,7 +286,8 @@ def estimate(run=RUN, spec_file=SPEC, sizes_file=SIZES, gm_file=GM_UNIT, cmfb_fi
         vdd=supply["vdd_v"], vcm=supply["vcm_v"], bias=sizes.bias, vtune=vtune, band=sizes.segments["nominal_band"],
         vseg0=vtune if "VSEG0" in gates else 0.0, vseg1=vtune if "VSEG1" in gates else 0.0,
         replicas=gm_unit.replicas(sizes), cmfb_tail=CMFB_TAIL_A, cmfb_diode=CMFB_DIODE,
-        cells=connections(prototype.order), nodes=range(1, prototype.order + 1), frequency=ESTIMATE_HZ)
+        cells=connections(prototype.order), nodes=range(1, prototype.order + 1), frequency=ESTIMATE_HZ,
+        ground=ground, mim=MIM, ground_unit_um=f"{lpf5_8k.GROUND_UNIT_UM:g}")
     folder = Path(run)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "estimate.sp").write_text(deck)

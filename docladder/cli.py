@@ -100,12 +100,12 @@ def capacitors_estimate(args):
     from docladder import capacitors as caps
     caps.ladder(args.spec, args.sizes)
     new_file(args.out, "capacitor report")
-    cells = caps.estimate(args.run_folder, args.spec, args.sizes, args.gm_unit, args.cmfb)
+    cells = caps.estimate(args.run_folder, args.spec, args.sizes, args.gm_unit, args.cmfb, args.filter)
     rows = caps.sizing(cells, args.spec, args.sizes)
     command = "python3 -m docladder.cli capacitors estimate " + " ".join(
         f"--{key} {value}" for key, value in (("spec", args.spec), ("sizes", args.sizes), ("gm-unit", args.gm_unit),
-                                              ("cmfb", args.cmfb)))
-    inputs = dict(spec=args.spec, sizes=args.sizes, gm_unit=args.gm_unit, cmfb=args.cmfb)
+                                              ("cmfb", args.cmfb), ("filter", args.filter)))
+    inputs = dict(spec=args.spec, sizes=args.sizes, gm_unit=args.gm_unit, cmfb=args.cmfb, filter=args.filter)
     path = caps.write_report(args.out, caps.report(rows, command, inputs))
     for row in rows:
         print(f"C{row['node']}: Cpar {row['cpar_pf']:.4f} pF, target {row['target_pf']:.4f} pF, {row['whole']} whole "
@@ -292,6 +292,8 @@ def main(argv=None):
     cap_estimate = cap_commands.add_parser("estimate", help="node parasitics by ngspice at tt, unit counts, report")
     cap_estimate.add_argument("--gm-unit", default="cells/gm_unit.spice")
     cap_estimate.add_argument("--cmfb", default="cells/cmfb.spice")
+    cap_estimate.add_argument("--filter", default="design/lpf5_8k/lpf5_8k_adopted.toml",
+                              help="the filter's sizes, whose grounded units load the nodes")
     cap_estimate.add_argument("--run", dest="run_folder", default="build/capacitors")
     cap_estimate.add_argument("--out", default="design/lpf5_8k/capacitors.json")
     cap_netlist = cap_commands.add_parser("netlist", help="cap_c1 to cap_c5 from the committed report")

@@ -257,9 +257,16 @@ def test_ladder_connects_twelve_cells():
 
 def test_estimate_counts_each_node_by_hand(cases, root, tmp_path):
     cells = caps.estimate(tmp_path, root / SPEC, root / SIZES, cases / "gm_unit_capacitors.spice",
-                          cases / "cmfb_capacitors.spice")
+                          cases / "cmfb_capacitors.spice", cases / "lpf5_8k_no_ground.toml")
     # outputs 100 fF and gates 30 fF a side, halved across the pair; the cmfb adds 1 pF plus 200 fF halved
     assert cells == pytest.approx([1.33, 1.23, 1.23, 1.23, 1.23], rel=1e-4)
+
+
+def test_estimate_counts_the_grounded_units(cases, root, tmp_path):
+    cells = caps.estimate(tmp_path, root / SPEC, root / SIZES, cases / "gm_unit_capacitors.spice",
+                          cases / "cmfb_capacitors.spice", root / "design/lpf5_8k/lpf5_8k_adopted.toml")
+    # two kit units on each side of node 1 add one unit across the node
+    assert cells == pytest.approx([1.33 + caps.unit_ff() / 1000, 1.23, 1.23, 1.23, 1.23], rel=1e-4)
 
 
 def test_missing_cmfb_fails_before_ngspice(root, tmp_path):

@@ -24,8 +24,9 @@ def sizes_text(root, old=None, new=None):
 
 def test_adopted_sizes_read(root):
     sizes = cmfb.read_sizes(root / SIZES)
-    assert sizes.units == 12 and sizes.cap_units == 3
-    assert sizes.devices["ipair"].pieces == 10 and sizes.devices["mirror"].pieces == 30
+    assert (sizes.units, sizes.proportional_units, sizes.cap_units) == (7, 6, 4)
+    assert sizes.proportional_ratio == 3.4 and sizes.integrator_ratio == 13
+    assert sizes.devices["int_mirror_n"].pieces == 6 and sizes.devices["degen"].pieces == 5
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -33,13 +34,20 @@ def test_adopted_sizes_read(root):
     ('[device.sink]\nkind = "nfet"', '[device.sink]\nkind = "pfet"', "sink: cmfb draws it as an nfet"),
     ("[device.diode]\nkind = \"pfet\"\nw = 4\nl = 20\nnf = 1", "[device.diode]\nkind = \"pfet\"\nw = 4\nl = 20\nnf = 2",
      "one finger a device"),
-    ("units = 12", "units = 1", "units = 1 lies outside"),
-    ("units = 12", "units = 33", "units = 33 lies outside"),
-    ("units = 12", "units = 12.5", "not a whole number"),
-    ("cap_units = 3", "cap_units = 0", "cap_units = 0 lies outside"),
-    ("cap_units = 3", "cap_units = 9", "cap_units = 9 lies outside"),
-    ("[integrator]\ncap_units = 3", "[integrator]", "needs cap_units"),
+    ("units = 7", "units = 1", "units = 1 lies outside"),
+    ("units = 7", "units = 33", "units = 33 lies outside"),
+    ("units = 7", "units = 7.5", "not a whole number"),
+    ("proportional = 6", "proportional = 7", "proportional = 7 lies outside"),
+    ("proportional = 6", "proportional = 0", "proportional = 0 lies outside"),
+    ("cap_units = 4", "cap_units = 0", "cap_units = 0 lies outside"),
+    ("cap_units = 4", "cap_units = 9", "cap_units = 9 lies outside"),
+    ("[integrator]\nmirror_ratio = 13\ncap_units = 4", "[integrator]\nmirror_ratio = 13", "needs cap_units"),
+    ("mirror_ratio = 3.4", "mirror_ratio = 0.99", "mirror_ratio = 0.99 lies outside"),
+    ("mirror_ratio = 3.4", "mirror_ratio = 40.01", "mirror_ratio = 40.01 lies outside"),
+    ("mirror_ratio = 3.4", 'mirror_ratio = "3.4"', "takes a number"),
+    ("mirror_ratio = 13", "mirror_ratio = nan", "is not finite"),
     ("[proportional]", "[proportional]\ngain = 2", "unknown key gain"),
+    ("w = 10.5", "w = 2.8", "narrower than 0.42 um"),
 ])
 def test_bad_sizes_fail_with_one_line(root, tmp_path, old, new, message):
     path = tmp_path / "cmfb.toml"
@@ -48,10 +56,11 @@ def test_bad_sizes_fail_with_one_line(root, tmp_path, old, new, message):
         cmfb.read_sizes(path)
 
 
-@pytest.mark.parametrize("units", [2, 32])
-def test_proportional_units_at_their_ends(root, tmp_path, units):
+@pytest.mark.parametrize("units, proportional", [(2, 1), (25, 24)])
+def test_sensor_units_at_their_ends(root, tmp_path, units, proportional):
     path = tmp_path / "cmfb.toml"
-    path.write_text(sizes_text(root, "units = 12", f"units = {units}"))
+    text = sizes_text(root, "units = 7", f"units = {units}").replace("proportional = 6", f"proportional = {proportional}")
+    path.write_text(text)
     assert cmfb.read_sizes(path).units == units
 
 
@@ -60,19 +69,29 @@ def test_missing_sizes_file_fails(tmp_path):
         cmfb.read_sizes(tmp_path / "none.toml")
 
 
-def test_split_reference_device_feeds_one_unit_to_the_diode(root):
+def test_pair_units_split_between_the_paths(root):
     rows = {row.name: row for row in cmfb.instances(cmfb.read_sizes(root / SIZES))}
-    assert rows["MPSA"].device.w == pytest.approx(12 * 0.42)
-    assert rows["MPFA"].device.w == pytest.approx(0.42) and rows["MPFA"].drain == "CMFB"
-    assert rows["MPRA"].device.w == pytest.approx(11 * 0.42) and rows["MPRA"].drain == "VSS"
-    assert rows["MPSA"].gate == "INP" and rows["MPSB"].gate == "INN"
+    unit = 10.5 / 7
+    assert rows["MSIA1"].device.w == pytest.approx(unit) and rows["MSIA1"].drain == "MIA"
+    assert rows["MSPA1"].device.w == pytest.approx(6 * unit) and rows["MSPA1"].drain == "MPA"
+    assert rows["MRPB1"].gate == "VCM" and rows["MSPB1"].gate == "INN" and rows["MSPA1"].gate == "INP"
+    # the pair, its degeneration and the gate shift sit in the well of their own tail
+    assert rows["MSPA1"].body == "TA" and rows["MRSA1"].body == "TA" and rows["MUA"].body == "QA"
+    assert rows["MRSA1"].gate == "GA" and rows["MZA1"].gate == "VBN"
+
+
+def test_mirror_ratios_scale_the_input_devices(root):
+    rows = {row.name: row for row in cmfb.instances(cmfb.read_sizes(root / SIZES))}
+    assert rows["MQD"].device.w == pytest.approx(3.4 * 0.42) and rows["MQO"].device.w == pytest.approx(0.42)
+    assert rows["MMDB1"].device.w == pytest.approx(13 * 0.42) and rows["MMOB1"].device.w == pytest.approx(0.42)
+    assert rows["MMDT"].device.w == pytest.approx(13 * 4) and rows["MMOT"].drain == "INT"
 
 
 def test_chains_are_connected_end_to_end(root):
     rows = cmfb.instances(cmfb.read_sizes(root / SIZES))
-    mirror = [row for row in rows if row.name.startswith("MMO")]
-    assert len(mirror) == 30
-    assert mirror[0].drain == "INT" and mirror[-1].source == "VSS"
+    mirror = [row for row in rows if row.name.startswith("MMOB")]
+    assert len(mirror) == 6
+    assert mirror[0].drain == "MMOK" and mirror[-1].source == "VSS"
     for first, second in zip(mirror, mirror[1:]):
         assert first.source == second.drain
     names = [row.name for row in rows]
@@ -83,7 +102,7 @@ def test_netlist_repeats_instances_and_has_the_ports(root):
     text = render.netlist("cmfb", root / SIZES)
     assert ".subckt cmfb INP INN VCM CMFB VBN VBPC VDD VSS" in text
     assert not re.search(r"\sm\s*=", text)
-    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 3
+    assert text.count("sky130_fd_pr__cap_mim_m3_1") == 4
     assert (root / "cells/cmfb.spice").read_text().splitlines()[2:] == text.splitlines()[2:]
 
 

@@ -4,18 +4,28 @@ from pathlib import Path
 
 from docladder import kit
 from docladder.devices import Device, chain, read_devices, section, unknown, whole
-from docladder.errors import DesignError, read_toml
+from docladder.errors import DesignError, number_in, read_toml
 
 NAME = "cmfb"
-TITLE = "cmfb: gate-sensing common-mode feedback with a proportional path and an integrating path"
+TITLE = "cmfb: common-mode feedback with a linear gate-sensing front end, proportional and integrating paths"
 PORTS = ("INP", "INN", "VCM", "CMFB", "VBN", "VBPC", "VDD", "VSS")
 # the static error alone, for the mismatch samples
 VARIANTS = ("offset",)
-GROUPS = ("diode", "sink", "ptail", "ppair", "itail", "ipair", "mirror", "trim")
-KINDS = {"diode": "pfet", "sink": "nfet", "ptail": "pfet", "ppair": "pfet",
-         "itail": "pfet", "ipair": "pfet", "mirror": "nfet", "trim": "nfet"}
+KINDS = {
+    "diode": "pfet", "sink": "nfet", "trim": "nfet",
+    "tail": "pfet", "tail_cascode": "pfet", "shift": "pfet", "shift_sink": "nfet", "degen": "pfet", "pair": "pfet",
+    "prop_mirror_n": "nfet", "prop_mirror_p": "pfet",
+    "int_mirror_n": "nfet", "int_mirror_p": "pfet", "int_cascode_n": "nfet", "int_cascode_p": "pfet",
+}
+GROUPS = tuple(KINDS)
+SECTIONS = {
+    "sensor": ("units", "proportional"),
+    "proportional": ("mirror_ratio",),
+    "integrator": ("mirror_ratio", "cap_units"),
+}
 UNITS_MAX = 32
 CAP_UNITS_MAX = 8
+RATIO_RANGE = (1.0, 40.0)
 # integrating capacitor units, kit MIM squares of this side
 CAP_UNIT_UM = 20.0
 # the pair tails' bias from tune_bias, and the bench's step at the loop break
@@ -28,62 +38,103 @@ class Sizes:
     path: Path
     devices: dict
     units: int
+    proportional_units: int
+    proportional_ratio: float
+    integrator_ratio: float
     cap_units: int
 
 
 def read_sizes(path):
     path = Path(path)
     table = read_toml(path, "sizes file")
-    unknown(table, ("proportional", "integrator", "device"), path)
+    unknown(table, (*SECTIONS, "device"), path)
 
     devices = read_devices(table, KINDS, path, "cmfb")
     for group in GROUPS:
         if devices[group].nf != 1:
             raise DesignError(f"{path}: device {group}: cmfb draws one finger a device, not nf = {devices[group].nf}")
 
-    proportional = section(table, "proportional", path)
-    unknown(proportional, ("units",), f"{path}: [proportional]")
-    if "units" not in proportional:
-        raise DesignError(f"{path}: [proportional] needs units")
-    units = whole(proportional["units"], 2, UNITS_MAX, f"{path}: [proportional] units")
+    values = {}
+    for name, keys in SECTIONS.items():
+        part = section(table, name, path)
+        unknown(part, keys, f"{path}: [{name}]")
+        for key in keys:
+            if key not in part:
+                raise DesignError(f"{path}: [{name}] needs {key}")
+            values[name, key] = part[key]
 
-    integrator = section(table, "integrator", path)
-    unknown(integrator, ("cap_units",), f"{path}: [integrator]")
-    if "cap_units" not in integrator:
-        raise DesignError(f"{path}: [integrator] needs cap_units")
-    cap_units = whole(integrator["cap_units"], 1, CAP_UNITS_MAX, f"{path}: [integrator] cap_units")
-    return Sizes(path, devices, units, cap_units)
+    units = whole(values["sensor", "units"], 2, UNITS_MAX, f"{path}: [sensor] units")
+    proportional = whole(values["sensor", "proportional"], 1, units - 1, f"{path}: [sensor] proportional")
+    cap_units = whole(values["integrator", "cap_units"], 1, CAP_UNITS_MAX, f"{path}: [integrator] cap_units")
+    ratios = [float(number_in(values[name, key], *RATIO_RANGE, f"{path}: [{name}] {key}"))
+              for name, key in (("proportional", "mirror_ratio"), ("integrator", "mirror_ratio"))]
+    unit = devices["pair"].w / units
+    if unit < 0.42 - 1e-9:
+        raise DesignError(f"{path}: a pair of {devices['pair'].w:g} um in {units} units gives {unit:.3f} um units, "
+                          f"narrower than 0.42 um")
+    return Sizes(path, devices, units, proportional, *ratios, cap_units)
 
 
-def scaled(device, units):
-    """A device of the same kind and length, units times as wide."""
-    return Device(device.group, {"kind": device.kind, "w": round(device.w * units, 4), "l": device.l, "nf": 1})
+def scaled(device, factor):
+    """A device of the same kind and length, factor times as wide."""
+    return Device(device.group, {"kind": device.kind, "w": round(device.w * factor, 4), "l": device.l, "nf": 1})
 
 
 def topology(sizes):
     """Drain, gate, source, body, group and device of each transistor before chaining."""
     devices = sizes.devices
-    pair = devices["ppair"]
+    pair = devices["pair"]
+    units, proportional = sizes.units, sizes.proportional_units
+    rest = units - 1 - proportional
     rows = [("MD", "CMFB", "CMFB", "VDD", "VDD", "diode", devices["diode"]),
-            ("MS", "CMFB", "VBN", "VSS", "VSS", "sink", devices["sink"])]
+            ("MS", "CMFB", "VBN", "VSS", "VSS", "sink", devices["sink"]),
+            ("MV", "CMFB", "INT", "VSS", "VSS", "trim", devices["trim"])]
 
-    # proportional path: one unit of each reference device feeds the diode
+    # sensor: one degenerated pair for each side of the node against VCM, in its own well at the
+    # tail; the degeneration gates sit two diode drops below the tail, so that their conductance
+    # does not follow the node's common mode
     for side, sense in (("A", "INP"), ("B", "INN")):
-        tail = f"TP{side}"
-        rows += [(f"MTP{side}", tail, "VBPC", "VDD", "VDD", "ptail", devices["ptail"]),
-                 (f"MPS{side}", "VSS", sense, tail, "VDD", "ppair", scaled(pair, sizes.units)),
-                 (f"MPF{side}", "CMFB", "VCM", tail, "VDD", "ppair", pair),
-                 (f"MPR{side}", "VSS", "VCM", tail, "VDD", "ppair", scaled(pair, sizes.units - 1))]
+        tail, gate, step = f"T{side}", f"G{side}", f"Q{side}"
+        rows += [(f"MK{side}", f"K{side}", "VBPC", "VDD", "VDD", "tail", devices["tail"]),
+                 (f"MC{side}", tail, "VBPC", f"K{side}", "VDD", "tail_cascode", devices["tail_cascode"]),
+                 (f"MQ{side}", step, step, tail, tail, "shift", devices["shift"]),
+                 (f"MU{side}", gate, gate, step, step, "shift", devices["shift"]),
+                 (f"MZ{side}", gate, "VBN", "VSS", "VSS", "shift_sink", devices["shift_sink"]),
+                 (f"MRS{side}", f"SS{side}", gate, tail, tail, "degen", devices["degen"]),
+                 (f"MRR{side}", f"SR{side}", gate, tail, tail, "degen", devices["degen"]),
+                 (f"MSI{side}", "MIA", sense, f"SS{side}", tail, "pair", scaled(pair, 1 / units)),
+                 (f"MSP{side}", "MPA", sense, f"SS{side}", tail, "pair", scaled(pair, proportional / units)),
+                 (f"MRI{side}", "MIR", "VCM", f"SR{side}", tail, "pair", scaled(pair, 1 / units)),
+                 (f"MRP{side}", "MQA", "VCM", f"SR{side}", tail, "pair", scaled(pair, proportional / units))]
+        if rest:
+            rows += [(f"MSD{side}", "XS", sense, f"SS{side}", tail, "pair", scaled(pair, rest / units)),
+                     (f"MRD{side}", "XR", "VCM", f"SR{side}", tail, "pair", scaled(pair, rest / units))]
 
-    # integrating path: its output INT drives the trim device
-    for side, sense in (("A", "INP"), ("B", "INN")):
-        tail = f"TI{side}"
-        rows += [(f"MTI{side}", tail, "VBPC", "VDD", "VDD", "itail", devices["itail"]),
-                 (f"MIS{side}", "INT", sense, tail, "VDD", "ipair", devices["ipair"]),
-                 (f"MIR{side}", "MIR", "VCM", tail, "VDD", "ipair", devices["ipair"])]
-    rows += [("MMD", "MIR", "MIR", "VSS", "VSS", "mirror", devices["mirror"]),
-             ("MMO", "INT", "MIR", "VSS", "VSS", "mirror", devices["mirror"]),
-             ("MV", "CMFB", "INT", "VSS", "VSS", "trim", devices["trim"])]
+    # proportional path: the reference side sources into the diode node and the sense side sinks
+    # from it, each through a mirror
+    prop_n, prop_p, ratio = devices["prop_mirror_n"], devices["prop_mirror_p"], sizes.proportional_ratio
+    rows += [("MQD", "MQA", "MQA", "VSS", "VSS", "prop_mirror_n", scaled(prop_n, ratio)),
+             ("MQO", "MQP", "MQA", "VSS", "VSS", "prop_mirror_n", prop_n),
+             ("MQP", "MQP", "MQP", "VDD", "VDD", "prop_mirror_p", prop_p),
+             ("MQQ", "CMFB", "MQP", "VDD", "VDD", "prop_mirror_p", prop_p),
+             ("MPD", "MPA", "MPA", "VSS", "VSS", "prop_mirror_n", scaled(prop_n, ratio)),
+             ("MPO", "CMFB", "MPA", "VSS", "VSS", "prop_mirror_n", prop_n)]
+    if rest:
+        dump = scaled(prop_n, ratio * rest / proportional)
+        rows += [("MXS", "XS", "XS", "VSS", "VSS", "prop_mirror_n", dump),
+                 ("MXR", "XR", "XR", "VSS", "VSS", "prop_mirror_n", dump)]
+
+    # integrating path: sense unit less reference unit into INT, through self-cascoded mirrors
+    int_n, int_p = devices["int_mirror_n"], devices["int_mirror_p"]
+    top_n, top_p, ratio = devices["int_cascode_n"], devices["int_cascode_p"], sizes.integrator_ratio
+    for name, drain, gate, rail, low, top, factor in (
+            ("MMD", "MIR", "MIR", "VSS", int_n, top_n, ratio), ("MMO", "INT", "MIR", "VSS", int_n, top_n, 1),
+            ("MNA", "MIA", "MIA", "VSS", int_n, top_n, ratio), ("MNB", "MPC", "MIA", "VSS", int_n, top_n, 1),
+            ("MPC", "MPC", "MPC", "VDD", int_p, top_p, 1), ("MPE", "INT", "MPC", "VDD", int_p, top_p, 1)):
+        kind = "int_mirror_n" if rail == "VSS" else "int_mirror_p"
+        rows += [(f"{name}B", f"{name}K", gate, rail, rail, kind, scaled(low, factor)),
+                 (f"{name}T", drain, gate, f"{name}K", rail, kind.replace("mirror", "cascode"), scaled(top, factor))]
+
     return rows
 
 

@@ -4,28 +4,48 @@ from pathlib import Path
 
 from docladder.cells import cmfb, gm_unit, tune_bias
 from docladder.devices import chain, section, unknown, whole
-from docladder.errors import read_toml
+from docladder.errors import DesignError, read_toml
 from docladder.ladder import wiring
 
 NAME = "lpf5_8k"
 TITLE = "lpf5_8k: fifth-order 0.1 dB Chebyshev gm-C leapfrog lowpass, 8 kHz"
 PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS", "ICTRL", "BAND0", "BAND1")
 ORDER = (2, 9)
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# grounded capacitance of a node side, in kit MIM squares of this side
+GROUND_UNIT_UM = 20.0
+GROUND_UNITS_MAX = 8
 
 
 @dataclass(frozen=True)
 class Sizes:
     path: Path
     order: int
+    ground: tuple
 
 
 def read_sizes(path):
     path = Path(path)
     table = read_toml(path, "sizes file")
-    unknown(table, ("ladder",), path)
+    unknown(table, ("ladder", "ground"), path)
     ladder = section(table, "ladder", path)
     unknown(ladder, ("order",), f"{path}: [ladder]")
-    return Sizes(path, whole(ladder.get("order"), *ORDER, f"{path}: [ladder] order"))
+    order = whole(ladder.get("order"), *ORDER, f"{path}: [ladder] order")
+    ground = section(table, "ground", path)
+    unknown(ground, ("units",), f"{path}: [ground]")
+    units = ground.get("units")
+    if not isinstance(units, list) or len(units) != order:
+        raise DesignError(f"{path}: [ground] units needs a list of {order} whole numbers, one for each node")
+    units = tuple(whole(value, 0, GROUND_UNITS_MAX, f"{path}: [ground] units of node {k}")
+                  for k, value in enumerate(units, start=1))
+    return Sizes(path, order, units)
+
+
+def grounded(sizes, k):
+    """The kit MIM units from each side of node k to VSS, as (name, top plate) pairs."""
+    plus, minus = node(sizes.order, k)
+    return [(f"XG{k}{side}{index}", net) for side, net in (("P", plus), ("N", minus))
+            for index in range(sizes.ground[k - 1])]
 
 
 def node(order, k):
@@ -62,6 +82,9 @@ def instances(sizes):
         rows.append((f"XCM{k}", (plus, minus, "VCM", f"CM{k}", "VBN", "VBPC", "VDD", "VSS"), cmfb.NAME))
     for k, (plus, minus) in enumerate(nodes(sizes), start=1):
         rows.append((f"XC{k}", (plus, minus, "VSS"), f"cap_c{k}"))
+    unit = f"{MIM} w={GROUND_UNIT_UM:g} l={GROUND_UNIT_UM:g}"
+    for k in range(1, sizes.order + 1):
+        rows += [(name, (net, "VSS"), unit) for name, net in grounded(sizes, k)]
     return rows
 
 
@@ -152,6 +175,7 @@ def bench_context(sizes, prototype):
         side_ff = round(2000 * report["nodes"][k - 1]["bottom_pf"], 3)
         rows.append(dict(k=k, writers=[(name.lower(), outputs[name]) for name in writers(sizes, k)],
                          readers=[name.lower() for name in readers(sizes, k)], capacitor=f"cap_c{k}",
+                         ground=sizes.ground[k - 1],
                          side_ff=side_ff + (capacitors.OUTPUT_LOAD_F * 1e15 if k == sizes.order else 0),
                          load_ff=k == sizes.order, nets=probes(sizes, k)))
     f3db = prototype.f3db_ratio * prototype.fc
@@ -165,7 +189,7 @@ def bench_context(sizes, prototype):
     tones = [dict(vpp=vpp, file=name) for vpp, name, _ in cm_tones.TONES]
     pair_sources = [f"xdut.x{name.lower()}.{side}" for name, _, _ in cells(sizes) for side in ("sp", "sn")]
     tail_replica = chain("MTR", "TAIL", "XDUT.VBN", "0", "0", "tail", cell.devices["tail"])
-    return dict(nodes=rows, offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
+    return dict(nodes=rows, mim=MIM, ground_unit_um=f"{GROUND_UNIT_UM:g}", offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
                 tag=lambda offset: "" if offset == 0 else f"_{round(offset * 100):03d}",
                 ictrl=f"{(bias.ictrl['min'] * bias.ictrl['max']) ** 0.5:.4g}", band=band,
                 band0_v=3.3 * (band & 1), band1_v=3.3 * (band >> 1),

@@ -23,3 +23,4 @@ The capacitor cases stand in for the cells in `docladder capacitors estimate`, s
 | gm_unit_capacitors.spice | written by hand: gm_unit's ports with 100 fF from each output and 30 fF from each input to VSS |
 | cmfb_capacitors.spice | written by hand: cmfb's ports with 1 pF across the inputs and 200 fF from each input to VSS |
 | capacitors_cut.json | `head -c 120 design/lpf5_8k/capacitors.json`, a capacitor report cut off inside its generated_by line |
+| lpf5_8k_no_ground.toml | written by hand: the filter's sizes with no grounded units, so that the estimate counts the stand-in cells alone |

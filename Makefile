@@ -57,6 +57,7 @@ bench:
 	$(DOCLADDER) bench tune_bias --out benches/tune_bias.sp
 	$(DOCLADDER) bench cmfb --out benches/cmfb.sp
 	$(DOCLADDER) bench cmfb --variant offset --out benches/cmfb_offset.sp
+	$(DOCLADDER) bench lpf5_8k --variant loops --out benches/lpf5_8k_loops.sp
 	$(DOCLADDER) bench lpf5_8k --variant tones --out benches/lpf5_8k_tones.sp
 	$(DOCLADDER) bench lpf5_8k --variant settle --out benches/lpf5_8k_settle.sp
 
@@ -70,6 +71,7 @@ rendered:
 	$(DOCLADDER) bench cmfb --out build/rendered/cmfb.sp
 	$(DOCLADDER) bench cmfb --variant offset --out build/rendered/cmfb_offset.sp
 	$(DOCLADDER) netlist lpf5_8k --out build/rendered/lpf5_8k.spice
+	$(DOCLADDER) bench lpf5_8k --variant loops --out build/rendered/lpf5_8k_loops.sp
 	$(DOCLADDER) bench lpf5_8k --variant tones --out build/rendered/lpf5_8k_tones.sp
 	$(DOCLADDER) bench lpf5_8k --variant settle --out build/rendered/lpf5_8k_settle.sp
 	$(DOCLADDER) capacitors netlist --out build/rendered

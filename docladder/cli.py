@@ -70,6 +70,14 @@ def handcalc_tune(args):
         raise DesignError("hand calculation of V_TUNE and ngspice disagree beyond tolerance")
 
 
+def handcalc_droop(args):
+    from docladder import droop_handcalc
+    lines, misses = droop_handcalc.check(args.sizes, args.tables, args.out, args.vop, args.vlow)
+    show(lines, misses)
+    if misses:
+        raise DesignError("hand calculation of the tail droop and ngspice disagree beyond tolerance")
+
+
 def layout(args):
     from docladder.layout import generator
     sizes, out = cell_paths(args, "build/{cell}")
@@ -135,7 +143,7 @@ class Parser(argparse.ArgumentParser):
         self.exit(2, f"docladder: {message}\n")
 
 
-VALUED = ("--fc", "--order", "--ripple", "--vtune", "--widths", "--lengths", "--vsb", "--vgs-step")
+VALUED = ("--fc", "--order", "--ripple", "--vtune", "--widths", "--lengths", "--vsb", "--vgs-step", "--vop", "--vlow")
 
 
 def joined(argv):
@@ -236,6 +244,14 @@ def main(argv=None):
     hand_tune.add_argument("--limits", default="signoff/lpf5_8k.limits.toml")
     hand_tune.add_argument("--out", default="build/handcalc_tune_bias")
     hand_tune.set_defaults(run=handcalc_tune)
+
+    hand_droop = commands.add_parser("handcalc-droop", help="gm_unit's tail droop by the gm/id table against ngspice, tt")
+    hand_droop.add_argument("--sizes", default="design/lpf5_8k/gm_unit_adopted.toml")
+    hand_droop.add_argument("--tables", default="build/gmid", help="gm/id table of nfet_g5v0d10v5 at tt")
+    hand_droop.add_argument("--vop", type=float, default=None, help="drain at the operating point in V (default 0.54)")
+    hand_droop.add_argument("--vlow", type=float, default=None, help="lowest drain in the tone in V (default 0.33)")
+    hand_droop.add_argument("--out", default="build/handcalc_droop")
+    hand_droop.set_defaults(run=handcalc_droop)
 
     cell_layout = commands.add_parser("layout", help="draw a cell's layout with Magic")
     cell_layout.add_argument("cell")

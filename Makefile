@@ -7,7 +7,7 @@ CONFIG = signoff/lpf5_8k.toml
 SIZES = design/lpf5_8k/gm_unit_adopted.toml
 HAND_START = design/gm_unit/hand_start.toml
 
-.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings capacitors check-capacitors netlist bench rendered layout extract handcalc handcalc-tune-bias signoff test clean
+.PHONY: all proto study gmid gmid-reduced size adopt check-predictions check-guard-rings capacitors check-capacitors netlist bench rendered layout extract handcalc handcalc-tune-bias handcalc-droop signoff test clean
 
 all: signoff
 
@@ -90,6 +90,9 @@ handcalc:
 
 handcalc-tune-bias:
 	$(DOCLADDER) handcalc-tune
+
+handcalc-droop:
+	$(DOCLADDER) handcalc-droop
 
 signoff: rendered layout
 	signoff run $(CONFIG)

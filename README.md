@@ -65,6 +65,7 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder handcalc --corner tt` | Gm, thermal noise and Gm's common-mode sensitivity from the operating point and the gm/ID tables, against ngspice |
 | `docladder capacitors estimate`, `netlist`, `check` | node parasitics and unit counts of cap_c1 to cap_c5, their netlists, and the kit's capacitance against them (`make capacitors`, `make check-capacitors`) |
 | `docladder handcalc-tune` | tune_bias's V_TUNE at one ICTRL from the gm/ID table at tt, against its bench (`make handcalc-tune-bias`) |
+| `docladder handcalc-droop` | the current lost by gm_unit's tail chain between two drain voltages, from the gm/ID table at tt, against ngspice (`make handcalc-droop`) |
 
 A bad input gives one line starting `docladder:` and exit status 2, and is
 refused before any file is written or any simulation runs. Every number read

@@ -88,6 +88,46 @@ drain was held at the source's voltage at rest and at its lowest voltage in
 the 1.5 Vpp run. Their noise is larger, and the density at 1 kHz reads
 324.6 nV/rtHz at tt (Results) against 270.8 with the earlier tails.
 
+`docladder handcalc-droop` (`make handcalc-droop`, run by CI) gives a second
+opinion on the droop at tt. From the nfet table of `make gmid-reduced`, which
+must hold the 20 um piece length, it finds the gate voltage at which the tail
+chain carries IBIAS with its drain at 0.54 V. The node between the two pieces
+is solved so that both pieces carry the same current. On that gate the
+chain's current is found again with its drain at 0.33 V. The same chain is
+then run in ngspice at tt on the gate of a diode-connected replica at IBIAS,
+with its drain held at the two voltages in turn. The table gives
+`python3 -m docladder.cli handcalc-droop` on commit 20d436a.
+
+=============================  ==========  ==========
+figure                         hand        ngspice
+=============================  ==========  ==========
+VBN                            1.0022 V    1.0005 V
+middle node, drain at 0.54 V   0.05633 V   0.05679 V
+middle node, drain at 0.33 V   0.05580 V   0.05628 V
+droop                          0.755 %     0.724 %
+=============================  ==========  ==========
+
+The check fails when the two droops differ by more than 25 % of ngspice's,
+which is half of the -50 % that a factor of 2 low gives. A swapped sense
+gives -200 %. With `--vlow` from 0.2 V to 0.5 V, one run a point, the hand
+figure lies 1.4 % to 9.3 % above ngspice's.
+
+The lower piece sits at VDS = 0.056 V, below the table's first VDS of 0.1 V,
+and the upper piece's VDS falls to 0.27 V, inside the table's steepest step.
+A piece is therefore read between two VDS points of the table by a curve
+through their ID and gds, with zero current and gds0 at VDS = 0. Where the
+four values allow it, the curve is a + c VDS - b exp(-VDS / lambda), the
+approach to saturation in moderate inversion, and elsewhere it is a cubic. A
+probe outside the flow ran one 10 / 20 um piece at VGS = 0.94 V in ngspice
+from VDS = 0.1 V to 0.3 V, against the table of `make gmid-reduced` on the
+same commit. The curve read it within 0.37 %, and the table's own
+interpolation, linear in log ID, up to 10 % low, which is more than the droop
+itself. The hand VBN sits 1.7 mV above ngspice's for two reasons. The table
+holds VSB in steps of 0.2 V and reads the upper piece about 3 % low at its VSB
+of 0.057 V in the same probe. The hand gate is also taken with the drain at
+0.54 V, where the replica's drain is at its gate, so the chain in ngspice
+carries 1.2768 uA at 0.54 V against the 1.28 uA of IBIAS.
+
 With the new tails alone Gm lags at 6.98 kHz. lead_ns reads -14.1, -16.9 and
 -9.9 ns at tt, ss_hot and ff_cold and phase_deg_7k -0.0006, -0.0028 and
 +0.0055 degrees, from `signoff sim signoff/lpf5_8k.toml gm_unit --schematic`

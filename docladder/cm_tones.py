@@ -24,6 +24,9 @@ HARMONICS = range(2, 10)
 # uniform resampling of the last four periods, points per period
 RESAMPLE = 1000
 WINDOW_ROWS = 50
+# the growth is given to two decimals: halving the tones' 1 us step moved it by up to 0.0017, so a
+# steady ripple reads 1.00 and not a step's noise either side of it
+GROWTH_DECIMALS = 2
 FIGURES = ("cm_offset_mv", *[figure for _, _, figure in TONES], "cm_excursion_mv", "cm_ripple_mv", "cm_growth")
 
 
@@ -122,7 +125,7 @@ def report(folder):
                 raise DesignError(f"node {k} at {vpp:g} Vpp has no common-mode ripple from "
                                   f"{1e3 * FIRST_S[0]:g} to {1e3 * FIRST_S[1]:g} ms, so its growth is undecided")
             growth.append(last / first)
-    figures["cm_growth"] = max(growth)
+    figures["cm_growth"] = round(max(growth), GROWTH_DECIMALS)
     return figures, None
 
 

@@ -99,6 +99,12 @@ def test_growth_is_the_greatest_in_either_node_order(tmp_path, order):
     assert figures["cm_growth"] == pytest.approx(1.01, abs=1e-6)
 
 
+@pytest.mark.parametrize("ratio, printed", [(1.004, 1.0), (1.006, 1.01), (0.996, 1.0)])
+def test_growth_is_given_to_its_resolution(tmp_path, ratio, printed):
+    figures, _ = cm_tones.report(write_folder(tmp_path, growth={1.0: [1.0, ratio, 1.0, 1.0, 1.0]}))
+    assert figures["cm_growth"] == printed
+
+
 def test_growth_just_under_one(tmp_path):
     figures, _ = cm_tones.report(write_folder(tmp_path, growth={vpp: [0.99] * NODES for vpp, _, _ in cm_tones.TONES}))
     assert figures["cm_growth"] == pytest.approx(0.99, abs=1e-6)

@@ -90,6 +90,8 @@ def instances(sizes):
 
 # node differentials of the loop bench, and the variants of the filter's bench
 SWING_OFFSETS_V = (0.25, 0.5, 0.75)
+# step of the sweeps that force a writer's inputs to a rail
+RANGE_STEP_V = 0.05
 VARIANTS = ("loops", "tones", "settle")
 
 # tuning: the window of each step around the target's -3 dB frequency, and the reference of its gain
@@ -189,7 +191,7 @@ def bench_context(sizes, prototype):
     tones = [dict(vpp=vpp, file=name) for vpp, name, _ in cm_tones.TONES]
     pair_sources = [f"xdut.x{name.lower()}.{side}" for name, _, _ in cells(sizes) for side in ("sp", "sn")]
     tail_replica = chain("MTR", "TAIL", "XDUT.VBN", "0", "0", "tail", cell.devices["tail"])
-    return dict(nodes=rows, mim=MIM, ground_unit_um=f"{GROUND_UNIT_UM:g}", offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
+    return dict(nodes=rows, mim=MIM, range_step=RANGE_STEP_V, ground_unit_um=f"{GROUND_UNIT_UM:g}", offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
                 tag=lambda offset: "" if offset == 0 else f"_{round(offset * 100):03d}",
                 ictrl=f"{(bias.ictrl['min'] * bias.ictrl['max']) ** 0.5:.4g}", band=band,
                 band0_v=3.3 * (band & 1), band1_v=3.3 * (band >> 1),

@@ -61,7 +61,7 @@ def test_lead_capacitors_are_kit_mim_units_of_the_sizes_side(script):
 
 
 def test_a_lead_capacitor_too_tall_for_the_row_is_refused(tmp_path):
-    sizes = variant(tmp_path, "side_um = 4.5", "side_um = 30")
+    sizes = variant(tmp_path, "side_um = 5.5", "side_um = 30")
     with pytest.raises(DesignError, match=r"^lead: a MIM of 30 um reaches below the p\+ ring under the tail chains; "
                                           r"at most [\d.]+ um fits$"):
         gm_unit.GmUnit(sizes).build()
@@ -161,7 +161,7 @@ def test_degeneration_row_follows_the_unit_count(tmp_path):
 
 
 def test_chains_are_drawn_piece_by_piece_with_short_inner_nets(tmp_path):
-    layout = gm_unit.GmUnit(variant(tmp_path, "w = 32\nl = 40", "w = 6\nl = 60"))
+    layout = gm_unit.GmUnit(variant(tmp_path, "w = 24\nl = 40", "w = 6\nl = 60"))
     row = layout.bottom_row()
     columns = {column.instance: column for column in row["columns"]}
     assert [name for name in columns if name.startswith("MT")] == ["MTPA", "MTPB", "MTPC", "MTNA", "MTNB", "MTNC"]
@@ -188,7 +188,8 @@ def test_a_chained_degeneration_unit_draws(tmp_path):
 
 def test_layout_follows_the_sizes(tmp_path):
     text = SIZES.read_text()
-    wide = re.sub(r"(\[device\.tail\][^\[]*?w = )[\d.]+", r"\g<1>48", text)
+    wide = re.sub(r"(\[device\.input\][^\[]*?nf = )\d+", r"\g<1>8", text)
+    wide = re.sub(r"(\[device\.input\][^\[]*?w = )[\d.]+", r"\g<1>48", wide)
     (tmp_path / "sizes.toml").write_text(wide)
     before = gm_unit.GmUnit(hand_start()).build().bounds()
     after = gm_unit.GmUnit(model.read_sizes(tmp_path / "sizes.toml")).build().bounds()
@@ -223,7 +224,7 @@ def test_a_chained_pmos_source_is_refused(tmp_path, old, new, fails):
 
 @pytest.mark.parametrize("group, old, new", [
     ("degen", "w = 0.42\nl = 20\nnf = 1", "w = 0.84\nl = 20\nnf = 2"),
-    ("tail", "w = 32\nl = 40\nnf = 1", "w = 32\nl = 40\nnf = 2"),
+    ("tail", "w = 24\nl = 40\nnf = 1", "w = 24\nl = 40\nnf = 2"),
 ])
 def test_the_bottom_row_takes_single_fingers_only(tmp_path, group, old, new):
     path = edited_copy(SIZES, tmp_path / "sizes.toml", old, new)

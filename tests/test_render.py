@@ -31,8 +31,8 @@ def test_netlist_has_every_instance_with_junctions(root):
 
 def test_lead_capacitors_have_their_top_plates_on_the_sources(root):
     lines = instance_lines(render.netlist("gm_unit", root / HAND_START))
-    assert lines["CKP"] == "XCKP SP VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5"
-    assert lines["CKN"] == "XCKN SN VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5"
+    assert lines["CKP"] == "XCKP SP VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5"
+    assert lines["CKN"] == "XCKN SN VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5"
 
 
 def test_each_piece_of_a_chain_is_20_um_long(root):
@@ -45,7 +45,7 @@ def test_each_piece_of_a_chain_is_20_um_long(root):
 
 
 def test_a_longer_chain_splits_into_equal_pieces(tmp_path, root):
-    path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", "w = 32\nl = 40\n", "w = 24\nl = 70\n")
+    path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", "w = 24\nl = 40\n", "w = 24\nl = 70\n")
     lines = instance_lines(render.netlist("gm_unit", path))
     assert [name for name in lines if name.startswith("MTP")] == ["MTPA", "MTPB", "MTPC", "MTPD"]
     assert all(" l=17.5 " in lines[name] for name in ("MTPA", "MTPB", "MTPC", "MTPD"))

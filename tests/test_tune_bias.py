@@ -34,7 +34,7 @@ def test_adopted_sizes_read(root):
     assert sizes.ictrl == {"min": 3.0e-7, "max": 1.3e-6}
     assert set(sizes.devices) == set(tune_bias.GROUPS)
     master = sizes.devices["master"]
-    assert (master.kind, master.w, master.l, master.pieces, master.piece_l) == ("nfet", 31.47, 40.0, 2, 20.0)
+    assert (master.kind, master.w, master.l, master.pieces, master.piece_l) == ("nfet", 23.6, 40.0, 2, 20.0)
     assert sizes.devices["replica_degen"].pieces == 1
 
 
@@ -284,8 +284,8 @@ def test_hand_vtune_carries_ictrl_through_the_replica(root, small_table):
 def test_mirrored_currents_follow_the_width_ratios(root):
     sizes = tune_bias.read_sizes(root / ADOPTED)
     tail, head = tune_handcalc.mirrored(sizes, 1.25e-6)
-    assert tail == pytest.approx(1.25e-6 * 53.33 / 31.47)
-    assert head == pytest.approx(1.25e-6 * (2.51 / 31.47 * 3.1 / 0.42 - 7.33 / 31.47))
+    assert tail == pytest.approx(1.25e-6 * 40 / 23.6)
+    assert head == pytest.approx(1.25e-6 * (1.88 / 23.6 * 3.1 / 0.42 - 6 / 23.6))
 
 
 def test_ictrl_past_the_replica_tail_fails(root, small_table):

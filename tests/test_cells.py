@@ -25,7 +25,7 @@ def test_hand_start_reads(root):
     degen = sizes.devices["degen"]
     assert (degen.kind, degen.w, degen.l, degen.nf, degen.pieces) == ("nfet", 0.42, 20.0, 1, 1)
     assert (sizes.devices["tail"].pieces, sizes.devices["tail"].piece_l) == (2, 20.0)
-    assert sizes.lead_um == 5.5
+    assert sizes.lead_um == 5.0
 
 
 def test_registry_knows_gm_unit_and_refuses_others():
@@ -158,13 +158,13 @@ def test_bias_replicas_are_drawn_as_the_cell_draws_its_devices(root):
     assert [row.device.group for row in rows] == ["tail"] * 2 + ["source", "cascode"]
 
 
-LEAD = "[lead]\nside_um = 5.5\n"
+LEAD = "[lead]\nside_um = 5.0\n"
 
 
 def test_lead_capacitors_go_from_each_source_to_vss(root):
     sizes = gm_unit.read_sizes(root / HAND_START)
     assert gm_unit.capacitors(sizes) == [("CKP", "SP", "VSS"), ("CKN", "SN", "VSS")]
-    assert gm_unit.netlist_context(sizes)["cap_side_um"] == 5.5
+    assert gm_unit.netlist_context(sizes)["cap_side_um"] == 5.0
 
 
 @pytest.mark.parametrize("text, message", [

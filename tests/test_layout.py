@@ -61,7 +61,7 @@ def test_lead_capacitors_are_kit_mim_units_of_the_sizes_side(script):
 
 
 def test_a_lead_capacitor_too_tall_for_the_row_is_refused(tmp_path):
-    sizes = variant(tmp_path, "side_um = 5.5", "side_um = 30")
+    sizes = variant(tmp_path, "side_um = 5.0", "side_um = 30")
     with pytest.raises(DesignError, match=r"^lead: a MIM of 30 um reaches below the p\+ ring under the tail chains; "
                                           r"at most [\d.]+ um fits$"):
         gm_unit.GmUnit(sizes).build()

@@ -31,8 +31,8 @@ def test_netlist_has_every_instance_with_junctions(root):
 
 def test_lead_capacitors_have_their_top_plates_on_the_sources(root):
     lines = instance_lines(render.netlist("gm_unit", root / HAND_START))
-    assert lines["CKP"] == "XCKP SP VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5"
-    assert lines["CKN"] == "XCKN SN VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5"
+    assert lines["CKP"] == "XCKP SP VSS sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0"
+    assert lines["CKN"] == "XCKN SN VSS sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0"
 
 
 def test_each_piece_of_a_chain_is_20_um_long(root):

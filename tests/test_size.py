@@ -51,7 +51,7 @@ def test_written_sizes_read_back_as_the_hand_start(tmp_path, root):
         mine, theirs = written.devices[group], hand.devices[group]
         assert (mine.kind, mine.w, mine.l, mine.nf, mine.pieces) == (theirs.kind, theirs.w, theirs.l, theirs.nf, theirs.pieces)
     assert (written.vtune, written.segments, written.bias) == (hand.vtune, hand.segments, hand.bias)
-    assert written.lead_um == hand.lead_um == 5.5
+    assert written.lead_um == hand.lead_um == 5.0
 
 
 def test_written_sizes_carry_the_trial_and_keep_the_start(tmp_path, root):
@@ -74,7 +74,7 @@ def test_written_sizes_carry_the_trial_and_keep_the_start(tmp_path, root):
     ("top = 2.95", "top = 2.9", "vtune"),
     ("cascode_head = 0.65", "cascode_head = 0.7", "cascode_head"),
     ("ibias = 1.28e-6", "ibias = 1.25e-6", "ibias"),
-    ("side_um = 5.5", "side_um = 6", "lead_um"),
+    ("side_um = 5.0", "side_um = 6", "lead_um"),
 ])
 def test_a_start_that_changes_what_the_search_holds_is_refused(tmp_path, root, old, new, name):
     path = edited_copy(root / HAND_START, tmp_path / "sizes.toml", old, new)

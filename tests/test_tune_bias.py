@@ -285,7 +285,7 @@ def test_mirrored_currents_follow_the_width_ratios(root):
     sizes = tune_bias.read_sizes(root / ADOPTED)
     tail, head = tune_handcalc.mirrored(sizes, 1.25e-6)
     assert tail == pytest.approx(1.25e-6 * 40 / 23.6)
-    assert head == pytest.approx(1.25e-6 * (1.88 / 23.6 * 3.1 / 0.42 - 6 / 23.6))
+    assert head == pytest.approx(1.25e-6 * (1.88 / 23.6 * 3.1 / 0.42 - 5.5 / 23.6))
 
 
 def test_ictrl_past_the_replica_tail_fails(root, small_table):

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -8,6 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
+from docladder.cells.lpf5_8k import ORDER
+from docladder.cli import Parser
 from docladder.errors import DesignError, read_text
 
 # the bench steps its break at this time, and prints the loop's figures in run.log
@@ -15,7 +18,6 @@ STEP_AT_S = 20e-6
 STEP_FILE = "cm_step.txt"
 # the last twentieth of the run must lie this near the step's own size
 SETTLED = 0.1
-FIGURES = ("cm_pm_deg", "cm_fc_khz")
 # crossover over zero frequency of the model loop, wide enough for 25 to 89 degrees
 RATIOS = np.logspace(-0.35, 1.8, 90)
 
@@ -88,10 +90,24 @@ def second_opinion(overshoot, peak_s):
     return math.degrees(math.atan(ratio)), peak_scaled / (2 * math.pi * peak_s) / 1e3
 
 
-def read_figures(path):
+def prefix(node=None):
+    return "cm" if node is None else f"cm{node}"
+
+
+def inputs(node=None):
+    """The double-injection figures that the bench prints in run.log."""
+    return tuple(f"{prefix(node)}_{name}" for name in ("pm_deg", "fc_khz"))
+
+
+def outputs(node=None):
+    return tuple(f"{prefix(node)}_{name}" for name in ("overshoot_pct", "peak_us", "pm_step_deg", "fc_step_khz",
+                                                      "pm_step_error_deg", "fc_step_ratio"))
+
+
+def read_figures(path, node=None):
     text = read_text(path, "bench log")
     found = {}
-    for name in FIGURES:
+    for name in inputs(node):
         values = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
         if len(values) != 1:
             raise DesignError(f"{path}: {len(values)} lines of {name}, not one")
@@ -102,23 +118,32 @@ def read_figures(path):
     return found
 
 
-def report(folder):
+def report(folder, node=None):
     folder = Path(folder)
-    figures = read_figures(folder / "run.log")
+    pm_deg, fc_khz = read_figures(folder / "run.log", node).values()
     overshoot, peak_s = measure(*read_step(folder / STEP_FILE))
     pm_step, fc_step = second_opinion(overshoot, peak_s)
-    return {"cm_overshoot_pct": 100 * overshoot, "cm_peak_us": 1e6 * peak_s,
-            "cm_pm_step_deg": pm_step, "cm_fc_step_khz": fc_step,
-            "cm_pm_step_error_deg": abs(figures["cm_pm_deg"] - pm_step),
-            "cm_fc_step_ratio": figures["cm_fc_khz"] / fc_step}
+    values = (100 * overshoot, 1e6 * peak_s, pm_step, fc_step, abs(pm_deg - pm_step), fc_khz / fc_step)
+    return dict(zip(outputs(node), values))
 
 
-def main():
+def node_number(text):
+    low, high = 1, ORDER[1]
+    if not text.isdigit() or not low <= int(text) <= high:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a node number from {low} to {high}")
+    return int(text)
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m docladder.cm_step")
+    parser.add_argument("--node", type=node_number)
+    args = parser.parse_args(argv)
+    bench = "cmfb" if args.node is None else "lpf5_8k_loops"
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
-            raise DesignError("SIGNOFF_DIR is not set; this runs after the cmfb bench under signoff")
-        figures = report(folder)
+            raise DesignError(f"SIGNOFF_DIR is not set; this runs after the {bench} bench under signoff")
+        figures = report(folder, args.node)
     except DesignError as error:
         print(f"docladder: {error}", file=sys.stderr)
         return 2

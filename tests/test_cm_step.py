@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -140,8 +143,77 @@ def test_report_compares_with_the_bench(tmp_path):
 
 def test_main_fails_without_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert cm_step.main() == 2
+    assert cm_step.main([]) == 2
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_figure_names_without_a_node():
+    assert cm_step.inputs() == ("cm_pm_deg", "cm_fc_khz")
+    assert cm_step.outputs() == ("cm_overshoot_pct", "cm_peak_us", "cm_pm_step_deg", "cm_fc_step_khz",
+                                 "cm_pm_step_error_deg", "cm_fc_step_ratio")
+
+
+def test_figure_names_of_node_five():
+    assert cm_step.inputs(5) == ("cm5_pm_deg", "cm5_fc_khz")
+    assert cm_step.outputs(5) == ("cm5_overshoot_pct", "cm5_peak_us", "cm5_pm_step_deg", "cm5_fc_step_khz",
+                                  "cm5_pm_step_error_deg", "cm5_fc_step_ratio")
+
+
+@pytest.mark.parametrize("node", ["1", "9"])
+def test_node_at_each_end_of_the_range(monkeypatch, tmp_path, capsys, node):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cm_step.main(["--node", node]) == 2
+    assert "no such bench log" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("words", [["--node", "0"], ["--node", "10"], ["--node", "five"], ["--node", "5.0"],
+                                   ["--node", "-5"], ["--node", ""], ["--node"], ["5"]])
+def test_node_option_refuses_bad_values(monkeypatch, tmp_path, capsys, words):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as exit:
+        cm_step.main(words)
+    assert exit.value.code == 2
+    error = capsys.readouterr().err
+    assert error.startswith("docladder: ")
+    assert len(error.splitlines()) == 1
+
+
+def loop_folder(folder, log):
+    write_step(folder / cm_step.STEP_FILE, *closed_pi_loop(5.0, 20e3))
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_node_five_reads_its_own_figures(root, tmp_path):
+    # the loop bench prints every node's figures and the least margin, so only cm5_* may be read
+    loop_folder(tmp_path, "cm1_pm_deg = 80.0\ncm1_fc_khz = 25.0\ncm5_pm_deg = 70.0\ncm5_fc_khz = 30.0\n"
+                          "cm_pm_deg = 60.0\ncm_fc_khz = 10.0\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(root))
+    result = subprocess.run([sys.executable, "-m", "docladder.cm_step", "--node", "5"], cwd=root, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert tuple(printed) == cm_step.outputs(5)
+    assert float(printed["cm5_pm_step_error_deg"]) == pytest.approx(math.degrees(math.atan(5.0)) - 70.0, abs=0.5)
+    assert float(printed["cm5_fc_step_ratio"]) == pytest.approx(1.5, rel=0.02)
+
+
+def test_node_five_without_its_figures_fails(monkeypatch, tmp_path, capsys):
+    loop_folder(tmp_path, "cm_pm_deg = 70.0\ncm_fc_khz = 30.0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cm_step.main(["--node", "5"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("docladder: ") and "0 lines of cm5_pm_deg" in error
+    assert len(error.splitlines()) == 1
+
+
+def test_without_a_node_the_cmfb_figures_are_read(monkeypatch, tmp_path, capsys):
+    loop_folder(tmp_path, "cm5_pm_deg = 50.0\ncm5_fc_khz = 10.0\ncm_pm_deg = 70.0\ncm_fc_khz = 30.0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cm_step.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert tuple(printed) == cm_step.outputs()
+    assert float(printed["cm_fc_step_ratio"]) == pytest.approx(1.5, rel=0.02)
 
 
 def test_response_is_taken_from_the_last_point_before_the_step():

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from docladder import cm_tones, render
+from docladder import cm_step, cm_tones, render
 from docladder.cells import lpf5_8k
 
 SIZES = "design/lpf5_8k/lpf5_8k_adopted.toml"
@@ -15,7 +15,7 @@ PRINTED = {
     "settle": (*TUNING, "cm_settle_ramp_fast_mv", "cm_settle_ramp_slow_mv", "cm_settle_latch_mv",
                "cm_settle_overload_mv", "cm_settle_step_mv", "cm_settle"),
 }
-POSTS = {"python3 -m docladder.cm_tones": cm_tones.FIGURES}
+POSTS = {"python3 -m docladder.cm_tones": cm_tones.FIGURES, "python3 -m docladder.cm_step --node 5": cm_step.outputs(5)}
 
 
 def bench(root, variant):
@@ -61,6 +61,16 @@ def test_tones_write_the_files_that_the_post_script_reads(root):
         assert re.search(rf"^wrdata {name} diff cm1 cm2 cm3 cm4 cm5 lowest$", text, re.M), name
     assert text.count("\ntran ") == len(cm_tones.TONES)
     assert f" {cm_tones.STOP_S * 1e3:g}m " in text
+
+
+def test_loops_step_the_output_node_where_the_post_script_expects_it(root):
+    text = bench(root, "loops")
+    steps = re.findall(r"^vz(\d) .* pwl\(0 0 (\S+) 0 (\S+) (\S+)\)$", text, re.M)
+    assert steps == [("5", f"{cm_step.STEP_AT_S * 1e6:g}u", f"{cm_step.STEP_AT_S * 1e6 + 0.01:g}u", "1m")]
+    tran = re.findall(r"^tran \S+ (\S+) 0 \S+$", text, re.M)
+    assert tran == [f"{lpf5_8k.STEP_STOP_S * 1e6:g}u"]
+    assert re.search(rf"^wrdata {cm_step.STEP_FILE} response$", text, re.M)
+    assert text.index("\ntran ") > text.rindex("\nop\n")
 
 
 def test_each_settling_window_closes_before_the_next_disturbance():

@@ -106,6 +106,14 @@ WIDE_HZ = (1e3, 1e5)
 TONES_STEP_US = 1.0
 SETTLE_STEP_US = 2.0
 
+# common-mode step of the loop bench at the output node's break. At tt a 0.2 mV step read the
+# overshoot 0.3 points higher than 1 mV did, and a 5 mV step read the peak 5 us later. A largest
+# time step of 200 ns in place of 1 us moved cm5_fc_step_ratio by 0.3 %. The run ends 300 us after
+# the step because at ss_hot the response still moved by 1 % in the last 10 us of a 200 us run.
+STEP_MV = 1.0
+STEP_STOP_S = 320e-6
+STEP_MAX_S = 1e-6
+
 # settling bench: each disturbance starts when the window after the one before it closes
 RAMP_S = 20e-6
 FALL_S = 20e-6
@@ -160,7 +168,7 @@ def settle_times():
 
 
 def bench_context(sizes, prototype):
-    from docladder import capacitors, cm_tones
+    from docladder import capacitors, cm_step, cm_tones
     from docladder.cells import sizes_file
 
     cell = gm_unit.read_sizes(sizes_file("gm_unit"))
@@ -189,6 +197,9 @@ def bench_context(sizes, prototype):
     tones = [dict(vpp=vpp, file=name) for vpp, name, _ in cm_tones.TONES]
     pair_sources = [f"xdut.x{name.lower()}.{side}" for name, _, _ in cells(sizes) for side in ("sp", "sn")]
     tail_replica = chain("MTR", "TAIL", "XDUT.VBN", "0", "0", "tail", cell.devices["tail"])
+    step = dict(node=sizes.order, mv=f"{STEP_MV:g}", at=f"{cm_step.STEP_AT_S * 1e6:g}u",
+                edge=f"{cm_step.STEP_AT_S * 1e6 + 0.01:g}u", stop=f"{STEP_STOP_S * 1e6:g}u",
+                max=f"{STEP_MAX_S * 1e6:g}u", print=f"{STEP_MAX_S * 1e6 / 2:g}u", file=cm_step.STEP_FILE)
     return dict(nodes=rows, mim=MIM, ground_unit_um=f"{GROUND_UNIT_UM:g}", offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
                 tag=lambda offset: "" if offset == 0 else f"_{round(offset * 100):03d}",
                 ictrl=f"{(bias.ictrl['min'] * bias.ictrl['max']) ** 0.5:.4g}", band=band,
@@ -196,4 +207,4 @@ def bench_context(sizes, prototype):
                 cell_ibias=cell.bias["ibias"], source_replica=[row for row in gm_unit.replicas(cell) if row.group == "source"],
                 tuning=tuning, settle=settle, tones=tones, tone_hz=cm_tones.TONE_HZ, stop_ms=cm_tones.STOP_S * 1e3,
                 settled_s=cm_tones.PERIODS_S[0], load_pf=capacitors.OUTPUT_LOAD_F * 1e12, pair_sources=pair_sources,
-                tail_replica=tail_replica, tones_step_us=TONES_STEP_US)
+                tail_replica=tail_replica, tones_step_us=TONES_STEP_US, step=step)

@@ -25,7 +25,7 @@ def sizes_text(root, old=None, new=None):
 def test_adopted_sizes_read(root):
     sizes = cmfb.read_sizes(root / SIZES)
     assert (sizes.units, sizes.proportional_units, sizes.cap_units) == (7, 6, 4)
-    assert sizes.proportional_ratio == 3.4 and sizes.integrator_ratio == 13
+    assert sizes.proportional_ratio == 3.4 and sizes.integrator_ratio == 18
     assert sizes.devices["int_mirror_n"].pieces == 6 and sizes.devices["degen"].pieces == 5
 
 
@@ -41,11 +41,11 @@ def test_adopted_sizes_read(root):
     ("proportional = 6", "proportional = 0", "proportional = 0 lies outside"),
     ("cap_units = 4", "cap_units = 0", "cap_units = 0 lies outside"),
     ("cap_units = 4", "cap_units = 9", "cap_units = 9 lies outside"),
-    ("[integrator]\nmirror_ratio = 13\ncap_units = 4", "[integrator]\nmirror_ratio = 13", "needs cap_units"),
+    ("[integrator]\nmirror_ratio = 18\ncap_units = 4", "[integrator]\nmirror_ratio = 18", "needs cap_units"),
     ("mirror_ratio = 3.4", "mirror_ratio = 0.99", "mirror_ratio = 0.99 lies outside"),
     ("mirror_ratio = 3.4", "mirror_ratio = 40.01", "mirror_ratio = 40.01 lies outside"),
     ("mirror_ratio = 3.4", 'mirror_ratio = "3.4"', "takes a number"),
-    ("mirror_ratio = 13", "mirror_ratio = nan", "is not finite"),
+    ("mirror_ratio = 18", "mirror_ratio = nan", "is not finite"),
     ("[proportional]", "[proportional]\ngain = 2", "unknown key gain"),
     ("w = 10.5", "w = 2.8", "narrower than 0.42 um"),
 ])
@@ -83,8 +83,8 @@ def test_pair_units_split_between_the_paths(root):
 def test_mirror_ratios_scale_the_input_devices(root):
     rows = {row.name: row for row in cmfb.instances(cmfb.read_sizes(root / SIZES))}
     assert rows["MQD"].device.w == pytest.approx(3.4 * 0.42) and rows["MQO"].device.w == pytest.approx(0.42)
-    assert rows["MMDB1"].device.w == pytest.approx(13 * 0.42) and rows["MMOB1"].device.w == pytest.approx(0.42)
-    assert rows["MMDT"].device.w == pytest.approx(13 * 4) and rows["MMOT"].drain == "INT"
+    assert rows["MMDB1"].device.w == pytest.approx(18 * 0.42) and rows["MMOB1"].device.w == pytest.approx(0.42)
+    assert rows["MMDT"].device.w == pytest.approx(18 * 4) and rows["MMOT"].drain == "INT"
 
 
 def test_chains_are_connected_end_to_end(root):

@@ -90,8 +90,6 @@ def instances(sizes):
 
 # node differentials of the loop bench, and the variants of the filter's bench
 SWING_OFFSETS_V = (0.25, 0.5, 0.75)
-# step of the sweeps that force a writer's inputs to a rail
-RANGE_STEP_V = 0.05
 VARIANTS = ("loops", "tones", "settle")
 
 # tuning: the window of each step around the target's -3 dB frequency, and the reference of its gain
@@ -202,7 +200,7 @@ def bench_context(sizes, prototype):
     step = dict(node=sizes.order, mv=f"{STEP_MV:g}", at=f"{cm_step.STEP_AT_S * 1e6:g}u",
                 edge=f"{cm_step.STEP_AT_S * 1e6 + 0.01:g}u", stop=f"{STEP_STOP_S * 1e6:g}u",
                 max=f"{STEP_MAX_S * 1e6:g}u", print=f"{STEP_MAX_S * 1e6 / 2:g}u", file=cm_step.STEP_FILE)
-    return dict(nodes=rows, mim=MIM, range_step=RANGE_STEP_V, ground_unit_um=f"{GROUND_UNIT_UM:g}", offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
+    return dict(nodes=rows, mim=MIM, ground_unit_um=f"{GROUND_UNIT_UM:g}", offsets=(0, *SWING_OFFSETS_V), writers_most=max(len(row["writers"]) for row in rows),
                 tag=lambda offset: "" if offset == 0 else f"_{round(offset * 100):03d}",
                 ictrl=f"{(bias.ictrl['min'] * bias.ictrl['max']) ** 0.5:.4g}", band=band,
                 band0_v=3.3 * (band & 1), band1_v=3.3 * (band >> 1),

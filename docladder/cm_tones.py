@@ -27,6 +27,8 @@ WINDOW_ROWS = 50
 # the growth is given to two decimals: halving the tones' 1 us step moved it by up to 0.0017, so a
 # steady ripple reads 1.00 and not a step's noise either side of it
 GROWTH_DECIMALS = 2
+# the line that the bench prints, in its run.log, when the tones did not run for want of a working point
+NO_WORKING_POINT = "no working point:"
 FIGURES = ("cm_offset_mv", *[figure for _, _, figure in TONES], "cm_excursion_mv", "cm_ripple_mv", "cm_growth")
 
 
@@ -96,9 +98,21 @@ def tone_figures(time, diff, common):
     return dict(first=first, last=last, offset=offset, excursion=excursion, thd=thd_pct(time, diff))
 
 
+def declined(folder):
+    """The bench's own line saying that the tones did not run, or None; a run.log that is missing
+    fails, because then nothing tells a run that declined from one that lost its files."""
+    for line in read_text(Path(folder) / "run.log", "the bench's log").splitlines():
+        if line.startswith(NO_WORKING_POINT):
+            return line.strip()
+    return None
+
+
 def report(folder):
     """Figures to print, and the reason for any that are withheld."""
     folder = Path(folder)
+    reason = declined(folder)
+    if reason:
+        return {}, f"every tone figure withheld: {reason}"
     tones = {}
     for vpp, name, _ in TONES:
         time, diff, common, _ = read_tone(folder / name)

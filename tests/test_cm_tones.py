@@ -32,7 +32,8 @@ def ripple(time, first_mv, last_mv, offset_mv=0.0):
 
 
 def write_folder(folder, vpp_ripple=None, growth=None, offsets=None, diff=None):
-    """The three tone files; each node has 1 mV of steady ripple unless given otherwise."""
+    """The three tone files and the bench's log; each node has 1 mV of steady ripple unless given otherwise."""
+    (folder / "run.log").write_text("band = 1\ntune_ok = 1\ncm_error_mv = 0.1\n")
     time = tone_time()
     for vpp, name, _ in cm_tones.TONES:
         common = [ripple(time, 1.0, 1.0) for _ in range(NODES)]
@@ -220,3 +221,29 @@ def test_main_fails_without_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert cm_tones.main() == 2
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_a_bench_without_a_working_point_withholds_every_figure(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("tune_ok = 0\ncm_error_mv = 1627.4\n"
+                                      "no working point: tune_ok = 0 and a node 1627.4 mV from VCM (at most 50), "
+                                      "so the tones do not run\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cm_tones.main() == 0
+    out = capsys.readouterr().out
+    assert figures_of(out) == {}
+    assert out.count("\n") == 1 and "every tone figure withheld: no working point:" in out
+
+
+def test_a_log_that_mentions_no_decline_still_needs_the_tones(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("tune_ok = 1\ncm_error_mv = 0.1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cm_tones.main() == 2
+    assert capsys.readouterr().err.startswith("docladder: ")
+
+
+def test_a_missing_log_fails(tmp_path, monkeypatch, capsys):
+    folder = write_folder(tmp_path)
+    (folder / "run.log").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert cm_tones.main() == 2
+    assert capsys.readouterr().err.startswith("docladder: ")

@@ -100,3 +100,17 @@ def test_tuning_steps_bracket_the_target_between_the_ictrl_ends(root):
     assert re.search(r"^repeat 24$", text, re.M)
     bands = re.findall(r"^  alter vband0 dc = (\S+)\n  alter vband1 dc = (\S+)$", text, re.M)
     assert bands == [("0.0", "0.0"), ("3.3", "0.0"), ("0.0", "3.3"), ("3.3", "3.3")]
+
+
+def test_tones_run_only_from_a_tuned_working_point(root):
+    text = bench(root, "tones")
+    guard = f"let working = tune_ok*(cm_error_mv le {lpf5_8k.WORKING_MV:g})"
+    assert guard in text
+    # every tone and the droop sit inside the guard, and the decline is the line that cm_tones reads
+    assert text.index(guard) < text.index("\ntran ") and text.rindex('echo "tail_droop_pct') < text.rindex("\nend\n")
+    assert re.search(rf'^\s*echo "{re.escape(cm_tones.NO_WORKING_POINT)} ', text, re.M)
+
+
+@pytest.mark.parametrize("variant", lpf5_8k.VARIANTS)
+def test_filter_benches_use_the_sparse_solver(root, variant):
+    assert re.search(r"^\.option klu$", bench(root, variant), re.M)

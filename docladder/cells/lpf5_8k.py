@@ -99,6 +99,10 @@ TUNE_POINTS = 21
 TUNE_SPAN = 0.05
 TUNE_REFERENCE_HZ = 10.0
 WIDE_HZ = (1e3, 1e5)
+# largest common-mode error of any node at the tuned operating point from which the tones run;
+# the working point holds under 2 mV, and a fallback of ngspice's operating point leaves a node
+# hundreds of mV away
+WORKING_MV = 50.0
 
 # largest time steps; at tt, halving the tones step to 0.5 us moved no figure by a tenth of its
 # limit, where 2 us moved cm_offset_mv by 0.26 mV, and halving the settling step moved no window's
@@ -207,4 +211,4 @@ def bench_context(sizes, prototype):
                 cell_ibias=cell.bias["ibias"], source_replica=[row for row in gm_unit.replicas(cell) if row.group == "source"],
                 tuning=tuning, settle=settle, tones=tones, tone_hz=cm_tones.TONE_HZ, stop_ms=cm_tones.STOP_S * 1e3,
                 settled_s=cm_tones.PERIODS_S[0], load_pf=capacitors.OUTPUT_LOAD_F * 1e12, pair_sources=pair_sources,
-                tail_replica=tail_replica, tones_step_us=TONES_STEP_US, step=step)
+                tail_replica=tail_replica, tones_step_us=TONES_STEP_US, step=step, working_mv=f"{WORKING_MV:g}")

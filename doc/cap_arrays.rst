@@ -43,7 +43,7 @@ same 20 um width and a shorter length, on a 0.01 um grid, and every C_k is
 held within 0.2 % of its target. `docladder capacitors` refuses a plan
 outside that bound. No unit is shorter than 5 um. When the remainder of a
 half is smaller than a 5 um unit, it is shared with one whole unit by two
-equal fractional units, as in C1.
+equal fractional units. No node of the present plan needs it.
 
 The bottom plates add to the node's parasitics, which change the count, so
 the count is found again until the bottom plates settle. Each plate is
@@ -57,8 +57,9 @@ Node parasitics
 
 The cells' share of Cpar_k is measured by ngspice at tt, 27 C and 8 kHz on a
 deck that connects the twelve gm_unit cells and five cmfb cells as the filter
-connects them. Each node side is held at VCM by a voltage source, and the
-two sides of one node at a time are driven by 0.5 V and -0.5 V of AC, so the
+connects them, with the grounded units that the filter's sizes file gives
+each node. Each node side is held at VCM by a voltage source, and the two
+sides of one node at a time are driven by 0.5 V and -0.5 V of AC, so the
 other nodes are AC grounds. The capacitance is the imaginary part of half
 the difference of the two source currents over omega. gm_unit runs at its
 nominal V_TUNE of 2.4 V in band 1, with VSEG0 at V_TUNE and VSEG1 at 0 V.
@@ -69,33 +70,40 @@ into a 0.42/20 um pfet diode. These ideal sources exist in the estimate deck
 only.
 
 The cmfb netlist is read from cells/cmfb.spice, and the estimate fails when
-it is missing. The cmfb's integrating pairs are large (800 um2 a device, for
-their offset), so its inputs are the largest share of a node after the cells'
-own. A first estimate with a provisional cmfb of smaller integrating pairs
-gave a cells' share of 0.449 to 0.460 pF. Copies of the estimate deck, edited
-by hand and not kept, gave the weight of the bias input: with VBPC from 50 nA
+it is missing. Each input of the cmfb carries the gates of a 10.5 / 40 um
+sense device. Copies of the estimate deck with an earlier cmfb, edited by
+hand and not kept, gave the weight of the bias input: with VBPC from 50 nA
 or 200 nA instead of 100 nA the share moved by -9 fF and +13 fF.
 
+Node 1 carries two grounded 20 um units on each side (lpf5_8k document,
+section Schematic). They add 1.624 pF from each side to VSS, and so 0.812 pF
+to the differential capacitance, which the estimate counts in the cells'
+share of node 1.
+
 The node table gives the figures of design/lpf5_8k/capacitors.json as
-committed in 529b8d5, written by `make capacitors` (`python3 -m docladder.cli
-capacitors estimate`) with the committed cmfb. Ideal is g_k Gm / (2 pi fc),
-and the error is that of the drawn value against C_k. Capacitances are in
-pF, and the fractional lengths are in um.
+committed in 44815bc, written by `make capacitors` (`python3 -m docladder.cli
+capacitors estimate`) with the cmfb of that commit. The estimate has not been
+run again since the cmfb's integrator mirrors changed on commit 9debd93.
+Ideal is g_k Gm / (2 pi fc), and the error is that of the drawn value
+against C_k. Capacitances are in pF, and the fractional lengths are in um.
 
 ====  ========  ==========  =====  ======  =====  =======  ======  ===================  =======  =========
 node  g_k       ideal       cells  bottom  load   Cpar_k   C_k     units a half         drawn    error
 ====  ========  ==========  =====  ======  =====  =======  ======  ===================  =======  =========
-1     1.146813  28.519      0.744  0.071   0      0.815    27.704  16 + 10.51 + 10.51   27.7038  +0.0010 %
-2     1.371213  34.099      0.734  0.085   0      0.819    33.281  20 + 9.76            33.2805  -0.0003 %
-3     1.975003  49.114      0.734  0.122   0      0.856    48.258  29 + 14.23           48.2576  -0.0006 %
-4     1.371213  34.099      0.734  0.085   0      0.819    33.281  20 + 9.76            33.2805  -0.0003 %
-5     1.146813  28.519      0.729  0.069   0.500  1.298    27.221  16 + 15.18           27.2210  +0.0002 %
+1     1.146813  28.519      1.209  0.069   0      1.278    27.241  16 + 15.42           27.2404  -0.0013 %
+2     1.371213  34.099      0.385  0.085   0      0.470    33.629  20 + 14.08           33.6287  -0.0002 %
+3     1.975003  49.114      0.385  0.123   0      0.508    48.606  29 + 18.55           48.6058  -0.0006 %
+4     1.371213  34.099      0.385  0.085   0      0.470    33.629  20 + 14.08           33.6287  -0.0002 %
+5     1.146813  28.519      0.381  0.070   0.500  0.951    27.568  16 + 19.48           27.5676  -0.0005 %
 ====  ========  ==========  =====  ======  =====  =======  ======  ===================  =======  =========
 
-Node 1 carries four cell outputs and nodes 2 to 5 two, and the cells' share
-of node 1 is 10 fF above that of nodes 2 to 4. Node 5 has as many outputs and
-gates as node 4 and reads 5 fF below it. Its termination cell has its input
-and its output on the same node.
+Without its grounded units, node 1's cells' share is 0.397 pF, 12 fF above
+that of nodes 2 to 4, because it carries four cell outputs where they carry
+two. Node 5 has as many outputs and gates as node 4 and reads 4 fF below it.
+Its termination cell has its input and its output on the same node.
+
+With the earlier cmfb, whose integrating pairs were 800 um2 a device, the
+cells' share was 0.729 to 0.744 pF (commit 529b8d5).
 
 Arrays
 ------
@@ -110,14 +118,14 @@ unit of half A in row 6, column 4.
 =======  ======  ==============  =======  ===========
 cell     array   active units    dummies  total units
 =======  ======  ==============  =======  ===========
-cap_c1   6 x 6   36              28       64
+cap_c1   6 x 6   34              30       64
 cap_c2   6 x 7   42              30       72
 cap_c3   8 x 8   60              40       100
 cap_c4   6 x 7   42              30       72
 cap_c5   6 x 6   34              30       64
 =======  ======  ==============  =======  ===========
 
-The five arrays hold 372 units, 214 of them active.
+The five arrays hold 372 units, 212 of them active.
 
 Second opinion
 --------------
@@ -135,10 +143,11 @@ which catches a dummy on a plate. A fractional unit is held to the
 coefficients within 1.5 %, because their perimeter term gives about 1 % more
 than the model on a 5 um unit.
 
-On the netlists of commit 529b8d5, `make check-capacitors` found every
-capacitor within 0.001 % of the model. The 20 um unit read 0.387 % below the
-area and perimeter figure (812.045 fF against 815.2 fF) and the fractional
-units 0.446 % to 0.581 % below. Nothing was measured from P or N to VSS.
+In the CI run (`.ci/run`) on commit 702c54b, `make check-capacitors` found
+every capacitor within 0.001 % of the model and 0.387 % to 0.390 % below the
+area and perimeter figure. The 20 um unit read 0.387 % below it (812.045 fF
+against 815.2 fF) and the fractional units 0.392 % to 0.465 % below. P and
+N each read 0.0000 fF to VSS.
 Only the typical corner is compared, and the low and high capacitor corners
 and the mismatch of the units are not run.
 

@@ -55,13 +55,13 @@ degeneration     MDP0-3 MDN0-3         0.42 / 20 a unit  1    VDS = 0, VSB 0.54 
 tails            MTPA-B MTNA-B         24 / 40 (2 x 20)  1    1.28 uA
 sources          MPP MPN               8 / 20            1    1.27 uA
 cascodes         MCP MCN               16 / 4            2    1.27 uA
-lead capacitors  CKP CKN               5.5 x 5.5 MIM     1    SP and SN to VSS
+lead capacitors  CKP CKN               5.0 x 5.0 MIM     1    SP and SN to VSS
 ===============  ====================  ================  ===  ==========================
 
 The currents are from the operating point of `python3 -m docladder.cli
 handcalc --corner tt` (build/handcalc/tt/op.out) on commit cef5535. A lead
-capacitor is 63.8 fF at the kit's typical value, with its top plate on the
-source node.
+capacitor is 53.0 fF at the kit model's typical value, with its top plate on
+the source node.
 
 The segments hold one (base), one (band0) and two (band1) units, so the four
 bands turn on 1, 2, 3 and 4 units. V_TUNE runs from 2.0 V to 2.95 V in every
@@ -132,9 +132,10 @@ With the new tails alone Gm lags at 6.98 kHz. lead_ns reads -14.1, -16.9 and
 -9.9 ns at tt, ss_hot and ff_cold and phase_deg_7k -0.0006, -0.0028 and
 +0.0055 degrees, from `signoff sim signoff/lpf5_8k.toml gm_unit --schematic`
 on a scratch copy of commit cef5535 with CKP and CKN removed from the netlist.
-The lead capacitors put the lead back, and the committed schematic reads
--0.28, -1.92 and +2.87 ns and 0.034, 0.035 and 0.038 degrees in the same
-command. A MOS capacitor was not used, because the kit gives a fully-on
+The lead capacitors put the lead back. With 5.5 um capacitors the schematic
+of that commit read -0.28, -1.92 and +2.87 ns and 0.034, 0.035 and 0.038
+degrees in the same command. They have been 5.0 um since commit 44815bc,
+which leaves the extracted cell more room in phase_deg_7k (Results). A MOS capacitor was not used, because the kit gives a fully-on
 g5v0d10v5 device negative thermal noise, which corrupts the noise analysis.
 IBIAS is 1.28 uA, which keeps the cell at 2.54 uA, under its 2.6 uA supply
 row. The cascode
@@ -201,11 +202,10 @@ Results
 -------
 
 The tables give the extracted netlist (parasitics "rc") at each corner from
-`signoff sim signoff/lpf5_8k.toml gm_unit --corner CORNER` after `make
-layout` on commit cef5535. The whole `signoff run signoff/lpf5_8k.toml -v -j
-3` of the same commit printed the same figures for every row. The GDS of the
-cell spans 123.45 um by 58.06 um (7167 um2, signoff's gm_unit.area_um2) and
-carries 436.2 fF of extracted wiring. The first table holds the rows at the
+the whole `signoff run signoff/lpf5_8k.toml` of the CI run (`.ci/run`) on a
+clone of commit 702c54b. The GDS of the cell spans 123.45 um by 58.06 um
+(7166.9 um2, signoff's gm_unit.area_um2) and carries 434.6 fF of extracted
+wiring. The first table holds the rows at the
 design Gm of 1.25 uS, as the first cell was judged.
 
 =============  ==============  ======  ======  =======
@@ -220,8 +220,8 @@ vn_in_nv       at most 450     324.6   327.5   322.3
 vn_in_uvrms    at most 40      29.56   30.04   29.00
 idd_ua         at most 2.6     2.545   2.546   2.541
 a_dc           at least 2000   2261    2014    2524
-phase_deg_7k   -0.05 to 0.05   0.043   0.042   0.048
-lead_ns        stretch, 10     2.62    0.52    6.18
+phase_deg_7k   -0.05 to 0.05   0.036   0.035   0.042
+lead_ns        stretch, 10     0.16    -2.07   3.86
 =============  ==============  ======  ======  =======
 
 The second table holds the rows at each corner's tuned point and the range
@@ -250,14 +250,13 @@ thd_high_pct      (printed)           0.645   1.109   0.345
 ================  ==================  ======  ======  =======
 
 The wiring of the extracted cell adds to the lead capacitors, so lead_ns and
-phase_deg_7k read higher than on the schematic, and phase_deg_7k at ff_cold
-lies 0.002 degrees inside its row. A scratch copy of commit cef5535 with a
-lead capacitor of 5.0 um, drawn, extracted and run in the same way, read
-0.036, 0.035 and 0.042 degrees and 0.16, -2.07 and 3.86 ns. The DC gain at
-ss_hot lies 14 over its row of 2000. With the 24 / 40 um tails THD at the
-design Gm rose from 0.078 %, 0.202 % and 0.010 % on commit dc36222 to the
-figures above, and
-thd_tuned_pct now misses its stretch row at tt as well as at ss_hot.
+phase_deg_7k read higher than on the schematic. With the 5.5 um capacitors
+of commit cef5535, extracted and run in the same way, phase_deg_7k read
+0.043, 0.042 and 0.048 degrees, 0.002 inside its row at ff_cold, and lead_ns
+2.62, 0.52 and 6.18 ns. The DC gain at ss_hot lies 14 over its row of 2000. With the
+24 / 40 um tails THD at the design Gm rose from 0.078 %, 0.202 % and
+0.010 % on commit dc36222 to the figures above, and thd_tuned_pct now misses
+its stretch row at tt (0.330 %) as well as at ss_hot (0.560 %).
 
 The limits are the cell's share of the filter's budgets. The 2.6 uA, 2000
 and 1.0 Vpp come from the filter's current budget and its DC-gain study, the

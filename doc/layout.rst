@@ -289,8 +289,10 @@ Verification
 ------------
 
 With the hand start (``design/lpf5_8k/gm_unit_adopted.toml`` holds the same
-sizes), ``make layout`` reports a cell of 122.93 x 57.80 um on commit
-cef5535. That is the outline of the shapes the generator places. The GDS that
+sizes), ``make layout`` reported a cell of 122.93 x 57.80 um in the CI run
+(``.ci/run``) on a clone of commit 702c54b, as it did on commit cef5535 with
+the 5.5 um lead capacitors of that commit. That is the outline of the shapes
+the generator places. The GDS that
 Magic writes is larger, 123.45 x 58.055 um as KLayout reads it, because the
 kit's device generators add the thick-oxide marker (hvi) 0.26 um beyond it at
 both sides and below it. tests/test_layout.py compares the two and keeps the
@@ -298,8 +300,7 @@ difference as a listed miss (strict xfail). The 24 / 40 um tails set the
 width. The cell with the 6 / 60 um tails and no lead capacitors was
 93.93 x 58.055 um, and the lead capacitors add no area.
 
-After ``make layout``, ``signoff run signoff/lpf5_8k.toml --only drc,lvs,pex
--v`` printed on commit cef5535:
+The whole ``signoff run signoff/lpf5_8k.toml`` of the same CI run printed:
 
 .. list-table::
    :header-rows: 1
@@ -309,13 +310,19 @@ After ``make layout``, ``signoff run signoff/lpf5_8k.toml --only drc,lvs,pex
    * - lvs
      - pass, 20 devices and 12 ports match
    * - pex
-     - pass, 436.2 fF and 1656 resistors of wiring
+     - pass, 434.6 fF and 1656 resistors of wiring
    * - drc
      - pass, no violation in the KLayout deck and in Magic's full rules
 
-It reported ``gm_unit.area_um2=7166.9`` and ``gm_unit.wiring_fF=436.18``. The
+It reported ``gm_unit.area_um2=7166.9`` and ``gm_unit.wiring_fF=434.58``. The
 extracted netlist holds the two capacitors from sp and sn to VSS, each
-``sky130_fd_pr__cap_mim_m3_1`` of 5.5 x 5.5 um.
+``sky130_fd_pr__cap_mim_m3_1`` of 5.0 x 5.0 um.
+
+Tails of 32 / 40 um with 4.5 um lead capacitors were drawn on commit 43ec4a1
+and reverted on da89619 (gm_unit document, section Devices). On that commit
+``make layout`` reported 154.93 x 57.80 um, and its signoff run read
+``gm_unit.area_um2=9024.6`` and 460.7 fF and 1458 resistors of wiring, with
+lvs, pex and drc passing.
 
 ``signoff run signoff/lpf5_8k.toml --only drc,lvs`` also passed on three
 edited copies of the same commit: 2, 1 and 3 units with a degeneration of
@@ -345,7 +352,8 @@ interconnect and vias must reach a metal1 shape that carries the VSS or VDD
 label. The check prints a line for each gate that fails and exits 1, and a
 layout it cannot read, or one with no gate, exits 2.
 
-On commit cef5535 it printed "guard rings: 32 of 32 gates enclosed": eight
+On commit cef5535, and again in the CI run on commit 702c54b, it printed
+"guard rings: 32 of 32 gates enclosed": eight
 fingers of the input pair and four dummy fingers, eight degeneration devices
 and two dummies, four tail pieces, and six fingers of the PMOS devices.
 tests/test_guard_rings.py removes each ring in turn, cuts a gap in the p+ ring

@@ -46,7 +46,7 @@ group                         instances  W / L (um)           nf   current at tt
 ============================  =========  ===================  ===  ===========================
 IBIAS diode (master)          MNBA-B     23.6 / 40 (2 x 20)   1    1.25 uA
 replica tail                  MRTA-B     40 / 40 (2 x 20)     1    2.11 uA
-cascode sink                  MCSA-B     6 / 40 (2 x 20)      1    0.31 uA
+cascode sink                  MCSA-B     5.5 / 40 (2 x 20)    1    0.31 uA at 6 um
 CMFB sink                     MQSA-B     1.88 / 40 (2 x 20)   1    0.09 uA
 CMFB reference (VBPC diode)   MQP        0.42 / 20            1    0.09 uA
 replica input                 MRI        20 / 14              4    0.66 to 1.66 uA
@@ -61,7 +61,9 @@ pass devices                  MNV, MTV   0.42 / 0.5           1    none
 The currents at tt are from operating points of the bench at ICTRL_MIN,
 0.62 uA and ICTRL_MAX (the deck of `make handcalc-tune-bias`,
 build/handcalc_tune_bias, with a print of the device currents added, on
-commit cef5535). The replica input's range is over ICTRL_MIN to ICTRL_MAX.
+commit cef5535), where the cascode sink was 6 / 40 um. It has been 5.5 / 40 um
+since commit 44815bc, and the currents have not been printed again. The
+replica input's range is over ICTRL_MIN to ICTRL_MAX.
 
 Bias lines
 ~~~~~~~~~~
@@ -71,8 +73,9 @@ IBIAS flows into a diode chain that is drawn as the gm_unit tail is (two
 at the tail's current density. The master is 23.6 um wide against the tail's
 24 um, so that each tail carries gm_unit's own bias of 1.28 uA from the
 specification's 1.25 uA. The bench reads 1.262 to 1.265 uA, because the
-tails sit at a lower VDS than the master. The sink of the cmfb cell (MS,
-2.95 / 60 um) has not been scaled with them.
+tails sit at a lower VDS than the master. The cmfb's fixed sink (MS,
+1.9 / 40 um) and its level-shift sinks (0.42 / 80 um) are chains of 20 um
+pieces on the same line.
 The CMFB reference is a diode-connected pfet of 0.42 / 20 um from VDD, fed
 by a 1.88 um sink on VBN. The sink is narrower than the master by the ratio
 0.10 / 1.25 and carries 0.089 uA.
@@ -203,10 +206,11 @@ fc_low_hz and fc_high_hz are the cutoffs that the range ends give with this
 corner's capacitance, because the filter's cutoff scales with Gm over C and
 1.25 uS sets 8 kHz at the typical capacitance.
 
-The rows are in signoff/lpf5_8k.toml. They are stretch rows while
-tune_bias has no layout, because signoff judges a bench that holds a cell
-without one on the schematic only. The layout is the pending row
-docladder:cell:tune_bias.
+The rows are in signoff/lpf5_8k.toml. They bind. signoff judges a bench
+that holds a cell without a layout on the schematic only and fails the row
+itself, so while tune_bias has no layout the rows stand on signoff/pending
+as lpf5_8k:spec:tune_bias_*. They were stretch rows until the filter issue.
+The layout is the pending row docladder:cell:tune_bias.
 
 Results
 -------

@@ -16,9 +16,31 @@ point, and checks its Gm, thermal noise and common-mode sensitivity against
 a hand calculation. The bias and tuning cell tune_bias and the
 common-mode feedback cmfb are built as schematics with their own benches,
 which the sign-off runs at three corners, and the integrating capacitors
-cap_c1 to cap_c5 as schematics sized from the node parasitics. The filter
-itself and the layouts of tune_bias, cmfb and the capacitors are not built
+cap_c1 to cap_c5 as schematics sized from the node parasitics. The whole
+filter lpf5_8k is built as a schematic from these cells, and the sign-off
+runs its common-mode loops, 1 kHz tones and settling at three corners. The
+layouts of tune_bias, cmfb, the capacitors and the filter are not built
 yet; signoff/pending lists every part that is still open.
+
+## Filter
+
+cells/lpf5_8k.spice holds twelve gm_unit cells wired as the fifth-order
+leapfrog ladder (two input cells, a termination at each end and eight
+couplings), one cmfb for each integrator node on the CMFB line of that
+node's writers, one tune_bias for every bias and tuning line, and cap_c1 to
+cap_c5 between the two sides of the nodes. Node 1, which four cells write,
+also carries two 20 x 20 um MIM units from each side to VSS for its
+common-mode loop. The block holds no ideal element.
+
+| pin | direction | use |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V and the substrate ground |
+| INP, INN | input | differential input, common mode at VCM |
+| OUTP, OUTN | output | differential output, 1 pF load on each in the benches |
+| VCM | input | common-mode reference, 1.65 V, gate load only |
+| IBIAS | input | reference current, 1.25 uA |
+| ICTRL | input | control current that tunes Gm within a band |
+| BAND0, BAND1 | input | band select, static 3.3 V logic |
 
 ## Set-up on a fresh machine
 
@@ -60,12 +82,18 @@ are in signoff/lpf5_8k.limits.toml, an exact copy of the locked file.
 | `docladder check-predictions` | the sizing equations against ngspice on the committed gm_unit at tt |
 | `make check-guard-rings` | checks/guard_rings.py on the gm_unit layout, with KLayout's Python module |
 | `docladder netlist gm_unit` | renders cells/gm_unit.spice from design/lpf5_8k/gm_unit_adopted.toml, the sizes the filter adopts; tune_bias and cmfb likewise |
+| `docladder netlist lpf5_8k` | renders the filter cells/lpf5_8k.spice from the ladder's cell list and design/lpf5_8k/lpf5_8k_adopted.toml |
 | `docladder bench gm_unit` | renders the cell bench benches/gm_unit.sp; tune_bias and cmfb likewise |
+| `docladder bench lpf5_8k --variant loops` | renders benches/lpf5_8k_loops.sp, the five nodes' common-mode loops; `tones` and `settle` render the tones and settling benches of the whole filter |
 | `docladder layout gm_unit` | writes the Magic Tcl for gm_unit and builds build/gm_unit/gm_unit.gds |
 | `docladder handcalc --corner tt` | Gm, thermal noise and Gm's common-mode sensitivity from the operating point and the gm/ID tables, against ngspice |
 | `docladder capacitors estimate`, `netlist`, `check` | node parasitics and unit counts of cap_c1 to cap_c5, their netlists, and the kit's capacitance against them (`make capacitors`, `make check-capacitors`) |
 | `docladder handcalc-tune` | tune_bias's V_TUNE at one ICTRL from the gm/ID table at tt, against its bench (`make handcalc-tune-bias`) |
 | `docladder handcalc-droop` | the current lost by gm_unit's tail chain between two drain voltages, from the gm/ID table at tt, against ngspice (`make handcalc-droop`) |
+
+`make netlist` and `make bench` render the committed cell netlists and
+benches, the filter's among them, and `make rendered` writes the same files
+into build/rendered/ for the sign-off's comparison.
 
 A bad input gives one line starting `docladder:` and exit status 2, and is
 refused before any file is written or any simulation runs. Every number read
@@ -81,9 +109,12 @@ range (tests/test_inputs.py).
 Each cell has one sizes file, design/lpf5_8k/CELL_adopted.toml, one device
 table in docladder/cells/, one netlist template in docladder/templates/ and
 one layout generator in docladder/layout/. `docladder netlist`, `bench` and
-`layout` take the cell's name. Today the cells are gm_unit, tune_bias and
-cmfb. Only gm_unit has a layout yet, so the rows of tune_bias and cmfb are
-stretch rows, judged on their schematics, until theirs land. The gm_unit hand
+`layout` take the cell's name. Today the cells are gm_unit, tune_bias, cmfb
+and the filter lpf5_8k, whose sizes file gives the ladder's order and the
+grounded units of each node. Only gm_unit has a layout yet. The rows of the
+tune_bias, cmfb and filter benches bind; signoff judges them on the
+schematic and fails them, so they stand on signoff/pending until the layouts
+land. The gm_unit hand
 start design, design/gm_unit/hand_start.toml, starts `docladder size`, and
 `make adopt` copies the chosen design to design/lpf5_8k/gm_unit_adopted.toml.
 The integrating capacitors cap_c1 to cap_c5 have no sizes file, and `make
@@ -96,5 +127,6 @@ doc/gmid.rst the characterisation tables, doc/size.rst the optimiser and
 the sizing equations,
 doc/gm_unit.rst the cell and its figures, doc/layout.rst its layout,
 doc/tune_bias.rst the bias and tuning cell, doc/cmfb.rst the common-mode
-loop, doc/cap_arrays.rst the integrating capacitors, and
+loop, doc/cap_arrays.rst the integrating capacitors, doc/lpf5_8k.rst the
+filter's schematic, its benches and their figures, and
 doc/design_review.rst the review table of the plan.

@@ -257,15 +257,25 @@ has both inputs set to VSS and then to VDD, one operating point each, with
 every node at 0 V differential, and each node's error is read at every
 point. A shunt of 1e14 ohm on every node (`.option rshunt`), far above the
 integrators' own output resistance, lets ngspice reach these points at all;
-it moves the static errors and margins by under 1 %. Each point is first
+it moves the static errors and margins by under 1 %. The points are first
 taken with source stepping alone (`option gminsteps=0`): in scratch runs of
 the bench's deck of the CI run on commit 702c54b, eight points took about
 25 s each that way at tt and ff_cold, against about 100 s with gmin stepping
 first. Where source stepping alone fails, ngspice ends on a 10 us transient
 that leaves a node far from VCM, so a point whose worst node lies more than
-50 mV from VCM is taken again with gmin stepping. If that too leaves a node
-more than 50 mV away, the bench prints that cm_range_mv is undecided, and
-the row fails. The three filter benches use KLU, ngspice's sparse solver,
+50 mV from VCM is taken again with gmin stepping, as is every point after
+it; at ss_hot the first point already needs it. If the retry too leaves a
+node more than 50 mV away, the bench prints that cm_range_mv is undecided,
+and the row fails.
+
+The two ways converge on different points, because ngspice stops when a
+step moves each node by less than reltol times its voltage, 1.65 mV at VCM
+with the default reltol of 1e-3. At tt, with the first writer of every node
+at VSS, gmin stepping read node 2 0.685 mV from VCM and source stepping
+alone 1.461 mV (scratch runs on the cells of the same CI run). cm_range_mv
+is therefore known to about 0.8 mV. With reltol at 1e-5 the first
+operating point had not converged after 7 minutes, so the bench keeps the
+default. The three filter benches use KLU, ngspice's sparse solver,
 because the extracted gm_unit brings some 1,700 resistors a cell.
 
 The bench ends with a 1 mV step at node 5's break, 20 us into a 320 us

@@ -427,6 +427,17 @@ The review build is the one the issue records, on the cells before it.
        the rail points took about 25 s each at tt and ff_cold with source
        stepping alone against about 100 s (cmfb document, section Loop
        bench).
+   * - F6
+     - medium
+     - A node's static error of a few tenths of a mV lies under ngspice's
+       convergence step at VCM (reltol 1e-3 of 1.65 V): at tt with a writer
+       at VSS, gmin stepping and source stepping alone read 0.685 and
+       1.461 mV.
+     - Open: reltol 1e-5 had not converged on the loop bench's first
+       operating point after 7 minutes. The spread is stated beside the
+       figure.
+     - cmfb document, section Loop bench; both readings lie under the row's
+       2 mV.
    * - F5
      - high
      - The linear sensor's small devices give node 1 a static error of up

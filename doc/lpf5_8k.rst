@@ -279,6 +279,11 @@ cm_error_mv (tones bench)   (no working point)  1627    1566    1628
 cm_settle                   at least 1          0       0       0
 ==========================  ==================  ======  ======  =======
 
+The bench of the final commit takes its rail points by source stepping first
+(cmfb document, section Loop bench), which read cm_range_mv 1.461 mV at tt
+and 0.470 mV at ff_cold in scratch runs on the cells of the same CI run;
+the two ways differ by about 0.8 mV at tt, the reach of ngspice's tolerance.
+
 The least margins sit at node 1 at 0 V differential and at node 5 at 0.75 V
 differential. At ff_cold the loops cross at 24 to 39 kHz with the nodes at
 VCM and at 5.8 to 7.5 kHz at 0.75 V differential.

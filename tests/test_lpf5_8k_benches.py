@@ -121,8 +121,10 @@ def test_each_rail_point_is_taken_again_with_gmin_stepping_when_it_falls_off(roo
     rails = text[text.index("option gminsteps=0"):text.rindex("option gminsteps=1")]
     points = rails.count("\nop\n")
     assert points == 2 * max(len(lpf5_8k.writers(lpf5_8k.read_sizes(root / SIZES), k)) for k in range(1, 6))
-    # every point has its retry, inside the guard on the worst node, and restores source stepping alone
-    assert rails.count(f"if worst gt {lpf5_8k.WORKING_MV:g}\n  option gminsteps=1\n  op\n  option gminsteps=0\n") == points
+    # every point has its retry inside the guard on the worst node, and a retry keeps gmin stepping
+    # for the points after it
+    assert rails.count(f"if worst gt {lpf5_8k.WORKING_MV:g}\n  option gminsteps=1\n  op\n") == points
+    assert rails.count("option gminsteps=0") == 1
     assert rails.count("    set undecided = 1\n") == points
     after = text[text.rindex("option gminsteps=1"):]
     assert after.index('echo "cm_range_mv = $largest"') < after.index("cm_range_mv undecided:")

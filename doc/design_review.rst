@@ -220,11 +220,15 @@ document, section Corner crossings.
      - I_tail/Gm was 1.0 V, so THD read 1.32 % at 1.5 Vpp.
      - Cell targets of 0.3 % at 1.0 Vpp and 1 % at 1.5 Vpp at each tuned
        point.
-     - Stretch rows gm_unit_thd_tuned and gm_unit_thd_tuned_15: 0.078 and
-       0.736 % at tt, 0.183 and 0.293 % at ff_cold, 0.445 and 1.785 % at
-       ss_hot (spec run). The ss_hot miss stays on signoff/pending as
+     - Rows gm_unit_thd_tuned and gm_unit_thd_tuned_15, stretch rows then
+       and binding since the filter issue: 0.078 and 0.736 % at tt, 0.183
+       and 0.293 % at ff_cold, 0.445 and 1.785 % at ss_hot (spec run). The
+       ss_hot miss stays on signoff/pending as
        docladder:command:size:thd_tuned: the pair alone reads 0.39 % there
-       with 1.28 uA a side under the 2.6 uA row.
+       with 1.28 uA a side under the 2.6 uA row. With the 24 / 40 um tails
+       the CI run on commit 702c54b reads 0.330, 0.560 and 0.152 % and
+       0.998, 1.662 and 0.475 % (tt, ss_hot, ff_cold), and both rows stand
+       on signoff/pending.
    * - G3
      - medium
      - The DC gain of 2330 at VCM fell to 1711 at VCM - 0.25 V (tt) and 1406

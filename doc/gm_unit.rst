@@ -225,7 +225,7 @@ lead_ns        stretch, 10     0.16    -2.07   3.86
 =============  ==============  ======  ======  =======
 
 The second table holds the rows at each corner's tuned point and the range
-ends. Rows marked stretch are printed and gate nothing.
+ends.
 
 ================  ==================  ======  ======  =======
 figure            row                 tt      ss_hot  ff_cold
@@ -235,8 +235,8 @@ gm_tuned_us       (printed)           1.250   1.407   1.102
 band_tuned        (printed)           1       2       0
 vtune_tuned_v     (printed)           2.474   2.648   2.497
 tuned_ok          at least 1          1       1       1
-thd_tuned_pct     stretch, 0.3        0.330   0.560   0.152
-thd_tuned_15_pct  stretch, 1          0.998   1.662   0.475
+thd_tuned_pct     at most 0.3         0.330   0.560   0.152
+thd_tuned_15_pct  at most 1           0.998   1.662   0.475
 vn_tuned_nv       at most 450         324.6   292.4   365.2
 vn_tuned_uvrms    at most 40          29.56   26.78   32.86
 a_dc_tuned        at least 2000       2261    2035    2457
@@ -256,7 +256,9 @@ of commit cef5535, extracted and run in the same way, phase_deg_7k read
 2.62, 0.52 and 6.18 ns. The DC gain at ss_hot lies 14 over its row of 2000. With the
 24 / 40 um tails THD at the design Gm rose from 0.078 %, 0.202 % and
 0.010 % on commit dc36222 to the figures above, and thd_tuned_pct now misses
-its stretch row at tt (0.330 %) as well as at ss_hot (0.560 %).
+its row at tt (0.330 %) as well as at ss_hot (0.560 %). The two tuned THD
+rows were stretch rows until the filter issue; they bind now and stand on
+signoff/pending, as the locked pending list admits them.
 
 The limits are the cell's share of the filter's budgets. The 2.6 uA, 2000
 and 1.0 Vpp come from the filter's current budget and its DC-gain study, the

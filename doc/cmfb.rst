@@ -272,8 +272,9 @@ The two ways converge on different points, because ngspice stops when a
 step moves each node by less than reltol times its voltage, 1.65 mV at VCM
 with the default reltol of 1e-3. At tt, with the first writer of every node
 at VSS, gmin stepping read node 2 0.685 mV from VCM and source stepping
-alone 1.461 mV (scratch runs on the cells of the same CI run). cm_range_mv
-is therefore known to about 0.8 mV. With reltol at 1e-5 the first
+alone 1.461 mV (scratch runs on the cells of the same CI run), while the CI
+run on commit 900b2ef read 0.685 mV at tt by source stepping alone.
+cm_range_mv is therefore known to about 0.8 mV. With reltol at 1e-5 the first
 operating point had not converged after 7 minutes, so the bench keeps the
 default. The three filter benches use KLU, ngspice's sparse solver,
 because the extracted gm_unit brings some 1,700 resistors a cell.

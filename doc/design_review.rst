@@ -430,13 +430,15 @@ The review build is the one the issue records, on the cells before it.
      - The CI run took 2655 s with the loop bench at 1152, 371 and 1422 s;
        the rail points took about 25 s each at tt and ff_cold with source
        stepping alone against about 100 s (cmfb document, section Loop
-       bench).
+       bench). The CI run on commit 900b2ef, with the rail points taken so,
+       took 2004 s with the loop bench at 693, 376 and 875 s.
    * - F6
      - medium
      - A node's static error of a few tenths of a mV lies under ngspice's
        convergence step at VCM (reltol 1e-3 of 1.65 V): at tt with a writer
        at VSS, gmin stepping and source stepping alone read 0.685 and
-       1.461 mV.
+       1.461 mV in scratch runs, and source stepping alone read 0.685 mV in
+       the CI run on commit 900b2ef.
      - Open: reltol 1e-5 had not converged on the loop bench's first
        operating point after 7 minutes. The spread is stated beside the
        figure.

@@ -279,10 +279,13 @@ cm_error_mv (tones bench)   (no working point)  1627    1566    1628
 cm_settle                   at least 1          0       0       0
 ==========================  ==================  ======  ======  =======
 
-The bench of the final commit takes its rail points by source stepping first
-(cmfb document, section Loop bench), which read cm_range_mv 1.461 mV at tt
-and 0.470 mV at ff_cold in scratch runs on the cells of the same CI run;
-the two ways differ by about 0.8 mV at tt, the reach of ngspice's tolerance.
+Since commit 039d1e7 the loop bench takes its rail points by source stepping
+first (cmfb document, section Loop bench). The CI run on commit 900b2ef
+printed every figure of the table again, to the digits given, with
+cm_range_mv 0.955 mV at ss_hot; it took 2004 s in all, 1726 s of it in the
+spec check, and the loop bench 693, 376 and 875 s. Scratch runs of the same
+way outside CI's environment read cm_range_mv 1.461 mV at tt, so the figure
+is known to about 0.8 mV, the reach of ngspice's tolerance.
 
 The least margins sit at node 1 at 0 V differential and at node 5 at 0.75 V
 differential. At ff_cold the loops cross at 24 to 39 kHz with the nodes at

@@ -199,8 +199,9 @@ second opinion: `python3 -m docladder.cm_step` reads the overshoot and the
 time to the peak of the closed loop, finds the proportional-integral loop
 T = wc (s + wz) / s^2 with that overshoot, and prints its margin
 atan(wc / wz) and its crossover from the peak time. The model has no pole
-above the crossover, so it reads the margin within about 11 degrees and a
-crossover 1.5 to 2 times lower. tests/test_cmfb.py runs the bench on
+above the crossover, so it read the margin within about 11 degrees and a
+crossover 1.5 to 2 times lower on the cmfb of the node 1 study; the cmfb of
+the filter issue misses that at ff_cold (section Results). tests/test_cmfb.py runs the bench on
 behavioural stand-ins whose loop is known in closed form, and the double
 injection reads its margin within 0.5 degree and its crossover within 1 %.
 
@@ -264,7 +265,8 @@ the bench's deck of the CI run on commit 702c54b, eight points took about
 first. Where source stepping alone fails, ngspice ends on a 10 us transient
 that leaves a node far from VCM, so a point whose worst node lies more than
 50 mV from VCM is taken again with gmin stepping, as is every point after
-it; at ss_hot the first point already needs it. If the retry too leaves a
+it. In the scratch runs at ss_hot the first point already needed it, in the
+CI run on commit 900b2ef no point did. If the retry too leaves a
 node more than 50 mV away, the bench prints that cm_range_mv is undecided,
 and the row fails.
 

@@ -398,8 +398,10 @@ The review build is the one the issue records, on the cells before it.
        nodes near VDD, and cycle over milliseconds.
      - Open. The cmfb's proportional path moves its diode by about 4 %, so
        only the integrator, at about 0.3 V/ms, turns the sources far
-       (lpf5_8k document, section Start-up). Clamps on INT and a
-       large-signal path to CMk are the next attempt.
+       (lpf5_8k document, section Start-up). A pfet from CMk to VSS on
+       each side, gated by the node, left the windows at tt 836 to
+       1555 mV from VCM in a scratch run; clamps on INT are the next
+       attempt.
      - Row lpf5_8k_cm_settle, 0 at every corner in the CI run, on
        signoff/pending.
    * - F3

@@ -215,10 +215,12 @@ After the first supply ramp of the settling bench the nodes take a latched
 pattern: nodes 1, 3 and 5 near VSS and nodes 2 and 4 near VDD. A node near
 VSS turns off the input pairs of the cells it drives, so the nodes that those
 cells write lose their pull-down and rise to VDD, and a node near VDD holds
-the pairs that read it fully on. The pattern is no operating point. The
-node common modes drift and flip every few milliseconds (from 6.1 to 6.5 ms
-after the start in the run of Results), a relaxation paced by the cmfb
-integrators.
+the pairs that read it fully on. The pattern is no operating point. In the
+settling bench at tt of the CI run on commit 900b2ef the odd nodes drift
+back from VSS over 4 ms, and between 6.3 and 6.7 ms after the start the
+pattern flips: nodes 2 and 4 fall near VSS, node 3 rises near VDD, and nodes
+1 and 5 come within 1 mV of VCM. It flips again near 12 ms. This is a
+relaxation paced by the cmfb integrators.
 
 The cause is the cmfb's reach. Its proportional path is linear to about
 0.3 V and moves the diode's current by about 12 nA at tt, some 4 % of its
@@ -229,15 +231,20 @@ integrator that has wound against a railed node needs milliseconds to come
 back, and in that time the node's neighbours rail. In a scratch transient of
 the loop bench at tt, with the same earlier extracted gm_unit, a writer of every node with its inputs at VSS left
 nodes 2 to 5 1.47 V above VCM 1 ms later, and they settled within 3 ms. In a
-snapshot of the latch at tt, node 1 sat at 0.02 V with its integrator at
-0.43 V against 2.24 V at the working point, while its sensor read the node
-as low, as it should.
+snapshot of the latch at tt, with the same earlier cells, node 1 sat at
+0.02 V with its integrator at 0.43 V against 2.24 V at the working point,
+while its sensor read the node as low, as it should.
 
-Two changes are open for the next attempt: clamps that keep INT within a
-few hundred mV of its working range (2.0 to 2.5 V over the corners in the
-node 1 bench), so that no integrator winds far, and a large-signal path
-that pulls CMk down when its node falls far below VCM, such as a pfet from
-CMk to VSS with its gate on the node, off inside the signal swing.
+A first attempt added such a large-signal path to each cmfb: a 2 / 2 um pfet
+on each side from CMk to VSS, its gate on the node and its body on CMk, off
+inside the signal swing. In a scratch run of the settling bench at tt on
+the cells of the CI run on commit 702c54b, with the pfets added to the
+netlist by hand, the windows read 1005, 983, 836, 1555 and 1528 mV against
+about 1650 mV without them, so cm_settle stayed 0, and the tones bench at
+tt still found no working point. It was not kept. Clamps that keep INT
+within a few hundred mV of its working range (2.0 to 2.5 V over the corners
+in the node 1 bench), so that no integrator winds far, are the next
+attempt.
 
 Rows
 ----

@@ -379,3 +379,7 @@ cm5_fc_step_ratio          1.36    1.46    1.53
 Node 1 holds the least margin at VCM at every corner. At 0.75 V
 differential the margins fall at ff_cold to 65.6 degrees at node 1 and 51.2
 at node 5, as the crossovers fall from 24 to 39 kHz to 5.8 to 7.5 kHz.
+These margins hold each node on the loop bench with its neighbours ideal.
+The whole filter at ff_cold with a DC differential input of 0.75 V is
+unstable: a small common-mode disturbance grows and the nodes latch at the
+rails.

@@ -455,6 +455,13 @@ The review build is the one the issue records, on the cells before it.
        moves the loop's zero and its margins.
      - Row cm_error_mismatch, now binding and on signoff/pending with its
        figure.
+   * - F7
+     - high
+     - At ff_cold a DC differential input of 0.75 V makes the whole filter
+       unstable; the nodes latch at the rails.
+     - Open; no row binds there.
+     - None: the loop bench holds neighbours ideal (cmfb document, section
+       Results).
 
 Review of the landed tool steps
 -------------------------------

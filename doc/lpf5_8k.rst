@@ -107,9 +107,12 @@ lowest band whose -3 dB frequency reaches 1.134718 times 8 kHz is chosen,
 and ICTRL is then bisected in log(ICTRL) for at most 24 steps. Each step
 reads the -3 dB crossing from 21 AC points within 5 % of the target, and the
 tuning stops when the cutoff (the crossing over 1.134718) lies within 4 Hz of
-8 kHz. tune_ok is 0 when no band reaches the target, when the band's cutoff
-at ICTRL_MIN already lies above it, when the steps run out, or when the gain
-crosses -3 dB more than once in a window. An operating point at the tuned
+8 kHz. At a held band and ICTRL the cutoff follows the temperature through
+the degeneration's mobility, so the filter must be tuned again at its
+operating temperature; the ripple row holds after such tuning. tune_ok is 0
+when no band reaches the target, when the band's cutoff at ICTRL_MIN
+already lies above it, when the steps run out, or when the gain crosses
+-3 dB more than once in a window. An operating point at the tuned
 ICTRL then prints cm_error_mv, the largest static common-mode error of the
 five nodes.
 
@@ -304,7 +307,10 @@ tuned operating point left a node 1.57 to 1.63 V from VCM, so no tone ran
 and every tone figure was withheld. Scratch runs of the same decks without
 KLU ended the same way at tt and ss_hot. The rows lpf5_8k_tail_droop_pct,
 lpf5_8k_cm_ripple_mv and lpf5_8k_cm_growth therefore have no figure, and
-stand on signoff/pending.
+stand on signoff/pending. Started from its working point and tuned to
+8 kHz, the schematic filter misses the THD row at ss_hot, where the third
+harmonic dominates, and meets it at tt and ff_cold; the tones bench finds no
+working point of its own.
 
 The settling bench read every window 1.55 to 1.65 V from VCM at every
 corner, the latched pattern of section Start-up, so cm_settle is 0.

@@ -125,8 +125,9 @@ ICTRL flows into a diode-connected replica of one degeneration device (MRD,
 0.42 / 20 um) whose source is VSRC, the replica of the pair's source. Its
 drain and gate are V_TUNE. The replica's overdrive is set by ICTRL and the
 device's own mobility, so the threshold, including its body effect at the
-pair's source voltage, drops out of the corner spread. The gm_unit
-degeneration then runs at the same overdrive in triode. A triode replica
+pair's source voltage, drops out of the corner spread. The mobility's
+change with temperature does not drop out. The gm_unit degeneration then
+runs at the same overdrive in triode. A triode replica
 with its VDS held small would track the degeneration's conductance exactly,
 but it needs a level shift and an amplifier in a loop that drives the 96
 degeneration gates of the filter, so the diode replica was chosen. Its conductance
